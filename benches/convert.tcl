@@ -1,0 +1,134 @@
+# Whole-converter conversion bench
+
+source [file join [file dirname [info script]] .. scripts bench.tcl]
+source [file join [file dirname [info script]] .. scripts trim.tcl]
+source [file join [file dirname [info script]] .. scripts converter.tcl]
+
+set period 4e-9
+set lsb 0.01875
+set sine [bench::setting sine 0]
+set vdd [bench::setting vdd]
+set temp [bench::setting temp]
+set record_start 2
+
+# Record waveform, the same formula in the deck and in the ideal code
+if {$sine} {
+    set record_samples 64
+    set frequency [expr {999.0 / 4096.0 / $period}]
+    set amplitude 0.3
+    proc vin {t} {
+        global frequency amplitude record_start period
+        set t0 [expr {$record_start * $period}]
+        if {$t < $t0} {return 0.0}
+        return [expr {$amplitude * sin(2 * acos(-1) * $frequency * ($t - $t0))}]
+    }
+    set record_source "sin(0 {krec*[expr {$amplitude / 2}]} $frequency [expr {$record_start * $period}])"
+} else {
+    set record_samples 128
+    set span 0.31
+    proc vin {t} {
+        global span record_start record_samples period
+        set t0 [expr {$record_start * $period}]
+        set t1 [expr {($record_start + $record_samples) * $period}]
+        set t [expr {min(max($t, $t0), $t1)}]
+        return [expr {-$span + 2 * $span * ($t - $t0) / ($t1 - $t0)}]
+    }
+    set t0 [expr {$record_start * $period}]
+    set t1 [expr {($record_start + $record_samples) * $period}]
+    set half [expr {$span / 2}]
+    set record_source "pwl(0 {-krec*$half} $t0 {-krec*$half} $t1 {krec*$half})"
+}
+
+# Trim staircases around each boundary in turn
+foreach pass {coarse fine} {
+    set points {}
+    foreach {t v} [bench::staircase [trim::staircase $pass] $period 50e-12] {
+        lappend points $t "{k$pass*[format %.6g [expr {$v / 2}]]}"
+    }
+    set trim_source($pass) "pwl($points)"
+}
+
+proc deck {settings temperature control} {
+    global trim_source record_source
+    return "* Aurgate conversion bench
+[bench::includes logic_cosim]
+$temperature
+.options noinit
+.param $settings
+[trim::parameters]
+
+[converter::sources]
+
+[converter::input [list $trim_source(coarse) $trim_source(fine) $record_source {{kguard/2}}]]
+
+[converter::pins vsup]
+
+[converter::circuit logic_cosim]
+$control
+.end
+"
+}
+
+# One transient each, because d_cosim runs only the first analysis of an ngspice process.
+# Every run draws the same die from the header's seed, which the guard confirms.
+
+# Untrimmed transition at 1.2 V and 27 C, read at the B pins
+bench::say "trim at 1.2 V and 27 C"
+set pins "v(bnd8) v(bnd16) v(bnd24)"
+set tran "tran 20p [expr {[trim::cycles coarse] * $period}] 0 50p"
+set output [bench::run trim_coarse [deck "vsup=1.2 kcoarse=1 kfine=0 krec=0" ".temp 27" \
+    [converter::control $pins "$tran\n[trim::pin_measures coarse]"]]]
+set before [trim::pin_offsets $output coarse]
+dict for {boundary offset} $before {
+    if {$offset eq ""} {
+        error "boundary $boundary has no transition within the untrimmed ramp, so it can't be trimmed"
+    }
+    dict set trim::codes $boundary [measure::trim_code $offset $trim::step_mv $trim::untrimmed]
+    bench::figure untrimmed_offset_b${boundary}_mv $offset
+    bench::figure trim_code_b$boundary [dict get $trim::codes $boundary]
+}
+
+# Confirming transition with the computed codes, then the guard
+set tran "tran 20p [expr {[trim::cycles fine] * $period}] 0 50p"
+set output [bench::run trim_fine [deck "vsup=1.2 kcoarse=0 kfine=1 krec=0" ".temp 27" \
+    [converter::control $pins "$tran\n[trim::pin_measures fine]\n[trim::guard_commands xcore.xdetector]"]]]
+dict for {boundary offset} [trim::pin_offsets $output fine] {
+    if {$offset ne ""} {
+        bench::say [format "boundary %d: code %d, %.2f mV before and %.2f mV after trim" \
+            $boundary [dict get $trim::codes $boundary] [dict get $before $boundary] $offset]
+        bench::figure trimmed_offset_b${boundary}_mv $offset
+    }
+}
+set guard [trim::guard_values $output]
+
+# Record at the corner, then the guard again at 1.2 V and 27 C
+bench::say "recording [expr {$sine ? {the sine} : {the ramp}}] at $vdd V, $temp C"
+set record_cycles [expr {$record_start + $record_samples + 3}]
+set commands [list "tran 20p [expr {$record_cycles * $period}] 0 50p"]
+for {set n $record_start} {$n < $record_start + $record_samples} {incr n} {
+    lappend commands "meas tran c$n find v(code) at=[trim::read_time $n]"
+}
+lappend commands [trim::guard_commands xcore.xdetector]
+set output [bench::run record [deck "vsup=$vdd kcoarse=0 kfine=0 krec=1" "" \
+    [converter::control "v(code) v(over) v(inp) v(inn)" [join $commands \n]]]]
+set samples {}
+for {set n $record_start} {$n < $record_start + $record_samples} {incr n} {
+    lappend samples [list [trim::sample_time $n] [expr {round([measure::value_of $output c$n])}]]
+}
+trim::compare_guard $guard [trim::guard_values $output]
+
+# Ideal code at the fitted aperture delay
+set result [measure::code_error $samples vin]
+set worst [dict get $result worst]
+set aperture [dict get $result aperture]
+set errors [dict get $result errors]
+set index 0
+foreach sample $samples error $errors {
+    if {abs($error) > 1} {
+        bench::say [format "sample %d at %.3f ns: code %d, error %+d" [expr {$index + $record_start}] \
+            [expr {[lindex $sample 0] * 1e9}] [lindex $sample 1] $error]
+    }
+    incr index
+}
+bench::figure code_error_lsb $worst
+bench::figure aperture_ns [expr {$aperture * 1e9}]

@@ -1,0 +1,147 @@
+* Aurgate detector slice delay
+
+.include ../spice/detector_slice.spice
+
+* supplies and pins
+vdda vdda 0 {vdd}
+vddc vddc 0 {vdd}
+vddl vddl 0 {vdd}
+vgate gate_en 0 {vdd}
+vtrim_hi trim_hi 0 {vdd}
+vtrim_lo trim_lo 0 0
+.csparam vhalf={vdd/2}
+
+* references through 2 ohm
+vrefp refp_s 0 0.35
+rrefp refp_s refp 2
+vrefn refn_s 0 0.05
+rrefn refn_s refn 2
+
+* clock, high 1 ns for track, 50 ps edges through 50 ohm
+vclk clk_s 0 pulse({vdd} 0 1n 50p 50p 2.95n 4n)
+rclk clk_s clk 50
+
+* differential input around 0.2 V through 50 ohm each side, slewing into the sampling instant
+.param target=0 slope=0 topen=5.2n shift=0
+vcm cm 0 0.2
+vdm dm 0 dc 0 pwl(0 {target+shift-slope*(topen-4n)} 4n {target+shift-slope*(topen-4n)} {topen+0.5n} {target+shift+slope*0.5n})
+ep inp_s cm dm 0 0.5
+en cm inn_s dm 0 0.5
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+xclock clk track trackb hold capture strobe vddc 0 clock_buffer
+xth inp inn track trackb hp hn vdda 0 track_hold
+xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb 0 ref_ladder
+xbias vdda 0 pbias bias
+
+* slice under test, trim words at the offset-binary zero
+xslice hp hn hp hn t8 t24 t16 t16 pbias trim_hi trim_lo trim_lo trim_hi trim_lo trim_lo tra trb
++ hold gate_en bpl bnl bph bnh gclk vdda vddl 0 detector_slice
+
+* eight latches on the gated clock
+vlp lp 0 0.31
+vln ln 0 0.29
+xload1 lp ln gclk q1 r1 vddl 0 latch
+xload2 lp ln gclk q2 r2 vddl 0 latch
+xload3 lp ln gclk q3 r3 vddl 0 latch
+xload4 lp ln gclk q4 r4 vddl 0 latch
+xload5 lp ln gclk q5 r5 vddl 0 latch
+xload6 lp ln gclk q6 r6 vddl 0 latch
+xload7 lp ln gclk q7 r7 vddl 0 latch
+xload8 lp ln gclk q8 r8 vddl 0 latch
+
+* the rest of the track-and-hold load
+xpre24 hp hn t24 t8 pbias trim_hi trim_lo trim_lo tra trb op24 on24 vdda 0 preamp_boundary
+xgp1 hp hn t1 t31 pbias op1 on1 vdda 0 preamp
+xgp2 hp hn t2 t30 pbias op2 on2 vdda 0 preamp
+xgp3 hp hn t3 t29 pbias op3 on3 vdda 0 preamp
+xgp4 hp hn t4 t28 pbias op4 on4 vdda 0 preamp
+xgp5 hp hn t5 t27 pbias op5 on5 vdda 0 preamp
+xgp6 hp hn t6 t26 pbias op6 on6 vdda 0 preamp
+xgp7 hp hn t7 t25 pbias op7 on7 vdda 0 preamp
+xgp8 hp hn t8 t24 pbias op8 on8 vdda 0 preamp
+xgp9 hp hn t9 t23 pbias op9 on9 vdda 0 preamp
+xgp10 hp hn t10 t22 pbias op10 on10 vdda 0 preamp
+xgp11 hp hn t11 t21 pbias op11 on11 vdda 0 preamp
+xgp12 hp hn t12 t20 pbias op12 on12 vdda 0 preamp
+xgp13 hp hn t13 t19 pbias op13 on13 vdda 0 preamp
+xgp14 hp hn t14 t18 pbias op14 on14 vdda 0 preamp
+xgp15 hp hn t15 t17 pbias op15 on15 vdda 0 preamp
+xgp16 hp hn t16 t16 pbias op16 on16 vdda 0 preamp
+xgp17 hp hn t17 t15 pbias op17 on17 vdda 0 preamp
+xgp18 hp hn t18 t14 pbias op18 on18 vdda 0 preamp
+xgp19 hp hn t19 t13 pbias op19 on19 vdda 0 preamp
+xgp20 hp hn t20 t12 pbias op20 on20 vdda 0 preamp
+xgp21 hp hn t21 t11 pbias op21 on21 vdda 0 preamp
+xgp22 hp hn t22 t10 pbias op22 on22 vdda 0 preamp
+xgp23 hp hn t23 t9 pbias op23 on23 vdda 0 preamp
+xgp24 hp hn t24 t8 pbias op24 on24 vdda 0 preamp
+xgp25 hp hn t25 t7 pbias op25 on25 vdda 0 preamp
+xgp26 hp hn t26 t6 pbias op26 on26 vdda 0 preamp
+xgp27 hp hn t27 t5 pbias op27 on27 vdda 0 preamp
+xgp28 hp hn t28 t4 pbias op28 on28 vdda 0 preamp
+xgp29 hp hn t29 t3 pbias op29 on29 vdda 0 preamp
+xgp30 hp hn t30 t2 pbias op30 on30 vdda 0 preamp
+xgp31 hp hn t31 t1 pbias op31 on31 vdda 0 preamp
+xgp32 hp hn refp refn pbias op32 on32 vdda 0 preamp
+
+.control
+set num_threads=1
+option noinit
+save v(hp) v(hn) v(hold) v(gclk) v(track) v(xslice.opl) v(xslice.onl) v(xslice.oph) v(xslice.onh)
+
+* transitions of the slice's own comparators, from the preamp balance
+dc vdm -0.17 -0.13 0.05m
+meas dc t_low when v(xslice.opl)=v(xslice.onl)
+set edge_low = "$&t_low"
+dc vdm -0.02 0.02 0.05m
+meas dc t_high when v(xslice.oph)=v(xslice.onh)
+set edge_high = "$&t_high"
+
+* switch opening in the measured cycle
+reset
+tran 20p 8n
+meas tran t_open when v(track)=$&vhalf fall=2
+set opening = "$&t_open"
+let t_settled = t_open + 0.3n
+set settled = "$&t_settled"
+alterparam topen=$opening
+
+* 2 mV above the lower transition, then 2 mV below the upper one, held and slewing both ways
+foreach side 1 -1
+  if $side > 0
+    set edge = "$edge_low"
+  else
+    set edge = "$edge_high"
+  end
+  let goal_vector = $edge + 2m * $side
+  set goal = "$&goal_vector"
+  foreach rate 0 115e6 -115e6
+    alterparam target=$goal
+    alterparam slope=$rate
+    alterparam shift=0
+    reset
+    tran 20p 8n
+    meas tran first_p find v(hp) at=$settled
+    meas tran first_n find v(hn) at=$settled
+    let move = $goal - (first_p - first_n)
+    set shift = "$&move"
+    alterparam shift=$shift
+    reset
+    tran 20p 8n
+    meas tran held_p find v(hp) at=$settled
+    meas tran held_n find v(hn) at=$settled
+    let overdrive_mv = 1000 * abs(held_p - held_n - $edge)
+    meas tran gmax max v(gclk) from=5n to=8n
+    if gmax > vhalf
+      meas tran delay trig v(hold) val=$&vhalf rise=1 td=4.5n targ v(gclk) val=$&vhalf rise=1 td=4.5n
+      let delay_ns = delay * 1e9
+    else
+      let delay_ns = 3
+    end
+    print overdrive_mv delay_ns
+  end
+end
+.endc
+.end

@@ -1,0 +1,7 @@
+# Measurement library tests
+
+.PHONY: test-measure
+test: test-measure
+
+test-measure:
+	tclsh tests/test_measure.tcl

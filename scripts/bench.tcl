@@ -1,0 +1,173 @@
+# Bench plumbing
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable levels {group detector_slice detector aurgate_core}
+}
+
+# Report progress on stderr, so it never reads as a figure
+proc bench::say {message} {
+    puts stderr "[file tail $::argv0]: $message"
+    flush stderr
+}
+
+proc bench::setting {name {default ""}} {
+    set key SIGNOFF_[string toupper $name]
+    if {[info exists ::env($key)] && $::env($key) ne ""} {
+        return $::env($key)
+    }
+    if {$default ne ""} {
+        return $default
+    }
+    error "$key is not set; run this bench through signoff"
+}
+
+# Include the kit header, the leaf cells and the levels above
+proc bench::includes {args} {
+    variable root
+    variable levels
+    set lines [list ".include [setting header]" ".include [setting netlist]"]
+    foreach level [concat $levels $args] {
+        set handle [open [file join $root spice $level.spice]]
+        lappend lines [string map [list \$ROOT $root] [read $handle]]
+        close $handle
+    }
+    return [join $lines \n]
+}
+
+proc bench::folder {} {
+    return [setting dir [pwd]]
+}
+
+# Run one deck and return its log, failing on any simulator error
+proc bench::run {name text} {
+    set deck [file join [folder] $name.sp]
+    set log [file join [folder] $name.log]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    say "running $name"
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    if {![file exists $log]} {
+        error "ngspice left no log for $name: $message"
+    }
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal)\b}
+        {(?i)timestep too small}
+        {simulation\(s\) aborted}
+        {(?m)^\s*Warning: .*singular}
+        {no such command}
+        {(?m)^Too (few|many) parameters}
+    } {
+        if {[regexp -- $pattern $output line]} {
+            error "ngspice run $name failed ($line); see $log"
+        }
+    }
+    if {$status} {
+        error "ngspice run $name exited with an error ($message); see $log"
+    }
+    return $output
+}
+
+# Print one figure in the form the sign-off reads
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# Staircase source text for a list of per-cycle values, changing at the start of each track phase
+proc bench::staircase {values period edge} {
+    set points [list 0 [lindex $values 0]]
+    set cycle 0
+    foreach value $values {
+        if {$cycle > 0} {
+            set start [expr {$cycle * $period}]
+            lappend points [format %.6g $start] $previous [format %.6g [expr {$start + $edge}]] $value
+        }
+        set previous $value
+        incr cycle
+    }
+    return $points
+}
+
+namespace eval bench {
+    variable sessions [dict create]
+    variable failures {
+        {(?m)^\s*(Error|ERROR|Fatal)\b}
+        {(?i)timestep too small}
+        {simulation\(s\) aborted}
+        {no such command}
+        {(?m)^Too (few|many) parameters}
+        {(?i)measure .* failed}
+    }
+}
+
+# Open one ngspice process on a deck, so a die can be trimmed and then measured in the same run
+proc bench::open_session {name text} {
+    variable sessions
+    set deck [file join [folder] $name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set log [open [file join [folder] $name.log] w]
+    say "starting ngspice on $name"
+    set chan [open "|ngspice -p $deck 2>@1" r+]
+    fconfigure $chan -buffering line
+    dict set sessions $chan [dict create log $log name $name]
+    send $chan "set num_threads=1"
+    return $chan
+}
+
+# Send commands and wait for their output; any simulator error ends the bench
+proc bench::send {chan commands} {
+    variable sessions
+    variable failures
+    set log [dict get $sessions $chan log]
+    set marker "@@end-of-commands@@"
+    puts $chan $commands
+    puts $chan "echo $marker"
+    set output ""
+    while {1} {
+        if {[gets $chan line] < 0} {
+            puts $log $output
+            close $log
+            catch {close $chan}
+            error "ngspice stopped before the commands ended; see [dict get $sessions $chan name].log"
+        }
+        if {$line eq $marker} {
+            break
+        }
+        append output $line\n
+    }
+    puts -nonewline $log $output
+    flush $log
+    foreach pattern $failures {
+        if {[regexp -- $pattern $output line]} {
+            error "ngspice failed ($line); see [dict get $sessions $chan name].log"
+        }
+    }
+    return $output
+}
+
+proc bench::close_session {chan} {
+    variable sessions
+    puts $chan quit
+    catch {close $chan}
+    close [dict get $sessions $chan log]
+    dict unset sessions $chan
+}
+
+# Values of many measures or prints from one output, in the order asked
+proc bench::values {output names} {
+    set result {}
+    foreach name $names {
+        lappend result [measure::value_of $output $name]
+    }
+    return $result
+}

@@ -1,0 +1,404 @@
+# Aurgate measurement procedures
+
+package require Tcl 8.6
+package provide aurgate_measure 1.0
+
+namespace eval measure {
+    namespace export read_columns value_of ideal_code code_error code_error_at \
+        transition code_edges dnl missing_codes worst_high worst_low \
+        rms sigma mean trim_code power_shares bank_ratio saving
+
+    variable lsb 0.01875
+    variable codes 32
+    variable boundaries {8 16 24}
+}
+
+# Number checks
+
+proc measure::fail {message} {
+    return -level 2 -code error -errorcode {AURGATE MEASURE} "measure: $message"
+}
+
+# Accept plain decimal or exponent notation only. Tcl would also take hex,
+# "nan" and "inf", and ngspice writes those for a diverged vector.
+proc measure::is_finite {value} {
+    if {![regexp {^\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$} $value]} {
+        return 0
+    }
+    if {[catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {abs($number) < Inf}]
+}
+
+proc measure::number {value what} {
+    if {![is_finite $value]} {
+        fail "$what is not a finite number: \"$value\""
+    }
+    return [expr {double([string trim $value])}]
+}
+
+proc measure::numbers {values what} {
+    if {[llength $values] == 0} {
+        fail "$what is empty"
+    }
+    set result {}
+    foreach value $values {
+        lappend result [number $value $what]
+    }
+    return $result
+}
+
+# Simulator output
+
+proc measure::read_columns {path ncols {min_rows 1}} {
+    if {![string is integer -strict $ncols] || $ncols < 1} {
+        fail "column count must be a positive integer, not \"$ncols\""
+    }
+    if {![string is integer -strict $min_rows] || $min_rows < 1} {
+        fail "minimum row count must be a positive integer, not \"$min_rows\""
+    }
+    if {![file isfile $path]} {
+        fail "no data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Parse every row before returning anything
+    set columns [lrepeat $ncols {}]
+    set rows 0
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $ncols} {
+            fail "$path line $line_number has [llength $fields] fields, expected $ncols"
+        }
+        for {set i 0} {$i < $ncols} {incr i} {
+            set field [lindex $fields $i]
+            if {![is_finite $field]} {
+                fail "$path line $line_number field [expr {$i + 1}] is not a finite number: \"$field\""
+            }
+            lset columns $i end+1 [expr {double($field)}]
+        }
+        incr rows
+    }
+
+    # Check the record length
+    if {$rows == 0} {
+        fail "$path holds no data"
+    }
+    if {$rows < $min_rows} {
+        fail "$path has $rows rows, expected at least $min_rows"
+    }
+    return $columns
+}
+
+# ngspice prints a failed measure as an error and keeps the vector's old value,
+# so any failure line for the name rejects the log even when a value is present.
+proc measure::value_of {log name} {
+    set quoted [regsub -all {[][{}()*+?.\\^$|]} $name {\\&}]
+
+    # Reject failed measures
+    foreach line [split $log \n] {
+        if {[regexp -nocase "^\\s*error:\\s*measure\\s+$quoted\\s" $line]
+                || [regexp -nocase "\\mmeas(ure)?\\s+\\S+\\s+$quoted\\s.*failed" $line]} {
+            fail "measure $name failed: [string trim $line]"
+        }
+    }
+
+    # Collect every value printed for the name
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase "^\\s*$quoted\\s*=\\s*(\\S*)" $line -> field]} {
+            if {![is_finite $field]} {
+                fail "$name is not a finite number: \"[string trim $line]\""
+            }
+            lappend values [expr {double($field)}]
+        }
+    }
+    if {[llength $values] == 0} {
+        fail "$name not found in the log"
+    }
+    foreach value $values {
+        if {$value != [lindex $values 0]} {
+            fail "$name printed with different values: [join $values {, }]"
+        }
+    }
+    return [lindex $values 0]
+}
+
+# Code error
+
+proc measure::ideal_code {vdiff} {
+    variable lsb
+    variable codes
+    set vdiff [number $vdiff "input voltage"]
+    set code [expr {int(floor($vdiff / $lsb)) + $codes / 2}]
+    return [expr {min(max($code, 0), $codes - 1)}]
+}
+
+proc measure::check_samples {samples} {
+    variable codes
+    if {[llength $samples] == 0} {
+        fail "no samples"
+    }
+    foreach sample $samples {
+        if {[llength $sample] != 2} {
+            fail "sample \"$sample\" is not a {time code} pair"
+        }
+        lassign $sample time code
+        number $time "sample time"
+        if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+            fail "code \"$code\" is outside 0..[expr {$codes - 1}]"
+        }
+    }
+}
+
+proc measure::errors_at {samples vin delay} {
+    set errors {}
+    foreach sample $samples {
+        lassign $sample time code
+        set vdiff [number [{*}$vin [expr {$time + $delay}]] "input at $time s"]
+        lappend errors [expr {$code - [ideal_code $vdiff]}]
+    }
+    return $errors
+}
+
+proc measure::summary {errors delay} {
+    set worst 0
+    foreach error $errors {
+        set worst [expr {max($worst, abs($error))}]
+    }
+    return [dict create worst $worst aperture $delay errors $errors]
+}
+
+proc measure::code_error_at {samples vin delay} {
+    check_samples $samples
+    set delay [number $delay "aperture delay"]
+    return [summary [errors_at $samples $vin $delay] $delay]
+}
+
+proc measure::code_error {samples vin {aperture_max 0.5e-9} {step 5e-12}} {
+    check_samples $samples
+    set aperture_max [number $aperture_max "aperture range"]
+    set step [number $step "aperture step"]
+    if {$aperture_max < 0 || $step <= 0} {
+        fail "aperture range $aperture_max and step $step must be >= 0 and > 0"
+    }
+
+    # Scan the grid, keeping the first of equal fits
+    set points [expr {int(floor($aperture_max / $step + 1e-9))}]
+    set best {}
+    for {set i 0} {$i <= $points} {incr i} {
+        set delay [expr {$i * $step}]
+        set errors [errors_at $samples $vin $delay]
+        set worst 0
+        set total 0
+        foreach error $errors {
+            set worst [expr {max($worst, abs($error))}]
+            incr total [expr {abs($error)}]
+        }
+        if {$best eq "" || $worst < [lindex $best 0]
+                || ($worst == [lindex $best 0] && $total < [lindex $best 1])} {
+            set best [list $worst $total $delay $errors]
+        }
+    }
+    return [summary [lindex $best 3] [lindex $best 2]]
+}
+
+# Comparator transitions
+
+proc measure::transition {ramp decisions} {
+    if {[llength $ramp] != [llength $decisions]} {
+        fail "ramp has [llength $ramp] values, decisions [llength $decisions]"
+    }
+    set ramp [numbers $ramp "ramp"]
+    for {set i 1} {$i < [llength $ramp]} {incr i} {
+        if {[lindex $ramp $i] <= [lindex $ramp $i-1]} {
+            fail "ramp does not increase at value [expr {$i + 1}]"
+        }
+    }
+    foreach decision $decisions {
+        if {$decision ne "0" && $decision ne "1"} {
+            fail "decision \"$decision\" is not 0 or 1"
+        }
+    }
+
+    # Find the start of the final run of ones
+    set last_zero [lsearch -exact -all $decisions 0]
+    if {[llength $last_zero] == 0} {
+        fail "no 0 decision in the record"
+    }
+    if {[lsearch -exact $decisions 1] < 0} {
+        fail "no 1 decision in the record"
+    }
+    set last_zero [lindex $last_zero end]
+    if {$last_zero == [llength $decisions] - 1} {
+        fail "record ends on a 0 decision"
+    }
+    return [expr {([lindex $ramp $last_zero] + [lindex $ramp $last_zero+1]) / 2.0}]
+}
+
+# The converter switches at the lower of a boundary comparator and the group
+# comparator that repeats it, so both are read at thresholds 8, 16 and 24.
+proc measure::code_edges {trans} {
+    variable codes
+    variable boundaries
+    if {[catch {dict size $trans}]} {
+        fail "transitions are not a dict"
+    }
+    set edges {}
+    for {set k 1} {$k < $codes} {incr k} {
+        if {![dict exists $trans g$k]} {
+            fail "no transition for comparator g$k"
+        }
+        set edge [number [dict get $trans g$k] "transition g$k"]
+        if {$k in $boundaries} {
+            if {![dict exists $trans b$k]} {
+                fail "no transition for boundary comparator b$k"
+            }
+            set edge [expr {min($edge, [number [dict get $trans b$k] "transition b$k"])}]
+        }
+        lappend edges $edge
+    }
+    return $edges
+}
+
+proc measure::widths {edges} {
+    variable codes
+    if {[llength $edges] != $codes - 1} {
+        fail "expected [expr {$codes - 1}] code edges, got [llength $edges]"
+    }
+    set edges [numbers $edges "code edges"]
+    set widths {}
+    for {set k 1} {$k < $codes - 1} {incr k} {
+        lappend widths [expr {[lindex $edges $k] - [lindex $edges $k-1]}]
+    }
+    return $widths
+}
+
+proc measure::dnl {edges} {
+    set widths [widths $edges]
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    if {$span <= 0} {
+        fail "top code edge is not above the bottom one"
+    }
+    set lsb [expr {$span / [llength $widths]}]
+    set result {}
+    foreach width $widths {
+        lappend result [expr {$width / $lsb - 1.0}]
+    }
+    return $result
+}
+
+proc measure::missing_codes {edges} {
+    set count 0
+    foreach width [widths $edges] {
+        if {$width <= 0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Statistics
+
+proc measure::worst_high {values} {
+    return [tcl::mathfunc::max {*}[numbers $values "list"]]
+}
+
+proc measure::worst_low {values} {
+    return [tcl::mathfunc::min {*}[numbers $values "list"]]
+}
+
+proc measure::mean {values} {
+    set values [numbers $values "list"]
+    return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+}
+
+proc measure::rms {values} {
+    set values [numbers $values "list"]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+proc measure::sigma {values} {
+    set values [numbers $values "list"]
+    if {[llength $values] < 2} {
+        fail "sigma needs two values or more"
+    }
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# Boundary trim
+
+# A higher code raises the threshold by one step. Ties round away from zero,
+# which is upwards for every code in range (1.5 gives 2, 5.5 gives 6).
+proc measure::trim_code {offset step {mid 3.5} {codes 8}} {
+    set offset [number $offset "trim offset"]
+    set step [number $step "trim step"]
+    set mid [number $mid "trim mid code"]
+    if {$step <= 0} {
+        fail "trim step must be positive, not $step"
+    }
+    if {![string is integer -strict $codes] || $codes < 1} {
+        fail "trim code count must be a positive integer, not \"$codes\""
+    }
+    set code [expr {round($mid - $offset / $step)}]
+    return [expr {min(max($code, 0), $codes - 1)}]
+}
+
+# Power
+
+proc measure::power_shares {supplies} {
+    if {[catch {dict size $supplies} count] || $count == 0} {
+        fail "no supplies given"
+    }
+    set shares {}
+    set total 0.0
+    dict for {name reading} $supplies {
+        if {$name eq "total"} {
+            fail "a supply may not be named total"
+        }
+        if {[llength $reading] != 2} {
+            fail "supply $name needs {volts amps}, got \"$reading\""
+        }
+        lassign $reading volts amps
+        set power [expr {[number $volts "$name voltage"] * [number $amps "$name current"] * 1e3}]
+        dict set shares $name $power
+        set total [expr {$total + $power}]
+    }
+    dict set shares total $total
+    return $shares
+}
+
+proc measure::bank_ratio {gated ungated} {
+    set gated [number $gated "gated power"]
+    set ungated [number $ungated "ungated power"]
+    if {$ungated <= 0} {
+        fail "ungated power must be positive, not $ungated"
+    }
+    return [expr {100.0 * $gated / $ungated}]
+}
+
+proc measure::saving {gated ungated} {
+    set gated [number $gated "gated power"]
+    set ungated [number $ungated "ungated power"]
+    if {$ungated <= 0} {
+        fail "ungated power must be positive, not $ungated"
+    }
+    return [expr {100.0 * ($ungated - $gated) / $ungated}]
+}
