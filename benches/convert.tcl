@@ -104,7 +104,7 @@ set guard [trim::guard_values $output]
 # Record at the corner, then the guard again at 1.2 V and 27 C
 bench::say "recording [expr {$sine ? {the sine} : {the ramp}}] at $vdd V, $temp C"
 set record_cycles [expr {$record_start + $record_samples + 3}]
-set commands [list "tran 20p [expr {$record_cycles * $period}] 0 50p"]
+set commands [list "tran 20p [expr {$record_cycles * $period}] 0 50p" "let points = length(time)" "print points" "rusage totaltime"]
 for {set n $record_start} {$n < $record_start + $record_samples} {incr n} {
     lappend commands "meas tran c$n find v(code) at=[trim::read_time $n]"
 }
@@ -116,6 +116,11 @@ for {set n $record_start} {$n < $record_start + $record_samples} {incr n} {
     lappend samples [list [trim::sample_time $n] [expr {round([measure::value_of $output c$n])}]]
 }
 trim::compare_guard $guard [trim::guard_values $output]
+if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $output -> seconds]} {
+    bench::figure record_cpu_s $seconds
+}
+bench::figure record_points [measure::value_of $output points]
+bench::figure record_cycles $record_cycles
 
 # Ideal code at the fitted aperture delay
 set result [measure::code_error $samples vin]
@@ -130,5 +135,15 @@ foreach sample $samples error $errors {
     }
     incr index
 }
+# Keep the record for plots
+set handle [open [file join [bench::folder] codes.txt] w]
+puts $handle "# time_s input_v code ideal_code, input at the fitted aperture"
+foreach sample $samples {
+    lassign $sample time code
+    set input [vin [expr {$time + $aperture}]]
+    puts $handle [format "%.6e %.6f %d %d" $time $input $code [measure::ideal_code $input]]
+}
+close $handle
+
 bench::figure code_error_lsb $worst
 bench::figure aperture_ns [expr {$aperture * 1e9}]

@@ -58,8 +58,8 @@ proc rail {name} {
 set inputs {}
 foreach name $comparators {
     set half [format %.6g [expr {[threshold $name] / 2}]]
-    append inputs "vthp_$name ramp_p thp_$name $half\nrp_$name thp_$name hp_$name 100\ncp_$name hp_$name 0 8f\n"
-    append inputs "vthn_$name thn_$name ramp_n $half\nrn_$name thn_$name hn_$name 100\ncn_$name hn_$name 0 8f\n"
+    append inputs "vthp_$name thp_$name ramp_p $half\nrp_$name thp_$name hp_$name 100\ncp_$name hp_$name 0 8f\n"
+    append inputs "vthn_$name ramp_n thn_$name $half\nrn_$name thn_$name hn_$name 100\ncn_$name hn_$name 0 8f\n"
 }
 
 set taps {}
@@ -175,7 +175,11 @@ dict for {name decisions} [ramp_decisions $session $comparators ramp $vdd] {
     dict set edges $name [expr {[threshold $name] + [measure::transition $ramps(ramp) $decisions]}]
 }
 trim::compare_guard $guard [trim::guard $session xdetector]
+set usage [bench::send $session "rusage totaltime"]
 bench::close_session $session
+if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $usage -> seconds]} {
+    bench::figure cpu_s $seconds
+}
 
 # Figures
 set group_offsets {}

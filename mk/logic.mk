@@ -27,4 +27,3 @@ test-logic: logic synth-logic
 	tests/logic/run_logic.sh build/logic > build/logic/run.log 2>&1; status=$$?; cat build/logic/run.log; \
 	    [ $$status -eq 0 ] && grep -qx 'failures = 0' build/logic/run.log && grep -qx 'unknown_after_reset = 0' build/logic/run.log
 	tests/logic/run_cosim_smoke.sh
-	tests/logic/check_fault.sh

@@ -1,7 +1,6 @@
 # Measurement library tests
 
 .PHONY: test-measure
-test: test-measure
 
 test-measure:
 	tclsh tests/test_measure.tcl

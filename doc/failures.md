@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the sources.
+
+## Hold never fell at the slow corner
+
+The first clock buffer delayed the falling edge of hold by six long-channel stages after the rising CLK edge, about 1.1 ns at typical. The track phase is only 1 ns, so hold fell after the next sampling edge at typical and never fell at slow, and the latches were never reset. The long delay now has two stages, which puts the falling edge of hold 0.67 ns after capture at typical, 0.50 ns at fast and 1.01 ns at slow, with the latches in reset for 0.59 ns at slow (clock_dev deck, schematic).
+
+## d_cosim runs only the first analysis of a process
+
+The convert bench first trimmed and recorded in one ngspice process, with `reset` between transients. The logic in d_cosim hung on the transient after a `reset`, and without a `reset` it kept its outputs at 0. An `op` or an `option temp` before the first transient also left the outputs at 0. The bench now runs the untrimmed ramp, the confirming ramp and the record as three processes, each with one transient. The trim temperature is set by a `.temp 27` line after the kit header, and every process draws the same die from the header's seed. The guard compares the boundary preamps' outputs at 1.2 V and 27 C after the confirming ramp with those after the record, so a different die fails the run.
+
+## Icarus ports wider than 32 bits
+
+The d_cosim wrapper first had one 41-bit input vector. Through the Icarus shim a 33-bit port came through corrupted and a 41-bit port crashed ngspice. The wrapper now takes two input ports (bits 40 to 32 and 31 to 0) in the same bit order, which the cosimulation smoke test checks with codes that would read differently if the bits were reversed.
+
+## Comparator thresholds of the wrong sign
+
+In the first transitions bench the series source that sets each comparator's threshold was connected the wrong way round, so every comparator sat at the negative of its threshold and no boundary found a transition in its ramp. The sources now add half the threshold to the positive input and subtract it from the negative one.
+
+## Measures lost between plots
+
+The detector deck computed its targets from measures of the DC sweep, and ngspice dropped those vectors when the transient made a new plot, so every later `alterparam` was empty. The deck now keeps such values in control-language variables.
+
+## Group preamp gain at slow
+
+With a plain diode-connected bias master the tail current fell 26% at 1.08 V, the output common mode fell with it, and the group preamp gain at slow was 2.27 against its 2.5 budget. The bias cell is now a resistor-referenced peaking mirror, which holds the gain at 2.52 at slow (preamp_tran deck, schematic).
+
+## Solver settings
+
+Gear integration with reltol=1e-4 made the detector deck 1.5 times slower than ngspice's defaults, and the delays agreed within 3 ps. The benches use ngspice's default integration and tolerances.
