@@ -28,7 +28,7 @@ proc deck {gate} {
         lappend measures "meas tran i_$source avg i($source) from=$start to=$stop"
     }
     return "* Aurgate power bench
-[bench::includes]
+[bench::includes aurgate]
 .include $stdcells
 .include $logic_cells
 .options noinit
@@ -41,7 +41,8 @@ proc deck {gate} {
 
 [converter::pins $gate]
 
-[converter::circuit aurgate_logic_cells]
+xmacro inp inn refp refn clk [trim::pins] gate_en rst_n d0 d1 d2 d3 d4 ovr b8 b16 b24
++ vdda vddc vddl vddd 0 aurgate
 [converter::control {i(vdda) i(vddc) i(vddl) i(vddd) i(vrefp) i(vrefn)} "tran 20p $stop 0 50p\n[join $measures \n]"]
 .end
 "
@@ -61,8 +62,9 @@ proc powers {output} {
 }
 
 bench::say "gated, then with every group clocked, at $vdd V"
-set gated [powers [bench::run gated [deck vsup]]]
-set defeated [powers [bench::run defeated [deck 0]]]
+lassign [bench::run_all [list gated [deck vsup] defeated [deck 0]]] gated defeated
+set gated [powers $gated]
+set defeated [powers $defeated]
 
 bench::figure power_mw [dict get $gated total]
 foreach {source volts} $supplies {

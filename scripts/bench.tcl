@@ -44,27 +44,39 @@ proc bench::folder {} {
 
 # Run one deck and return its log, failing on any simulator error
 proc bench::run {name text} {
-    set deck [file join [folder] $name.sp]
+    return [lindex [run_all [list $name $text]] 0]
+}
+
+# Run several decks at once, one ngspice process each, and return their logs in order
+proc bench::run_all {decks} {
+    set runs {}
+    foreach {name text} $decks {
+        set deck [file join [folder] $name.sp]
+        set handle [open $deck w]
+        puts $handle $text
+        close $handle
+        say "running $name"
+        lappend runs $name [open "|ngspice -b $deck >& [file join [folder] $name.log]" w]
+    }
+    set logs {}
+    foreach {name pipe} $runs {
+        set status [catch {close $pipe} message]
+        lappend logs [check_log $name $status $message]
+    }
+    return $logs
+}
+
+# Read a finished run's log, failing on any simulator error
+proc bench::check_log {name status message} {
+    variable failures
     set log [file join [folder] $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    say "running $name"
-    set status [catch {exec ngspice -b $deck >& $log} message]
     if {![file exists $log]} {
         error "ngspice left no log for $name: $message"
     }
     set handle [open $log]
     set output [read $handle]
     close $handle
-    foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal)\b}
-        {(?i)timestep too small}
-        {simulation\(s\) aborted}
-        {(?m)^\s*Warning: .*singular}
-        {no such command}
-        {(?m)^Too (few|many) parameters}
-    } {
+    foreach pattern $failures {
         if {[regexp -- $pattern $output line]} {
             error "ngspice run $name failed ($line); see $log"
         }

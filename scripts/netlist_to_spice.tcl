@@ -361,6 +361,14 @@ foreach name [lsort -unique $escaped_names] {
 }
 
 # Expand the module ports into bits
+dict for {name direction} $directions {
+    if {$name ni $header_ports} {
+        fail "$direction $name is not in the port list of $module_name"
+    }
+}
+if {[llength [lsort -unique $header_ports]] != [llength $header_ports]} {
+    fail "the port list of $module_name names a port twice"
+}
 set port_bits [dict create]
 foreach name $header_ports {
     if {![dict exists $directions $name]} {

@@ -36,14 +36,16 @@ opt_clean -purge
 setundef -zero
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 
-# Remove aliases before writing
+# Replace port aliases by buffers
 flatten
 opt_clean -purge
 splitnets -ports
 insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
-setattr -mod -unset keep
 check -assert
+
+# Check that only kit cells remain
+select -assert-none t:\$*
 stat -liberty $liberty
 
 write_verilog -noattr -noexpr -nohex -nodec $output

@@ -14,26 +14,26 @@ C {opin.sym} -400 -250 0 0 {name=p5 lab=OP}
 C {opin.sym} -400 -220 0 0 {name=p6 lab=ON}
 C {iopin.sym} -400 -190 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=VSS}
-T {v(OP) - v(ON) follows (HP - HN) - (TAPP - TAPN). The input wells are tied to VDDA, so the reverse body bias keeps a pair whose gates sit near 0.05 V saturated with its drains at 0.33 V} -400 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MA1 l=0.15u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {v(OP) - v(ON) follows (HP - HN) - (TAPP - TAPN). The input wells are tied to VDDA, so the reverse body bias keeps a pair whose gates sit near 0.05 V saturated with its drains at 0.38 V} -400 -110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MA1 l=0.3u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l0 lab=sa}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=HP}
 C {lab_pin.sym} 220 -270 0 1 {name=l2 lab=ON}
 C {lab_pin.sym} 220 -300 0 1 {name=l3 lab=VDDA}
-T {5.4 um2 for 2 mV offset, wide and short for gm/Id near 20} 260 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MA2 l=0.15u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5.4 um2 for 2 mV offset, 0.3 um long to keep overlap and Miller capacitance off the hold node} 260 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MA2 l=0.3u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 1 {name=l4 lab=sa}
 C {lab_pin.sym} 540 -300 0 0 {name=l5 lab=TAPP}
 C {lab_pin.sym} 580 -270 0 1 {name=l6 lab=OP}
 C {lab_pin.sym} 580 -300 0 1 {name=l7 lab=VDDA}
 T {pair A, matched to MA1} 620 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MB1 l=0.15u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MB1 l=0.3u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -330 0 1 {name=l8 lab=sb}
 C {lab_pin.sym} 900 -300 0 0 {name=l9 lab=HN}
 C {lab_pin.sym} 940 -270 0 1 {name=l10 lab=OP}
 C {lab_pin.sym} 940 -300 0 1 {name=l11 lab=VDDA}
 T {pair B, matched to MA1} 980 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MB2 l=0.15u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MB2 l=0.3u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l12 lab=sb}
 C {lab_pin.sym} 1260 -300 0 0 {name=l13 lab=TAPN}
 C {lab_pin.sym} 1300 -270 0 1 {name=l14 lab=ON}
@@ -51,11 +51,11 @@ C {lab_pin.sym} 180 -140 0 0 {name=l21 lab=PBIAS}
 C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=sb}
 C {lab_pin.sym} 220 -140 0 1 {name=l23 lab=VDDA}
 T {tail B} 260 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -140 0 0 {name=RLP w=1.25u l=31.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 -140 0 0 {name=RLP w=1.25u l=36.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -170 0 0 {name=l24 lab=OP}
 C {lab_pin.sym} 560 -110 0 0 {name=l25 lab=VSS}
-T {6.7 kohm, 0.33 V common mode at 50 uA, wide for matching} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 -140 0 0 {name=RLN w=1.25u l=31.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {7.7 kohm, 0.38 V common mode at 50 uA, wide for matching} 620 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 920 -140 0 0 {name=RLN w=1.25u l=36.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 -170 0 0 {name=l26 lab=ON}
 C {lab_pin.sym} 920 -110 0 0 {name=l27 lab=VSS}
 T {load, matched to RLP} 980 -100 0 0 0.2 0.2 {}

@@ -4,6 +4,8 @@
 set root [file normalize [file join [file dirname [info script]] ../..]]
 set out $root/build/logic/cells_test
 set cells_spice $root/build/logic/aurgate_logic_cells.spice
+if {[llength $argv] >= 1} { set cells_spice [file normalize [lindex $argv 0]] }
+if {[llength $argv] >= 2} { set out [file normalize [lindex $argv 1]] }
 set cosim_vvp $root/build/logic/aurgate_logic_cosim.vvp
 set cosim_spice $root/spice/logic_cosim.spice
 set vdd 1.2
@@ -123,16 +125,11 @@ foreach name $input_names {
 }
 
 set sample_count [llength $samples]
-set stop_time [expr {[capture_time $sample_count] + 2.0}]
-for {set index 0} {$index <= $sample_count + 1} {incr index} {
+set stop_time [expr {[capture_time $sample_count] + 1.6}]
+for {set index 0} {$index <= $sample_count} {incr index} {
     set capture [capture_time $index]
-    if {$capture + 1.0 < $stop_time} {
-        add_pulse capture $capture [expr {$capture + 1.0}]
-    }
-    set strobe [expr {$capture - $strobe_lead}]
-    if {$strobe + 2.0 < $stop_time} {
-        add_pulse strobe $strobe [expr {$strobe + 2.0}]
-    }
+    add_pulse capture $capture [expr {$capture + 1.0}]
+    add_pulse strobe [expr {$capture - $strobe_lead}] [expr {$capture - $strobe_lead + 2.0}]
 }
 add_pulse rst_n 1.0 [expr {$stop_time + 1.0}]
 
@@ -162,10 +159,24 @@ proc pwl_of {intervals} {
     set points [list 0 0]
     foreach interval [lsort -real -index 0 $intervals] {
         lassign $interval start stop
-        lappend points ${start}n 0 [expr {$start + $edge}]n $vdd
-        lappend points ${stop}n $vdd [expr {$stop + $edge}]n 0
+        lappend points [format %.3fn $start] 0 [format %.3fn [expr {$start + $edge}]] $vdd
+        lappend points [format %.3fn $stop] $vdd [format %.3fn [expr {$stop + $edge}]] 0
     }
     return "pwl([join $points { }])"
+}
+
+proc wrap {line} {
+    set lines {}
+    while {[string length $line] > 100} {
+        set cut [string last " " $line 100]
+        if {$cut <= 1} {
+            break
+        }
+        lappend lines [string range $line 0 [expr {$cut - 1}]]
+        set line "+[string range $line $cut end]"
+    }
+    lappend lines $line
+    return [join $lines \n]
 }
 
 # Write the deck
@@ -194,7 +205,7 @@ lappend deck "vddd_rtl vddd_rtl 0 {vdd}"
 lappend deck ""
 lappend deck "* Inputs through 100 ohm"
 foreach name $input_names {
-    lappend deck "v$name ${name}_source 0 [pwl_of [dict get $pulses $name]]"
+    lappend deck [wrap "v$name ${name}_source 0 [pwl_of [dict get $pulses $name]]"]
     lappend deck "r$name ${name}_source $name 100"
 }
 lappend deck ""
@@ -208,8 +219,8 @@ foreach name $port_list {
         lappend rtl_ports rtl_$name
     }
 }
-lappend deck "xcells $cell_ports aurgate_logic_cells"
-lappend deck "xrtl [concat $rtl_ports vddd_rtl 0] logic_cosim"
+lappend deck [wrap "xcells $cell_ports aurgate_logic_cells"]
+lappend deck [wrap "xrtl [concat $rtl_ports vddd_rtl 0] logic_cosim"]
 lappend deck ""
 lappend deck "* Weigh the outputs into one word"
 foreach prefix {{} rtl_} {
@@ -217,15 +228,16 @@ foreach prefix {{} rtl_} {
     foreach name {d0 d1 d2 d3 d4 ovr b8 b16 b24} weight {1 2 4 8 16 32 64 128 256} {
         lappend terms "$weight * (v($prefix$name) > {vdd/2})"
     }
-    lappend deck "b${prefix}word ${prefix}word 0 v = [join $terms { + }]"
+    lappend deck [wrap "b${prefix}word ${prefix}word 0 v = [join $terms { + }]"]
 }
 lappend deck ""
 lappend deck ".control"
 lappend deck "set num_threads=1"
+lappend deck "set noinit"
 lappend deck "save word rtl_word i(vddd)"
 lappend deck "tran 5p ${stop_time}n"
 lappend deck "let vddd_current = -1e9"
-lappend deck "meas tran vddd_current avg i(vddd) from=1n to=${stop_time}n"
+lappend deck "meas tran vddd_current avg i(vddd) from=${first_capture}n to=[capture_time $sample_count]n"
 lappend deck "echo \"result current \$&vddd_current\""
 
 # Read each word mid-cycle after the second capture edge of its sample
