@@ -25,43 +25,43 @@ C {lab_pin.sym} 540 -300 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 580 -270 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 580 -300 0 1 {name=l7 lab=VSS}
 T {clock inverter} 620 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MT l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -330 0 1 {name=l8 lab=VDDL}
 C {lab_pin.sym} 900 -300 0 0 {name=l9 lab=clkb}
 C {lab_pin.sym} 940 -270 0 1 {name=l10 lab=x}
 C {lab_pin.sym} 940 -300 0 1 {name=l11 lab=VDDL}
-T {reset switch and tail, 2x the pair for fast regeneration} 980 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=M1 l=0.4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset switch and tail, wide for fast regeneration} 980 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=M1 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l12 lab=x}
 C {lab_pin.sym} 1260 -300 0 0 {name=l13 lab=OP}
 C {lab_pin.sym} 1300 -270 0 1 {name=l14 lab=dn}
 C {lab_pin.sym} 1300 -300 0 1 {name=l15 lab=x}
-T {transfer pair, 0.8 um2 each for 3.5 mV sigma} 1340 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=M2 l=0.4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transfer pair, 1.6 um2 each for 2.5 mV sigma} 1340 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=M2 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -330 0 1 {name=l16 lab=x}
 C {lab_pin.sym} 1620 -300 0 0 {name=l17 lab=ON}
 C {lab_pin.sym} 1660 -270 0 1 {name=l18 lab=dp}
 C {lab_pin.sym} 1660 -300 0 1 {name=l19 lab=x}
 T {transfer pair, matched to M1} 1700 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -140 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -140 0 0 {name=M3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l20 lab=dn}
 C {lab_pin.sym} 180 -140 0 0 {name=l21 lab=yp}
 C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=yn}
 C {lab_pin.sym} 220 -140 0 1 {name=l23 lab=VDDL}
-T {PMOS half of the flip-flop, cuts the losing side} 260 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS half of the flip-flop, twice minimum length for matching} 260 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -170 0 1 {name=l24 lab=dp}
 C {lab_pin.sym} 540 -140 0 0 {name=l25 lab=yn}
 C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=yp}
 C {lab_pin.sym} 580 -140 0 1 {name=l27 lab=VDDL}
 T {PMOS half of the flip-flop} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -170 0 1 {name=l28 lab=yn}
 C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=yp}
 C {lab_pin.sym} 940 -110 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 940 -140 0 1 {name=l31 lab=VSS}
-T {NMOS flip-flop, minimum length for speed} 980 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS flip-flop, its mismatch adds to the offset, so not minimum} 980 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=M6 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -170 0 1 {name=l32 lab=yp}
 C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=yn}
 C {lab_pin.sym} 1300 -110 0 1 {name=l34 lab=VSS}
