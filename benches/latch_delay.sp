@@ -1,4 +1,4 @@
-latch delay against overdrive
+* Latch delay against overdrive
 xdut op on clk outp outn vddl 0 latch
 vddl vddl 0 {vdd}
 vop op 0 {0.3 + od/2}

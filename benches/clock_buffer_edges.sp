@@ -1,4 +1,4 @@
-clock buffer edges
+* Clock buffer edges with the track-and-hold as load
 xdut clk track trackb hold capture strobe vddc 0 clock_buffer
 vddc vddc 0 {vdd}
 .csparam vhalf={vdd/2}

@@ -1,4 +1,4 @@
-* track-and-hold settling with its preamp load
+* Track-and-hold settling after a 0.4 V step, with its preamp load
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 vtl tl 0 0
@@ -10,8 +10,8 @@ rrefn refn_s refn 2
 vclk clk_s 0 pulse({vdd} 0 1n 50p 50p 2.95n 4n)
 rclk clk_s clk 50
 .param step=0.4
-vp inp_s 0 pwl(0 {0.2+step/4} 4n {0.2+step/4} 4.05n {0.2+step/4})
-vn inn_s 0 pwl(0 {0.2-step/4} 4n {0.2-step/4} 4.05n {0.2-step/4})
+vp inp_s 0 pwl(0 {0.2-step/4} 4n {0.2-step/4} 4.05n {0.2+step/4})
+vn inn_s 0 pwl(0 {0.2+step/4} 4n {0.2+step/4} 4.05n {0.2-step/4})
 rinp inp_s inp 50
 rinn inn_s inn 50
 xclock clk track trackb hold capture strobe vddc 0 clock_buffer
@@ -58,8 +58,7 @@ tran 20p 8n
 meas tran t_open when v(track)=$&vhalf fall=2
 meas tran vp_held find v(hp) at=5.5n
 meas tran vn_held find v(hn) at=5.5n
-let step_v = 0.4
-let err_mv = 1000*((vp_held - vn_held) - step_v)
-print err_mv t_open
+let held_mv = 1000*(vp_held - vn_held)
+print held_mv t_open
 .endc
 .end
