@@ -18,7 +18,7 @@ First review
    * - R1
      - On a 61 MHz full-scale sine a boundary preamp of 150 to 350 ps, clocked 0.10 ns after hold, lags the held input by 9 to 24 mV, so a falling sample 0.7 to 1.5 LSB below a boundary selects the upper group and reads 1 to 2 LSB high.
      - high
-     - Boundary preamps of their own with a time constant of 120 ps or less at slow (95 ps small-signal, 111 ps step, preamp_tran deck), clocked when hold rises 0.30 ns after the switches open at typical and 0.43 ns at slow (clock_dev deck).
+     - Boundary preamps of their own with a time constant of 120 ps or less at slow (95 ps small-signal, 111 ps step, preamp_tran deck), clocked when hold rises 0.28 ns after the switches open at typical and 0.41 ns at slow (clock_buffer_edges deck).
      - ``convert`` with sine = 1 at every corner (row conversion). The ``detector`` bench holds the input 2 mV past each transition and also slews it into the sampling instant at the sine's peak slope from both sides. A ramp case with falling samples 0.5 to 1.5 LSB below each boundary is not built yet (pending key ``falling_boundary_case``).
    * - R2
      - The group preamp cannot reach 150 ps at 100 uA with the input area that a 2.0 mV offset needs.
@@ -28,7 +28,7 @@ First review
    * - R3
      - A NAND output latch reads both outputs high in reset, and a boundary undecided at capture selects a stale group, up to 8 LSB off.
      - medium
-     - No output latch. The logic captures the raw dual-rail outputs, which stay valid until hold falls 0.50 ns or more after capture at every corner (clock_dev deck). A boundary undecided at capture gives that boundary's code.
+     - No output latch. The logic captures the raw dual-rail outputs, which stay valid until hold falls 0.50 ns or more after capture at every corner (clock_buffer_edges deck). A boundary undecided at capture gives that boundary's code.
      - Logic bench cases with both rails of a boundary low and stale data in another group (row logic_bench). ``convert`` at fast (row conversion). Hold slack of the flow is not built yet (pending rows flow).
    * - R4
      - At 6.1 LSB/ns a fixed 0.25 ns aperture delay is 1.5 LSB, and a 50 ohm reference source moves threshold 31 by 1.5 LSB.
@@ -83,7 +83,7 @@ These cases came from a second reading of the plan, without simulation.
    * - C1
      - An input a few microvolts below threshold 8 makes the boundary decide late (b8n at 2.8 ns). Group 0 is clocked too late to decide by capture, and with b8n high at capture the logic reads group 0 as all zeros, code 0 instead of 7.
      - high
-     - The clock buffer gives a strobe edge about 1 ns after the switches open (0.97 ns typical, 1.43 ns slow, 0.74 ns fast, clock_dev deck). The logic registers the boundary rails on it, and a boundary undecided at the strobe gives that boundary's code.
+     - The clock buffer gives a strobe edge about 1 ns after the switches open (0.96 ns typical, 1.41 ns slow, 0.73 ns fast, clock_buffer_edges deck). The logic registers the boundary rails on it, and a boundary undecided at the strobe gives that boundary's code.
      - Logic bench cases for each boundary decided late on both sides (row logic_bench).
    * - C2
      - Only D and OVR leave the macro, so a tester cannot see a boundary comparator whose transition lies above the repeated group comparator's, and cannot trim it.

@@ -58,13 +58,13 @@ C {lab_pin.sym} 940 -170 0 1 {name=l28 lab=track}
 C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=a3}
 C {lab_pin.sym} 940 -110 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 940 -140 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MB1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MB1P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -170 0 1 {name=l32 lab=VDDC}
 C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=CLK}
 C {lab_pin.sym} 1300 -110 0 1 {name=l34 lab=b1}
 C {lab_pin.sym} 1300 -140 0 1 {name=l35 lab=VDDC}
-T {one stage fewer than track, wider to keep pace} 1340 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -140 0 0 {name=MB1N l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one stage fewer than track, so small to wait for it} 1340 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -140 0 0 {name=MB1N l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -170 0 1 {name=l36 lab=b1}
 C {lab_pin.sym} 1620 -140 0 0 {name=l37 lab=CLK}
 C {lab_pin.sym} 1660 -110 0 1 {name=l38 lab=VSS}

@@ -4,7 +4,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Hold never fell at the slow corner
 
-The first clock buffer delayed the falling edge of hold by six long-channel stages after the rising CLK edge, about 1.1 ns at typical. The track phase is only 1 ns, so hold fell after the next sampling edge at typical and never fell at slow, and the latches were never reset. The long delay now has two stages, which puts the falling edge of hold 0.67 ns after capture at typical, 0.50 ns at fast and 1.01 ns at slow, with the latches in reset for 0.59 ns at slow (clock_dev deck, schematic).
+The first clock buffer delayed the falling edge of hold by six long-channel stages after the rising CLK edge, about 1.1 ns at typical. The track phase is only 1 ns, so hold fell after the next sampling edge at typical and never fell at slow, and the latches were never reset. The long delay now has two stages, which puts the falling edge of hold 0.67 ns after capture at typical, 0.50 ns at fast and 1.01 ns at slow, with the latches in reset for 0.59 ns at slow (clock_buffer_edges deck, schematic).
 
 ## d_cosim runs only the first analysis of a process
 
