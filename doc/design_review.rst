@@ -18,13 +18,13 @@ First review
    * - R1
      - On a 61 MHz full-scale sine a boundary preamp of 150 to 350 ps, clocked 0.10 ns after hold, lags the held input by 9 to 24 mV, so a falling sample 0.7 to 1.5 LSB below a boundary selects the upper group and reads 1 to 2 LSB high.
      - high
-     - Boundary preamps of their own with a time constant of 120 ps or less at slow (95 ps small-signal, 111 ps step, preamp_tran deck), clocked when hold rises 0.28 ns after the switches open at typical and 0.41 ns at slow (clock_buffer_edges deck).
+     - Boundary preamps of their own with a time constant of 120 ps or less at slow (95 ps small-signal and 111 ps for a step at slow, preamp_tran deck), clocked when hold rises 0.28 ns after the switches open at typical and 0.41 ns at slow (clock_buffer_edges deck).
      - ``convert`` with sine = 1 at every corner (row conversion). The ``detector`` bench holds the input 2 mV past each transition and also slews it into the sampling instant at the sine's peak slope from both sides. A ramp case with falling samples 0.5 to 1.5 LSB below each boundary is not built yet (pending key ``falling_boundary_case``).
    * - R2
      - The group preamp cannot reach 150 ps at 100 uA with the input area that a 2.0 mV offset needs.
      - medium
      - Budget of 350 ps or less at slow, settled to 3% when the group latches fire.
-     - ``benches/preamp_tran.sp`` gives gain and time constant at typical and slow (298 ps and 332 ps, schematic). It is a design deck, not a sign-off row.
+     - ``benches/preamp_tran.sp`` gives gain and time constant at typical and slow: 270 ps and 288 ps for a step, 217 ps and 228 ps small-signal, gain 2.41 and 2.24 (schematic). The gain misses its 2.5 budget at slow, because the input devices were lengthened to 0.3 um to cut their Miller capacitance on the hold node (doc/failures.md). It is a design deck, not a sign-off row.
    * - R3
      - A NAND output latch reads both outputs high in reset, and a boundary undecided at capture selects a stale group, up to 8 LSB off.
      - medium

@@ -29,3 +29,7 @@ With a plain diode-connected bias master the tail current fell 26% at 1.08 V, th
 ## Solver settings
 
 Gear integration with reltol=1e-4 made the detector deck 1.5 times slower than ngspice's defaults, and the delays agreed within 3 ps. The benches use ngspice's default integration and tolerances.
+
+## Hold node settling with 35 preamp loads
+
+The converter's sine record at typical had two samples 2 LSB off, each after a step of more than 0.4 V between samples. The track_hold_step deck showed the held value 14 mV short of a 0.4 V step, against 4 mV of static error. The group preamps' input devices were 36 um wide and 0.15 um long, and their overlap capacitance, multiplied by the preamp gain, loaded the hold node with about 4 pF behind the 50 ohm source. The input devices are now 18 um by 0.3 um, the same area and so the same offset, the switches are 80 um wide, and the hold MIM capacitor is gone, since the preamp gates hold the sample. The step error is now 6 mV at typical. The price is preamp gain, 2.24 at slow against a budget of 2.5, partly won back with a 15% larger load resistor.
