@@ -92,6 +92,8 @@ option noinit
 save v(hp) v(hn) v(hold) v(gclk) v(track) v(xslice.opl) v(xslice.onl) v(xslice.oph) v(xslice.onh)
 
 * transitions of the slice's own comparators, from the preamp balance
+* The held input is read just before hold rises, after the preamp loads have pulled it
+* and before the latches kick back.
 dc vdm -0.17 -0.13 0.05m
 meas dc t_low when v(xslice.opl)=v(xslice.onl)
 set edge_low = "$&t_low"
@@ -103,8 +105,9 @@ set edge_high = "$&t_high"
 reset
 tran 20p 8n
 meas tran t_open when v(track)=$&vhalf fall=2
+meas tran t_hold when v(hold)=$&vhalf rise=1 td=4.5n
 set opening = "$&t_open"
-let t_settled = t_open + 0.3n
+let t_settled = t_hold - 20p
 set settled = "$&t_settled"
 alterparam topen=$opening
 
@@ -123,13 +126,16 @@ foreach side 1 -1
     alterparam shift=0
     reset
     tran 20p 8n
-    meas tran first_p find v(hp) at=$settled
-    meas tran first_n find v(hn) at=$settled
-    let move = $goal - (first_p - first_n)
-    set shift = "$&move"
-    alterparam shift=$shift
-    reset
-    tran 20p 8n
+    set shift = "0"
+    foreach pass 1 2
+      meas tran first_p find v(hp) at=$settled
+      meas tran first_n find v(hn) at=$settled
+      let move = $shift + $goal - (first_p - first_n)
+      set shift = "$&move"
+      alterparam shift=$shift
+      reset
+      tran 20p 8n
+    end
     meas tran held_p find v(hp) at=$settled
     meas tran held_n find v(hn) at=$settled
     let overdrive_mv = 1000 * abs(held_p - held_n - $edge)

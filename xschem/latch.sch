@@ -13,13 +13,13 @@ C {opin.sym} -400 -280 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -250 0 0 {name=p5 lab=VDDL}
 C {iopin.sym} -400 -220 0 0 {name=p6 lab=VSS}
 T {Latched comparator: PMOS transfer pair into an NMOS flip-flop, pre-discharged low while clk is low} -400 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l0 lab=VDDL}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 220 -270 0 1 {name=l2 lab=clkb}
 C {lab_pin.sym} 220 -300 0 1 {name=l3 lab=VDDL}
-T {clock inverter, one gate load on the range gate} 260 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock inverter, sized for a 40 ps edge on the tail and resets} 260 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 1 {name=l4 lab=clkb}
 C {lab_pin.sym} 540 -300 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 580 -270 0 1 {name=l6 lab=VSS}
