@@ -9,7 +9,7 @@ set vdd [bench::setting vdd]
 set temp [bench::setting temp]
 set lead 2
 set tail 3
-set ramp_steps 49
+set ramp_steps 65
 set ramp_spacing 0.5e-3
 
 # Thirty-five comparators, each on its own input

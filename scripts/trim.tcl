@@ -7,7 +7,7 @@ namespace eval trim {
     variable lead 2
     variable tail 3
     # A coarse ramp finds the untrimmed transition, a fine one confirms the trimmed one
-    variable passes {coarse {steps 13 spacing 2e-3} fine {steps 13 spacing 1e-3}}
+    variable passes {coarse {steps 21 spacing 2e-3} fine {steps 13 spacing 1e-3}}
     # Threshold shift per trim code, from the trim_range deck at typical
     variable step_mv 2.37
     # Offset-binary zero, the word applied before trim

@@ -43,13 +43,13 @@ check "staircase has two points a step" {[llength $points] == 10}
 
 # Trim ramps straddle each boundary symmetrically
 set coarse [trim::offsets coarse]
-check "coarse ramp has 13 steps" {[llength $coarse] == 13}
-check "coarse ramp is centred" {[near [lindex $coarse 6] 0.0]}
-check "coarse ramp spans 24 mV" {[near [expr {[lindex $coarse end] - [lindex $coarse 0]}] 24e-3 1e-15]}
+check "coarse ramp has 21 steps" {[llength $coarse] == 21}
+check "coarse ramp is centred" {[near [lindex $coarse 10] 0.0]}
+check "coarse ramp spans 40 mV" {[near [expr {[lindex $coarse end] - [lindex $coarse 0]}] 40e-3 1e-15]}
 check "fine ramp step is 1 mV" {[near [expr {[lindex [trim::offsets fine] 1] - [lindex [trim::offsets fine] 0]}] 1e-3 1e-15]}
 check "boundary 8 is 8 LSB below zero" {[near [trim::threshold 8] -0.15]}
 check "boundary 24 is 8 LSB above zero" {[near [trim::threshold 24] 0.15]}
-check "ramp around boundary 16 starts 12 mV low" {[near [lindex [trim::ramp 16 coarse] 0] -12e-3 1e-15]}
+check "ramp around boundary 16 starts 20 mV low" {[near [lindex [trim::ramp 16 coarse] 0] -20e-3 1e-15]}
 
 # Whole-converter staircase: lead, three ramps, tail
 set values [trim::staircase fine]
@@ -73,7 +73,7 @@ check "transition between steps 6 and 7 of the fine ramp" {[near [trim::edge_off
 set decisions {0 0 1 1 1 1 1 1 1 1 1 1 1}
 check "low transition reads negative" {[near [trim::edge_offset 8 fine $decisions] -4.5 1e-9]}
 check "a record with no one gives no offset" {[trim::edge_offset 8 fine [lrepeat 13 0]] eq ""}
-check "a record with no zero gives no offset" {[trim::edge_offset 8 coarse [lrepeat 13 1]] eq ""}
+check "a record with no zero gives no offset" {[trim::edge_offset 8 coarse [lrepeat 21 1]] eq ""}
 
 # Guard: a move under 10 uV passes, over it fails, in either direction
 proc bench::figure {name value} {}

@@ -6,7 +6,7 @@ Every bench feeds the circuit from real source impedances with real edges. The i
 
 The whole converter runs with the logic in d_cosim. The bench runs three ngspice processes, because d_cosim runs only the first analysis of a process.
 
-1. The untrimmed ramp, at 1.2 V and 27 C with every trim word at code 4: 13 steps of 2 mV across each boundary threshold in turn. The transition of each boundary is read at the B pins, and the trim code is computed from the nominal step of 2.37 mV a code.
+1. The untrimmed ramp, at 1.2 V and 27 C with every trim word at code 4: 21 steps of 2 mV across each boundary threshold in turn. The transition of each boundary is read at the B pins, and the trim code is computed from the nominal step of 2.37 mV a code.
 2. The confirming ramp with the computed codes: 13 steps of 1 mV across each threshold. The boundary preamps' outputs with the input held at each threshold are then taken at 1.2 V and 27 C.
 3. The record at the corner: the 128-sample ramp from -0.31 V to +0.31 V (sine = 0), or 64 samples of the 999/4096 full-scale sine at 60.97 MHz (sine = 1). The boundary preamps' outputs are then taken again at 1.2 V and 27 C, and the run fails if one moved by more than 10 uV.
 
@@ -14,7 +14,7 @@ A sample's code is read 9 ns after its sampling edge, two capture edges later. T
 
 ## transitions
 
-The ladder, the bias, the clock buffer (with the track-and-hold as its load), the detector and the four comparator groups run in one ngspice process, with every group clocked. Each of the 35 comparators has its own input through 100 ohm into 8 fF, the track-and-hold's source impedance and its share of the hold capacitance, offset by its own threshold from a common ramp. The bench trims at 1.2 V and 27 C as convert does, but reads the boundary rails directly, and then ramps every comparator at once by 49 steps of 0.5 mV at the corner. A decision is read at the capture edge of each cycle.
+The ladder, the bias, the clock buffer (with the track-and-hold as its load), the detector and the four comparator groups run in one ngspice process, with every group clocked. Each of the 35 comparators has its own input through 100 ohm into 8 fF, the track-and-hold's source impedance and its share of the hold capacitance, offset by its own threshold from a common ramp. The bench trims at 1.2 V and 27 C as convert does, but reads the boundary rails directly, and then ramps every comparator at once by 65 steps of 0.5 mV at the corner. A decision is read at the capture edge of each cycle.
 
 Code edges follow the encoder's rule, the lower of the boundary comparator's and the repeated group comparator's transition at thresholds 8, 16 and 24. DNL uses the endpoint LSB of edges 1 and 31. The bench prints dnl_lsb twice (largest and smallest), missing_codes, boundary_offset_mv for each boundary after trim, untrimmed_offset_rms_mv (the three boundaries at code 4) and comparator_sigma_mv (the 32 group comparators).
 
