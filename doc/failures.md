@@ -33,3 +33,11 @@ Gear integration with reltol=1e-4 made the detector deck 1.5 times slower than n
 ## Hold node settling with 35 preamp loads
 
 The converter's sine record at typical had two samples 2 LSB off, each after a step of more than 0.4 V between samples. The track_hold_step deck showed the held value 14 mV short of a 0.4 V step, against 4 mV of static error. The group preamps' input devices were 36 um wide and 0.15 um long, and their overlap capacitance, multiplied by the preamp gain, loaded the hold node with about 4 pF behind the 50 ohm source. The input devices are now 18 um by 0.3 um, the same area and so the same offset, the switches are 80 um wide, and the hold MIM capacitor is gone, since the preamp gates hold the sample. The step error is now 6 mV at typical. The price is preamp gain, 2.24 at slow against a budget of 2.5, partly won back with a 15% larger load resistor.
+
+## Held input moves after the switches open
+
+With the input slewing into the sampling instant at 0.115 V/ns, the detector bench at slow gave no group clock in one case. The held differential input kept moving for about 0.5 ns after the switches opened, by 7 mV in the direction of the slew, because the 35 preamps' tail nodes were still following the input and pulled the gates through their gate-source capacitance. The bench had set the 2 mV overdrive on the value 0.15 ns after opening, so the latch saw the input 1 mV on the other side of its transition. The bench now sets the overdrive on the held value just before hold rises, which is what the boundary latches decide on. The drift itself remains. It acts as a sampling instant about 60 ps earlier on a full-scale sine, which the convert bench's aperture fit takes up, and a real hold capacitor would cut it at the cost of settling.
+
+## Boundary path at slow
+
+After the latch pairs were enlarged for offset, the hold edge to group clock delay at slow was 1.49 ns against the 1.5 ns limit. A wider latch tail made it slower (1.51 ns), because the per-latch clock inverter then drove more gate. A clock inverter twice as wide gave 1.45 ns at slow and 1.44 ns at slow_cold (detector bench, schematic).
