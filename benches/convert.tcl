@@ -48,10 +48,23 @@ foreach pass {coarse fine} {
     set trim_source($pass) "pwl($points)"
 }
 
-proc deck {settings temperature control} {
+# The guard values printed before (0) and after (1) the corner change
+proc guard_pair {output which} {
+    set values {}
+    foreach boundary {8 16 24} {
+        set found [regexp -all -inline -line "^guard$boundary\\s*=\\s*(\\S+)" $output]
+        if {[llength $found] != 4} {
+            error "the guard run printed guard$boundary [expr {[llength $found] / 2}] times, not twice"
+        }
+        lappend values [lindex $found [expr {$which ? 3 : 1}]]
+    }
+    return $values
+}
+
+proc deck {settings temperature control {logic logic_cosim}} {
     global trim_source record_source
     return "* Aurgate conversion bench
-[bench::includes logic_cosim]
+[bench::includes {*}$logic]
 $temperature
 .options noinit
 .param $settings
@@ -63,14 +76,14 @@ $temperature
 
 [converter::pins vsup]
 
-[converter::circuit logic_cosim]
+[converter::circuit $logic]
 $control
 .end
 "
 }
 
-# One transient each, because d_cosim runs only the first analysis of an ngspice process.
-# Every run draws the same die from the header's seed, which the guard confirms.
+# One transient each, because d_cosim runs only the first analysis of an ngspice process
+# and can hang on a reset. Every run draws the same die from the header's seed.
 
 # Untrimmed transition at 1.2 V and 27 C, read at the B pins
 bench::say "trim at 1.2 V and 27 C"
@@ -88,10 +101,10 @@ dict for {boundary offset} $before {
     bench::figure trim_code_b$boundary [dict get $trim::codes $boundary]
 }
 
-# Confirming transition with the computed codes, then the guard
+# Confirming transition with the computed codes
 set tran "tran 20p [expr {[trim::cycles fine] * $period}] 0 50p"
 set output [bench::run trim_fine [deck "vsup=1.2 kcoarse=0 kfine=1 krec=0" ".temp 27" \
-    [converter::control $pins "$tran\n[trim::pin_measures fine]\n[trim::guard_commands xcore.xdetector]"]]]
+    [converter::control $pins "$tran\n[trim::pin_measures fine]"]]]
 dict for {boundary offset} [trim::pin_offsets $output fine] {
     if {$offset ne ""} {
         bench::say [format "boundary %d: code %d, %.2f mV before and %.2f mV after trim" \
@@ -99,23 +112,27 @@ dict for {boundary offset} [trim::pin_offsets $output fine] {
         bench::figure trimmed_offset_b${boundary}_mv $offset
     }
 }
-set guard [trim::guard_values $output]
 
-# Record at the corner, then the guard again at 1.2 V and 27 C
+# Record at the corner
 bench::say "recording [expr {$sine ? {the sine} : {the ramp}}] at $vdd V, $temp C"
 set record_cycles [expr {$record_start + $record_samples + 3}]
 set commands [list "tran 20p [expr {$record_cycles * $period}] 0 50p" "let points = length(time)" "print points" "rusage totaltime"]
 for {set n $record_start} {$n < $record_start + $record_samples} {incr n} {
     lappend commands "meas tran c$n find v(code) at=[trim::read_time $n]"
 }
-lappend commands [trim::guard_commands xcore.xdetector]
 set output [bench::run record [deck "vsup=$vdd kcoarse=0 kfine=0 krec=1" "" \
     [converter::control "v(code) v(over) v(inp) v(inn)" [join $commands \n]]]]
 set samples {}
 for {set n $record_start} {$n < $record_start + $record_samples} {incr n} {
     lappend samples [list [trim::sample_time $n] [expr {round([measure::value_of $output c$n])}]]
 }
-trim::compare_guard $guard [trim::guard_values $output]
+
+# Guard without the logic: the trimmed die at 1.2 V and 27 C, at the corner, and back
+set first [trim::guard_commands xcore.xdetector]
+set corner "alterparam vsup=$vdd\noption temp=$temp\nreset\nop"
+set guard [bench::run guard [deck "vsup=1.2 kcoarse=0 kfine=0 krec=0" ".temp 27" \
+    [converter::control "all" "$first\n$corner\n[trim::guard_commands xcore.xdetector]"] ""]]
+trim::compare_guard [guard_pair $guard 0] [guard_pair $guard 1]
 if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $output -> seconds]} {
     bench::figure record_cpu_s $seconds
 }

@@ -56,7 +56,8 @@ proc bench::run_all {decks} {
         puts $handle $text
         close $handle
         say "running $name"
-        lappend runs $name [open "|ngspice -b $deck >& [file join [folder] $name.log]" w]
+        # Keep stderr apart, because the Icarus shim writes into the middle of printed values
+        lappend runs $name [open "|ngspice -b $deck > [file join [folder] $name.log] 2> [file join [folder] $name.err]" w]
     }
     set logs {}
     foreach {name pipe} $runs {
@@ -76,8 +77,14 @@ proc bench::check_log {name status message} {
     set handle [open $log]
     set output [read $handle]
     close $handle
+    set errors ""
+    if {[file exists [file rootname $log].err]} {
+        set handle [open [file rootname $log].err]
+        set errors [read $handle]
+        close $handle
+    }
     foreach pattern $failures {
-        if {[regexp -- $pattern $output line]} {
+        if {[regexp -- $pattern "$output\n$errors" line]} {
             error "ngspice run $name failed ($line); see $log"
         }
     }

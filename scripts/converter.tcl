@@ -58,6 +58,10 @@ rrst rst_s rst_n 100"
 # The core, the logic in d_cosim or as kit cells, and the code as numbers for the measures
 proc converter::circuit {logic} {
     set g [g_nodes]
+    if {$logic eq ""} {
+        return "xcore inp inn refp refn clk [trim::pins] gate_en $g bp8 bp16 bp24 bn8 bn16 bn24 capture strobe
++ vdda vddc vddl 0 aurgate_core"
+    }
     set outputs "$g bp8 bp16 bp24 bn8 bn16 bn24 capture strobe rst_n d0 d1 d2 d3 d4 ovr b8 b16 b24 vddd 0"
     return "xcore inp inn refp refn clk [trim::pins] gate_en $g bp8 bp16 bp24 bn8 bn16 bn24 capture strobe
 + vdda vddc vddl 0 aurgate_core
