@@ -64,7 +64,7 @@ First review
      - A reset might draw a new mismatch sample between trim and measurement.
      - not a fault here
      - Kept as a guard.
-     - ``transitions`` trims and measures in one ngspice process. ``convert`` runs three processes (d_cosim allows one analysis a process) that draw the same die from the header's seed. Both compare each boundary preamp's output with the input held at its threshold at 1.2 V and 27 C, before and after the corner, and fail if it moved by more than 10 uV. ``tests/test_bench.tcl`` checks the guard with moves of 9 and 11 uV in both directions.
+     - ``transitions`` trims and measures in one ngspice process. ``convert`` runs its trim, record and guard as separate processes (d_cosim allows one analysis a process) that draw the same die from the header's seed, and its guard process goes to the corner and back. Both compare each boundary preamp's output with the input held at its threshold at 1.2 V and 27 C, before and after the corner, and fail if it moved by more than 10 uV. The comparison is of a preamp balance, not of a latch transition, because the ramps resolve transitions to 0.5 mV at best. ``tests/test_bench.tcl`` checks the guard with moves of 9 and 11 uV in both directions.
 
 Second review
 -------------

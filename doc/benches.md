@@ -4,11 +4,12 @@ Every bench feeds the circuit from real source impedances with real edges. The i
 
 ## convert
 
-The whole converter runs with the logic in d_cosim. The bench runs three ngspice processes, because d_cosim runs only the first analysis of a process.
+The whole converter runs with the logic in d_cosim. The bench runs four ngspice processes, because d_cosim runs only the first analysis of a process and can hang on a `reset`. Every process draws the same die from the header's seed.
 
 1. The untrimmed ramp, at 1.2 V and 27 C with every trim word at code 4: 21 steps of 2 mV across each boundary threshold in turn. The transition of each boundary is read at the B pins, and the trim code is computed from the nominal step of 2.37 mV a code.
-2. The confirming ramp with the computed codes: 13 steps of 1 mV across each threshold. The boundary preamps' outputs with the input held at each threshold are then taken at 1.2 V and 27 C.
-3. The record at the corner: the 128-sample ramp from -0.31 V to +0.31 V (sine = 0), or 64 samples of the 999/4096 full-scale sine at 60.97 MHz (sine = 1). The boundary preamps' outputs are then taken again at 1.2 V and 27 C, and the run fails if one moved by more than 10 uV.
+2. The confirming ramp with the computed codes: 13 steps of 1 mV across each threshold.
+3. The record at the corner: the 128-sample ramp from -0.31 V to +0.31 V (sine = 0), or 64 samples of the 999/4096 full-scale sine at 60.97 MHz (sine = 1).
+4. The guard, without the logic: each boundary preamp's output with the input held at its threshold at 1.2 V and 27 C, then an operating point at the corner, then the same outputs at 1.2 V and 27 C again. The run fails if one moved by more than 10 uV.
 
 A sample's code is read 9 ns after its sampling edge, two capture edges later. The ideal code is taken at one aperture delay, fitted per run within 0 to 0.5 ns on a 5 ps grid to the smallest worst error. The bench prints code_error_lsb, aperture_ns, the trim codes and the untrimmed and trimmed offsets, and writes the record to `codes.txt` in its run folder.
 

@@ -8,7 +8,7 @@ The first clock buffer delayed the falling edge of hold by six long-channel stag
 
 ## d_cosim runs only the first analysis of a process
 
-The convert bench first trimmed and recorded in one ngspice process, with `reset` between transients. The logic in d_cosim hung on the transient after a `reset`, and without a `reset` it kept its outputs at 0. An `op` or an `option temp` before the first transient also left the outputs at 0. The bench now runs the untrimmed ramp, the confirming ramp and the record as three processes, each with one transient. The trim temperature is set by a `.temp 27` line after the kit header, and every process draws the same die from the header's seed. The guard compares the boundary preamps' outputs at 1.2 V and 27 C after the confirming ramp with those after the record, so a different die fails the run.
+The convert bench first trimmed and recorded in one ngspice process, with `reset` between transients. The logic in d_cosim hung on the transient after a `reset`, and without a `reset` it kept its outputs at 0. An `op` or an `option temp` before the first transient also left the outputs at 0. The bench now runs the untrimmed ramp, the confirming ramp and the record as three processes, each with one transient, and the trim temperature is set by a `.temp 27` line after the kit header. Every process draws the same die from the header's seed. In the first whole sign-off run, an `op` after a `reset` in a process with d_cosim hung one of eight runs, and the Icarus shim's messages on stderr broke a printed value in another. The guard now runs in a fourth process without the logic, and ngspice's stderr goes to its own file.
 
 ## Icarus ports wider than 32 bits
 
