@@ -145,6 +145,15 @@ proc bench::open_session {name text} {
 
 # Send commands and wait for their output; any simulator error ends the bench
 proc bench::send {chan commands} {
+    # Send long lists in batches, because ngspice blocks on a full output pipe while we write
+    set lines [split $commands \n]
+    if {[llength $lines] > 100} {
+        set output ""
+        for {set first 0} {$first < [llength $lines]} {incr first 100} {
+            append output [send $chan [join [lrange $lines $first [expr {$first + 99}]] \n]]
+        }
+        return $output
+    }
     variable sessions
     variable failures
     set log [dict get $sessions $chan log]
