@@ -84,7 +84,7 @@ These cases came from a second reading of the plan, without simulation.
      - An input a few microvolts below threshold 8 makes the boundary decide late (b8n at 2.8 ns). Group 0 is clocked too late to decide by capture, and with b8n high at capture the logic reads group 0 as all zeros, code 0 instead of 7.
      - high
      - The clock buffer gives a strobe edge about 1 ns after the switches open (0.96 ns typical, 1.41 ns slow, 0.73 ns fast, clock_buffer_edges deck). The logic registers the boundary rails on it, and a boundary undecided at the strobe gives that boundary's code.
-     - Logic bench cases for each boundary decided late on both sides (row logic_bench).
+     - Logic bench cases for each boundary decided late on both sides (row logic_bench). At slow_cold the strobe comes too early for the boundary latches, so inputs up to about 2 LSB from a boundary get the boundary code and the conversion row misses there by 1 to 2 LSB (``signoff/pending``).
    * - C2
      - Only D and OVR leave the macro, so a tester cannot see a boundary comparator whose transition lies above the repeated group comparator's, and cannot trim it.
      - high

@@ -42,7 +42,7 @@ A trim word raises its boundary comparator's threshold by about 2.4 mV a code, a
 
 ## Commands
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys with read_slang, Tcl with tcllib, and the sign-off command `signoff`. The project's sign-off is `signoff run signoff/aurgate.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys with read_slang, Tcl, gnuplot for the demo plot, and the sign-off command `signoff`. The project's sign-off is `signoff run signoff/aurgate.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
