@@ -2,16 +2,22 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set folder build/signoff/aurgate.sim.convert/spec/convert/typical_sine_0
 set plot build/demo/ramp.png
 
-puts "demo: converting the 128-sample ramp at typical"
-exec signoff sim signoff/aurgate.toml convert --corner typical --at sine=0 >@ stdout 2>@ stderr
-if {![file exists $folder/codes.txt]} {
-    error "the convert bench left no $folder/codes.txt"
+# Convert the ramp at typical, unless a record of codes is given
+if {[llength $argv] > 0} {
+    set codes [lindex $argv 0]
+} else {
+    puts "demo: converting the 128-sample ramp at typical"
+    exec signoff sim signoff/aurgate.toml convert --corner typical --at sine=0 >@ stdout 2>@ stderr
+    set codes build/signoff/aurgate.sim.convert/spec/convert/typical_sine_0/codes.txt
+}
+if {![file exists $codes]} {
+    error "there is no record of codes at $codes"
 }
 
-puts "demo: plotting code against input"
+# Plot code against input
+puts "demo: plotting $codes"
 file mkdir [file dirname $plot]
 set script [open build/demo/ramp.gp w]
 puts $script "set terminal pngcairo size 640,420 font ',10'
@@ -20,7 +26,7 @@ set xlabel 'Differential input at the sampling instant (V)'
 set ylabel 'Output code'
 set key top left
 set grid
-plot '$folder/codes.txt' using 2:4 with steps lw 1 lc rgb '#999999' title 'ideal', \\
+plot '$codes' using 2:4 with steps lw 1 lc rgb '#999999' title 'ideal', \\
      '' using 2:3 with points pt 7 ps 0.5 lc rgb '#1f4e9a' title 'Aurgate, schematic, typical'"
 close $script
 exec gnuplot build/demo/ramp.gp

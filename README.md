@@ -16,9 +16,32 @@ The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors. Le
 
 ## Results
 
-The table gives the figures of the last full sign-off run (`signoff run signoff/aurgate.toml`, see doc/cpu.md for its date and time). Every figure comes from the schematic, because no block is drawn yet. Offsets are before trim where the row says untrimmed and after trim otherwise.
+Every figure comes from the schematic, because no block is drawn yet. Offsets are after trim unless the row says before trim.
 
-RESULTS_TABLE
+All figures below are from the clean-clone CI run of 2026-12-22 (`signoff run signoff/aurgate.toml` after `make test`), on the schematic.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Worst code error, ramp and 61 MHz sine, typical (conversion_typical) | 1 LSB | 1 LSB, met | typical, aperture 0 to 0.01 ns |
+| Worst code error, ramp and sine, every corner (conversion) | 1 LSB | 3 LSB, missed | slow_cold ramp (slow_cold sine 2 LSB, typical, slow and fast 1 LSB) |
+| DNL after trim, 4 samples a corner | ±0.7 LSB | -0.69 to +0.58 LSB, met | worst at fast, sample 1 |
+| Missing codes after trim | 0 | 0, met | every corner and sample |
+| Boundary offset after trim, trim picked at 1.2 V and 27 C | ±4 mV | -2.75 to +4.25 mV, missed | boundary 24 at fast, sample 1 |
+| Boundary offset before trim, rms of three, mean of 4 samples (stretch) | none | 4.33 mV | typical |
+| Group preamp offset, rms over 32, mean of 8 samples | 2.5 mV | 1.98 mV, met | typical |
+| Hold edge to group clock at 2 mV overdrive, held and slewing | 1.5 ns | 0.59 to 1.45 ns, met | worst at slow |
+| Comparator bank power with gating, share of ungated | 40% | 32.2%, met | typical |
+| Total power at 250 MS/s and 1.2 V | 11 mW | 6.72 mW, met | typical |
+| Total power, stretch | 5.5 mW | 6.72 mW, missed | typical |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0, met | Icarus |
+| Model SNDR and model agreement | 28.5 dB, 0.2 LSB | not built | |
+| Logic flow violations and slack | 0 | not built | |
+
+![Code against input](doc/ramp_typical.png)
+
+The plot shows the 128-sample ramp at typical from the same run, drawn by `scripts/demo.tcl` from the convert bench's record.
+
+With gating the converter draws 6.72 mW (VDDA 5.30 mW, VDDC 0.40 mW, VDDL 0.37 mW, VDDD 0.58 mW with the logic as kit cells on transistors, REFP 0.09 mW and REFN -0.01 mW), and 7.60 mW with every group clocked, a saving of 11.7%.
 
 Rows that are not met stand in `signoff/pending` with their measured figures and reasons, together with the parts that are not built yet (the real-number model, the logic flow, the production trim target, the drawn slice and the datasheet).
 
@@ -46,7 +69,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, 
 
 | Command | What it does |
 |---|---|
-| `make demo` | Converts the 128-sample ramp at typical and writes `build/demo/ramp.png`, code against input |
+| `make demo` | Converts the 128-sample ramp at typical and writes `build/demo/ramp.png`, code against input (`tclsh scripts/demo.tcl FILE` plots an existing record) |
 | `make check` | Builds everything, runs the tests (`make test`) and the whole sign-off |
 | `make test` | The measurement, bench-helper and logic tests, ending with one line `N passed, N failed` |
 | `signoff sim signoff/aurgate.toml BENCH --corner typical` | One bench at one corner while you work |

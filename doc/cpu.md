@@ -20,7 +20,7 @@ In the convert bench the logic runs in d_cosim and adds no devices.
 | convert at typical, confirming ramp | 44 | 197 | 7.7 | the same |
 | convert at typical, ramp record | 133 | 193 | 7.8 | the same |
 | convert at typical, sine record | 69 | 199 | 8.0 | the same, typical_sine_1 |
-TRANSITIONS_ROW
+| transitions at typical, all three ramps (transitions netlist) | 114 | 104 | 4.4 | the same, typical_sample_1 |
 
 ## Cycles of each bench
 
@@ -34,4 +34,6 @@ TRANSITIONS_ROW
 | preamp | DC sweep | 8 |
 | logic | Icarus, no ngspice | 1, and 1 more for its planted fault |
 
-WALL_TIME
+A convert run with the ramp takes about 34 minutes on one thread at typical (647 s, 338 s and 1,034 s for its three transients), more than the 30 minutes aimed at, and a transitions run about 8 minutes. The whole CI run on a clean clone, from the package install to the last line of the sign-off, is given below.
+
+CI_WALL
