@@ -41,3 +41,7 @@ With the input slewing into the sampling instant at 0.115 V/ns, the detector ben
 ## Boundary path at slow
 
 After the latch pairs were enlarged for offset, the hold edge to group clock delay at slow was 1.49 ns against the 1.5 ns limit. A wider latch tail made it slower (1.51 ns), because the per-latch clock inverter then drove more gate. A clock inverter twice as wide gave 1.45 ns at slow and 1.44 ns at slow_cold (detector bench, schematic).
+
+## Planted logic fault read as a crash
+
+The first clean-clone sign-off run did not count the planted bubble-window fault as caught. The logic testbench ended with `$fatal` when a check failed, and the sign-off reads a fatal message as a crashed run rather than a failed row. The testbenches now print their counts and end normally, and the failure count is the figure (3,535 failures with the fault applied to a copy, 0 without, both through `signoff sim`).
