@@ -36,4 +36,4 @@ In the convert bench the logic runs in d_cosim and adds no devices.
 
 A convert run with the ramp takes about 34 minutes on one thread at typical (647 s, 338 s and 1,034 s for its three transients), more than the 30 minutes aimed at, and a transitions run about 8 minutes. The whole CI run on a clean clone, from the package install to the last line of the sign-off, is given below.
 
-CI_WALL
+The first clean-clone CI run on 8 cores took 62 minutes: 8 minutes to install, build and run the tests (5.5 of them in the logic-cell test), 55 minutes for the sign-off's rows and 2 minutes for its planted faults. The convert runs with the ramp set the critical path.
