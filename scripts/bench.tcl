@@ -121,6 +121,7 @@ namespace eval bench {
         {(?m)^\s*(Error|ERROR|Fatal)\b}
         {(?i)timestep too small}
         {simulation\(s\) aborted}
+        {(?m)^\s*Warning: .*singular}
         {no such command}
         {(?m)^Too (few|many) parameters}
         {(?i)measure .* failed}
@@ -190,10 +191,6 @@ proc bench::close_session {chan} {
     close [dict get $sessions $chan log]
     dict unset sessions $chan
 }
-
-# Values of many measures or prints from one output, in the order asked
-proc bench::values {output names} {
-    set result {}
     foreach name $names {
         lappend result [measure::value_of $output $name]
     }
