@@ -191,8 +191,3 @@ proc bench::close_session {chan} {
     close [dict get $sessions $chan log]
     dict unset sessions $chan
 }
-    foreach name $names {
-        lappend result [measure::value_of $output $name]
-    }
-    return $result
-}
