@@ -4,10 +4,21 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test check demo signoff clean
+# xschem needs a writable home with a .xschem folder, which an empty HOME lacks
+ifeq ($(shell [ -n "$$HOME" ] && [ -w "$$HOME" ] && echo writable),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME)/.xschem)
+endif
+
+.PHONY: all install netlist test test-setup check demo clean
 
 all: netlist logic logic-cells
+
+# Packages and tools, checked before anything is built or simulated
+install:
+	@bash scripts/install.sh
 
 # Leaf cells, netlisted by xschem
 netlist: $(NETLISTS)
@@ -19,16 +30,34 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
 # Unit tests of the measurement code, the bench helpers and the logic
-test: all
+test: install
+	@$(MAKE) --no-print-directory all
 	tclsh tests/run.tcl
 
-# Tests, then the whole sign-off, which must not end in SIGNOFF FAIL
+# Install step, demo guard and result tables
+test-setup:
+	tclsh tests/test_setup.tcl
+	tclsh tests/test_tables.tcl
+
+# Tests, then every configuration's whole sign-off, none of which may end in SIGNOFF FAIL or ERROR
 check: test
-	signoff run signoff/aurgate.toml | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+	@[ -n "$(CONFIGS)" ] || { echo "check: signoff/ holds no configuration"; exit 1; }
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "check: signoff run $$config"; \
+	    signoff run $$config 2>&1 | tee build/signoff_$$name.log; \
+	    verdict=$$(tail -n 1 build/signoff_$$name.log); \
+	    if [[ ! $$verdict =~ ^SIGNOFF\ (PASS|OPEN)$$ ]]; then \
+	        echo "check: $$config ended in '$$verdict'"; \
+	        status=1; \
+	    fi; \
+	done; \
+	exit $$status
 
 # Convert the ramp at typical and plot code against input
-demo: all
+demo: install
+	@$(MAKE) --no-print-directory all
 	tclsh scripts/demo.tcl
 
 clean:

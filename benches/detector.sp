@@ -1,6 +1,7 @@
-* Aurgate detector slice delay
+* Aurgate range detector delay
 
 .include ../spice/detector_slice.spice
+.include ../spice/detector.spice
 
 * supplies and pins
 vdda vdda 0 {vdd}
@@ -22,37 +23,44 @@ vclk clk_s 0 pulse({vdd} 0 1n 50p 50p 2.95n 4n)
 rclk clk_s clk 50
 
 * differential input around 0.2 V through 50 ohm each side, slewing into the sampling instant
-.param target=0 slope=0 topen=5.2n shift=0
+.param target=0 slope=0 topen=1.3n shift=0
 vcm cm 0 0.2
-vdm dm 0 dc 0 pwl(0 {target+shift-slope*(topen-4n)} 4n {target+shift-slope*(topen-4n)} {topen+0.5n} {target+shift+slope*0.5n})
+vdm dm 0 dc 0 pwl(0 {target+shift-slope*(topen-0.2n)} 0.2n {target+shift-slope*(topen-0.2n)} {topen+0.5n} {target+shift+slope*0.5n})
 ep inp_s cm dm 0 0.5
 en cm inn_s dm 0 0.5
 rinp inp_s inp 50
 rinn inn_s inn 50
 
-xclock clk track trackb hold capture strobe vddc 0 clock_buffer
+xclock clk track trackb hold capture vddc 0 clock_buffer
 xth inp inn track trackb hp hn vdda 0 track_hold
-xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb 0 ref_ladder
+xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb ts 0 ref_ladder
 xbias vdda 0 pbias bias
 
-* slice under test, trim words at the offset-binary zero
-xslice hp hn hp hn t8 t24 t16 t16 pbias trim_hi trim_lo trim_lo trim_hi trim_lo trim_lo tra trb
-+ hold gate_en bpl bnl bph bnh gclk vdda vddl 0 detector_slice
+* the whole detector, trim words at code 4
+xdetector hp hn hp hn hp hn t8 t16 t24 pbias trim_hi trim_lo trim_lo trim_hi trim_lo trim_lo trim_hi trim_lo trim_lo
++ tra trb hold gate_en bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 vdda vddl 0 detector
 
-* eight latches on the gated clock
+* eight latches on the slice's group clock and on gclk2
 vlp lp 0 0.31
 vln ln 0 0.29
-xload1 lp ln gclk q1 r1 vddl 0 latch
-xload2 lp ln gclk q2 r2 vddl 0 latch
-xload3 lp ln gclk q3 r3 vddl 0 latch
-xload4 lp ln gclk q4 r4 vddl 0 latch
-xload5 lp ln gclk q5 r5 vddl 0 latch
-xload6 lp ln gclk q6 r6 vddl 0 latch
-xload7 lp ln gclk q7 r7 vddl 0 latch
-xload8 lp ln gclk q8 r8 vddl 0 latch
+xload1_1 lp ln gclk1 q1_1 r1_1 vddl 0 latch
+xload1_2 lp ln gclk1 q1_2 r1_2 vddl 0 latch
+xload1_3 lp ln gclk1 q1_3 r1_3 vddl 0 latch
+xload1_4 lp ln gclk1 q1_4 r1_4 vddl 0 latch
+xload1_5 lp ln gclk1 q1_5 r1_5 vddl 0 latch
+xload1_6 lp ln gclk1 q1_6 r1_6 vddl 0 latch
+xload1_7 lp ln gclk1 q1_7 r1_7 vddl 0 latch
+xload1_8 lp ln gclk1 q1_8 r1_8 vddl 0 latch
+xload2_1 lp ln gclk2 q2_1 r2_1 vddl 0 latch
+xload2_2 lp ln gclk2 q2_2 r2_2 vddl 0 latch
+xload2_3 lp ln gclk2 q2_3 r2_3 vddl 0 latch
+xload2_4 lp ln gclk2 q2_4 r2_4 vddl 0 latch
+xload2_5 lp ln gclk2 q2_5 r2_5 vddl 0 latch
+xload2_6 lp ln gclk2 q2_6 r2_6 vddl 0 latch
+xload2_7 lp ln gclk2 q2_7 r2_7 vddl 0 latch
+xload2_8 lp ln gclk2 q2_8 r2_8 vddl 0 latch
 
-* the rest of the track-and-hold load
-xpre24 hp hn t24 t8 pbias trim_hi trim_lo trim_lo tra trb op24 on24 vdda 0 preamp_boundary
+* the group preamps, the rest of the track-and-hold load
 xgp1 hp hn t1 t31 pbias op1 on1 vdda 0 preamp
 xgp2 hp hn t2 t30 pbias op2 on2 vdda 0 preamp
 xgp3 hp hn t3 t29 pbias op3 on3 vdda 0 preamp
@@ -89,59 +97,90 @@ xgp32 hp hn refp refn pbias op32 on32 vdda 0 preamp
 .control
 set num_threads=1
 option noinit
-save v(hp) v(hn) v(hold) v(gclk) v(track) v(xslice.opl) v(xslice.onl) v(xslice.oph) v(xslice.onh)
+option klu
+save v(hp) v(hn) v(hold) v(gclk1) v(gclk2) v(track) v(xdetector.xslice.opl) v(xdetector.xslice.onl) v(xdetector.xslice.oph) v(xdetector.xslice.onh) v(xdetector.op24) v(xdetector.on24)
 
-* transitions of the slice's own comparators, from the preamp balance
+* transitions of boundaries 8, 16 and 24 from their preamps' balance
 * The held input is read just before hold rises, after the preamp loads have pulled it
 * and before the latches kick back.
 dc vdm -0.17 -0.13 0.05m
-meas dc t_low when v(xslice.opl)=v(xslice.onl)
-set edge_low = "$&t_low"
+meas dc t_8 when v(xdetector.xslice.opl)=v(xdetector.xslice.onl)
+set edge8 = "$&t_8"
 dc vdm -0.02 0.02 0.05m
-meas dc t_high when v(xslice.oph)=v(xslice.onh)
-set edge_high = "$&t_high"
+meas dc t_16 when v(xdetector.xslice.oph)=v(xdetector.xslice.onh)
+set edge16 = "$&t_16"
+dc vdm 0.13 0.17 0.05m
+meas dc t_24 when v(xdetector.op24)=v(xdetector.on24)
+set edge24 = "$&t_24"
 
-* switch opening in the measured cycle
+* switch opening in the first cycle, which follows a static input from the start
 reset
-tran 20p 8n
-meas tran t_open when v(track)=$&vhalf fall=2
-meas tran t_hold when v(hold)=$&vhalf rise=1 td=4.5n
+tran 20p 3.6n
+meas tran t_open when v(track)=$&vhalf fall=1
+meas tran t_hold when v(hold)=$&vhalf rise=1 td=0.5n
 set opening = "$&t_open"
 let t_settled = t_hold - 20p
 set settled = "$&t_settled"
 alterparam topen=$opening
 
-* 2 mV above the lower transition, then 2 mV below the upper one, held and slewing both ways
-foreach side 1 -1
-  if $side > 0
-    set edge = "$edge_low"
-  else
-    set edge = "$edge_high"
+* 2 mV inside each edge of the slice's quarter (gclk1), held and slewing both ways, then
+* 2 mV inside each edge of quarter 2 (gclk2), held. A held input needs one correction run
+* and a slewing one two, to put the held value on the goal within 0.1 mV.
+foreach case 1 2 3 4
+  if $case eq 1
+    set edge = "$edge8"
+    set side = 1
+    set clock = gclk1
+  end
+  if $case eq 2
+    set edge = "$edge16"
+    set side = -1
+    set clock = gclk1
+  end
+  if $case eq 3
+    set edge = "$edge16"
+    set side = 1
+    set clock = gclk2
+  end
+  if $case eq 4
+    set edge = "$edge24"
+    set side = -1
+    set clock = gclk2
   end
   let goal_vector = $edge + 2m * $side
   set goal = "$&goal_vector"
-  foreach rate 0 115e6 -115e6
+  if $case > 2
+    set rates = ( 0 )
+  else
+    set rates = ( 0 115e6 -115e6 )
+  end
+  foreach rate $rates
     alterparam target=$goal
     alterparam slope=$rate
     alterparam shift=0
     reset
-    tran 20p 8n
+    tran 20p 3.6n
     set shift = "0"
-    foreach pass 1 2
+    if $rate eq 0
+      set passes = ( 1 )
+    else
+      set passes = ( 1 2 )
+    end
+    foreach pass $passes
       meas tran first_p find v(hp) at=$settled
       meas tran first_n find v(hn) at=$settled
       let move = $shift + $goal - (first_p - first_n)
       set shift = "$&move"
       alterparam shift=$shift
       reset
-      tran 20p 8n
+      tran 20p 3.6n
     end
     meas tran held_p find v(hp) at=$settled
     meas tran held_n find v(hn) at=$settled
     let overdrive_mv = 1000 * abs(held_p - held_n - $edge)
-    meas tran gmax max v(gclk) from=5n to=8n
+    meas tran gmax max v($clock) from=1n to=3.6n
     if gmax > vhalf
-      meas tran delay trig v(hold) val=$&vhalf rise=1 td=4.5n targ v(gclk) val=$&vhalf rise=1 td=4.5n
+      meas tran delay trig v(hold) val=$&vhalf rise=1 td=0.5n targ v($clock) val=$&vhalf rise=1 td=0.5n
       let delay_ns = delay * 1e9
     else
       let delay_ns = 3

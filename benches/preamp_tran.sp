@@ -7,10 +7,9 @@ rrefp refp0 refp 2
 rrefn refn0 refn 2
 vbias vddb 0 {vdd}
 
-* latch input gates in reset, drains discharged and sources near threshold
-vlat vlat 0 {vdd - 0.4}
+* each preamp drives a latch held in reset
 
-xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb 0 ref_ladder
+xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb ts 0 ref_ladder
 xbias vddb 0 pbias bias
 
 * trim code 4 on the boundary preamp
@@ -29,8 +28,7 @@ vhp_g1 hp0_g1 hp_g1 -0.140625
 ehn_g1 hn_g1 cm ac 0 -0.5
 vhn_g1 hn_g1 hn0_g1 -0.140625
 xg1 hp0_g1 hn0_g1 t1 t31 pbias op_g1 on_g1 vdd_g1 0 preamp
-xlp_g1 0 op_g1 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xln_g1 0 on_g1 vlat vlat sg13_lv_pmos w=2u l=0.4u
+xlat_g1 op_g1 on_g1 0 q_g1 r_g1 vddb 0 latch
 
 * preamp at threshold 16
 vdd_g16 vdd_g16 0 {vdd}
@@ -39,8 +37,7 @@ vhp_g16 hp0_g16 hp_g16 0
 ehn_g16 hn_g16 cm ac 0 -0.5
 vhn_g16 hn_g16 hn0_g16 0
 xg16 hp0_g16 hn0_g16 t16 t16 pbias op_g16 on_g16 vdd_g16 0 preamp
-xlp_g16 0 op_g16 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xln_g16 0 on_g16 vlat vlat sg13_lv_pmos w=2u l=0.4u
+xlat_g16 op_g16 on_g16 0 q_g16 r_g16 vddb 0 latch
 
 * preamp at threshold 31
 vdd_g31 vdd_g31 0 {vdd}
@@ -49,8 +46,7 @@ vhp_g31 hp0_g31 hp_g31 0.140625
 ehn_g31 hn_g31 cm ac 0 -0.5
 vhn_g31 hn_g31 hn0_g31 0.140625
 xg31 hp0_g31 hn0_g31 t31 t1 pbias op_g31 on_g31 vdd_g31 0 preamp
-xlp_g31 0 op_g31 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xln_g31 0 on_g31 vlat vlat sg13_lv_pmos w=2u l=0.4u
+xlat_g31 op_g31 on_g31 0 q_g31 r_g31 vddb 0 latch
 
 * preamp_boundary at threshold 24
 vdd_b24 vdd_b24 0 {vdd}
@@ -59,8 +55,7 @@ vhp_b24 hp0_b24 hp_b24 0.075
 ehn_b24 hn_b24 cm ac 0 -0.5
 vhn_b24 hn_b24 hn0_b24 0.075
 xb24 hp0_b24 hn0_b24 t24 t8 pbias code2 code1 code0 tra trb op_b24 on_b24 vdd_b24 0 preamp_boundary
-xlp_b24 0 op_b24 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xln_b24 0 on_b24 vlat vlat sg13_lv_pmos w=2u l=0.4u
+xlat_b24 op_b24 on_b24 0 q_b24 r_b24 vddb 0 latch
 
 .control
 echo operating point

@@ -14,9 +14,9 @@ vp inp_s 0 pwl(0 {0.2-step/4} 4n {0.2-step/4} 4.05n {0.2+step/4})
 vn inn_s 0 pwl(0 {0.2+step/4} 4n {0.2+step/4} 4.05n {0.2-step/4})
 rinp inp_s inp 50
 rinn inn_s inn 50
-xclock clk track trackb hold capture strobe vddc 0 clock_buffer
+xclock clk track trackb hold capture vddc 0 clock_buffer
 xth inp inn track trackb hp hn vdda 0 track_hold
-xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb 0 ref_ladder
+xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb ts 0 ref_ladder
 xbias vdda 0 pbias bias
 xb8 hp hn t8 t24 pbias tl tl tl tra trb ob1 ob2 vdda 0 preamp_boundary
 xb16 hp hn t16 t16 pbias tl tl tl tra trb ob3 ob4 vdda 0 preamp_boundary

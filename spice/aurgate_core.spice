@@ -5,13 +5,18 @@
 + g26 g27 g28 g29 g30 g31 g32 bp8 bp16 bp24 bn8 bn16 bn24 capture strobe VDDA VDDC VDDL VSS
 
 * clocks and sampling
-xclock CLK track trackb hold capture strobe VDDC VSS clock_buffer
+xclock CLK track trackb hold capture VDDC VSS clock_buffer
 xth INP INN track trackb HP HN VDDA VSS track_hold
 
 * references
 xladder REFP REFN t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
-+ t24 t25 t26 t27 t28 t29 t30 t31 TRA TRB VSS ref_ladder
++ t24 t25 t26 t27 t28 t29 t30 t31 TRA TRB TS VSS ref_ladder
 xbias VDDA VSS PBIAS bias
+
+* strobe from a replica of the boundary path, a latch at half a segment (4.7 mV) and a range gate,
+* so the strobe slows down with the boundary latches
+xstrobe TS t30 hold sp sn VDDL VSS latch
+xstrobe_gate hold sp VDDL VDDL strobe VDDL VSS range_gate
 
 * range detector
 xdetector HP HN HP HN HP HN t8 t16 t24 PBIAS T8_2 T8_1 T8_0 T16_2 T16_1 T16_0 T24_2 T24_1 T24_0 TRA

@@ -11,6 +11,8 @@ set suites {
     "logic benches"         {bash tests/logic/run_logic.sh build/logic}
     "logic in d_cosim"      {bash tests/logic/run_cosim_smoke.sh}
     "logic on kit cells"    {make -s test-logic-cells}
+    "install step"          {tclsh tests/test_setup.tcl}
+    "result tables"         {tclsh tests/test_tables.tcl}
 }
 
 set passed 0

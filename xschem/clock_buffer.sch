@@ -10,10 +10,9 @@ C {opin.sym} -400 -370 0 0 {name=p1 lab=track}
 C {opin.sym} -400 -340 0 0 {name=p2 lab=trackb}
 C {opin.sym} -400 -310 0 0 {name=p3 lab=hold}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=capture}
-C {opin.sym} -400 -250 0 0 {name=p5 lab=strobe}
 C {iopin.sym} -400 -220 0 0 {name=p6 lab=VDDC}
 C {iopin.sym} -400 -190 0 0 {name=p7 lab=VSS}
-T {Delays are long-channel inverters, so hold and strobe scale with the latches over corners} -400 -140 0 0 0.3 0.3 {}
+T {Delays are long-channel inverters, so hold scales with the latches over corners. The strobe for the logic comes from a replica of the boundary path at the level above} -400 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l0 lab=VDDC}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=CLK}
@@ -36,79 +35,79 @@ C {lab_pin.sym} 1300 -330 0 1 {name=l12 lab=a2}
 C {lab_pin.sym} 1260 -300 0 0 {name=l13 lab=a1}
 C {lab_pin.sym} 1300 -270 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 1300 -300 0 1 {name=l15 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=MA3P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=MA3P l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -330 0 1 {name=l16 lab=VDDC}
 C {lab_pin.sym} 1620 -300 0 0 {name=l17 lab=a2}
 C {lab_pin.sym} 1660 -270 0 1 {name=l18 lab=a3}
 C {lab_pin.sym} 1660 -300 0 1 {name=l19 lab=VDDC}
 T {taper} 1700 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=MA3N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=MA3N l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l20 lab=a3}
 C {lab_pin.sym} 180 -140 0 0 {name=l21 lab=a2}
 C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 220 -140 0 1 {name=l23 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=MA4P l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=MA4P l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -170 0 1 {name=l24 lab=VDDC}
 C {lab_pin.sym} 540 -140 0 0 {name=l25 lab=a3}
 C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=track}
 C {lab_pin.sym} 580 -140 0 1 {name=l27 lab=VDDC}
 T {drives 80u of NMOS switch gates} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=MA4N l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=MA4N l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -170 0 1 {name=l28 lab=track}
 C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=a3}
 C {lab_pin.sym} 940 -110 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 940 -140 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MB1P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MB1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -170 0 1 {name=l32 lab=VDDC}
 C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=CLK}
 C {lab_pin.sym} 1300 -110 0 1 {name=l34 lab=b1}
 C {lab_pin.sym} 1300 -140 0 1 {name=l35 lab=VDDC}
 T {one stage fewer than track, so small to wait for it} 1340 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -140 0 0 {name=MB1N l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -140 0 0 {name=MB1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -170 0 1 {name=l36 lab=b1}
 C {lab_pin.sym} 1620 -140 0 0 {name=l37 lab=CLK}
 C {lab_pin.sym} 1660 -110 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1660 -140 0 1 {name=l39 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 20 0 0 {name=MB2P l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 20 0 0 {name=MB2P l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 1 {name=l40 lab=VDDC}
 C {lab_pin.sym} 180 20 0 0 {name=l41 lab=b1}
 C {lab_pin.sym} 220 50 0 1 {name=l42 lab=b2}
 C {lab_pin.sym} 220 20 0 1 {name=l43 lab=VDDC}
 T {taper} 260 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 20 0 0 {name=MB2N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 20 0 0 {name=MB2N l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -10 0 1 {name=l44 lab=b2}
 C {lab_pin.sym} 540 20 0 0 {name=l45 lab=b1}
 C {lab_pin.sym} 580 50 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 580 20 0 1 {name=l47 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 20 0 0 {name=MB3P l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 20 0 0 {name=MB3P l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -10 0 1 {name=l48 lab=VDDC}
 C {lab_pin.sym} 900 20 0 0 {name=l49 lab=b2}
 C {lab_pin.sym} 940 50 0 1 {name=l50 lab=trackb}
 C {lab_pin.sym} 940 20 0 1 {name=l51 lab=VDDC}
 T {drives the dummies and the PMOS halves} 980 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 20 0 0 {name=MB3N l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 20 0 0 {name=MB3N l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -10 0 1 {name=l52 lab=trackb}
 C {lab_pin.sym} 1260 20 0 0 {name=l53 lab=b2}
 C {lab_pin.sym} 1300 50 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 1300 20 0 1 {name=l55 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 20 0 0 {name=MX1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 20 0 0 {name=MX1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -10 0 1 {name=l56 lab=VDDC}
 C {lab_pin.sym} 1620 20 0 0 {name=l57 lab=track}
 C {lab_pin.sym} 1660 50 0 1 {name=l58 lab=trackb}
 C {lab_pin.sym} 1660 20 0 1 {name=l59 lab=VDDC}
 T {weak cross-coupled pair pulls the crossing together} 1700 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 0 0 {name=MX1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 0 0 {name=MX1N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=l60 lab=trackb}
 C {lab_pin.sym} 180 180 0 0 {name=l61 lab=track}
 C {lab_pin.sym} 220 210 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 220 180 0 1 {name=l63 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 180 0 0 {name=MX2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 180 0 0 {name=MX2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 1 {name=l64 lab=VDDC}
 C {lab_pin.sym} 540 180 0 0 {name=l65 lab=trackb}
 C {lab_pin.sym} 580 210 0 1 {name=l66 lab=track}
 C {lab_pin.sym} 580 180 0 1 {name=l67 lab=VDDC}
 T {weak cross-coupled pair} 620 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 180 0 0 {name=MX2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 180 0 0 {name=MX2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 150 0 1 {name=l68 lab=track}
 C {lab_pin.sym} 900 180 0 0 {name=l69 lab=trackb}
 C {lab_pin.sym} 940 210 0 1 {name=l70 lab=VSS}
@@ -221,59 +220,6 @@ C {lab_pin.sym} 940 790 0 1 {name=l148 lab=hold}
 C {lab_pin.sym} 900 820 0 0 {name=l149 lab=h1}
 C {lab_pin.sym} 940 850 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} 940 820 0 1 {name=l151 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 820 0 0 {name=MT1P l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 790 0 1 {name=l152 lab=VDDC}
-C {lab_pin.sym} 1260 820 0 0 {name=l153 lab=ld}
-C {lab_pin.sym} 1300 850 0 1 {name=l154 lab=t1}
-C {lab_pin.sym} 1300 820 0 1 {name=l155 lab=VDDC}
-T {delay stage, strobe about 1 ns after the switches open} 1340 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 820 0 0 {name=MT1N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 790 0 1 {name=l156 lab=t1}
-C {lab_pin.sym} 1620 820 0 0 {name=l157 lab=ld}
-C {lab_pin.sym} 1660 850 0 1 {name=l158 lab=VSS}
-C {lab_pin.sym} 1660 820 0 1 {name=l159 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 980 0 0 {name=MT2P l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 950 0 1 {name=l160 lab=VDDC}
-C {lab_pin.sym} 180 980 0 0 {name=l161 lab=t1}
-C {lab_pin.sym} 220 1010 0 1 {name=l162 lab=t2}
-C {lab_pin.sym} 220 980 0 1 {name=l163 lab=VDDC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 980 0 0 {name=MT2N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 950 0 1 {name=l164 lab=t2}
-C {lab_pin.sym} 540 980 0 0 {name=l165 lab=t1}
-C {lab_pin.sym} 580 1010 0 1 {name=l166 lab=VSS}
-C {lab_pin.sym} 580 980 0 1 {name=l167 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 980 0 0 {name=MT3P l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 950 0 1 {name=l168 lab=VDDC}
-C {lab_pin.sym} 900 980 0 0 {name=l169 lab=t2}
-C {lab_pin.sym} 940 1010 0 1 {name=l170 lab=t3}
-C {lab_pin.sym} 940 980 0 1 {name=l171 lab=VDDC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 980 0 0 {name=MT3N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 950 0 1 {name=l172 lab=t3}
-C {lab_pin.sym} 1260 980 0 0 {name=l173 lab=t2}
-C {lab_pin.sym} 1300 1010 0 1 {name=l174 lab=VSS}
-C {lab_pin.sym} 1300 980 0 1 {name=l175 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 980 0 0 {name=MT8P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 950 0 1 {name=l176 lab=VDDC}
-C {lab_pin.sym} 1620 980 0 0 {name=l177 lab=t3}
-C {lab_pin.sym} 1660 1010 0 1 {name=l178 lab=t8}
-C {lab_pin.sym} 1660 980 0 1 {name=l179 lab=VDDC}
-T {buffer} 1700 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1140 0 0 {name=MT8N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1110 0 1 {name=l180 lab=t8}
-C {lab_pin.sym} 180 1140 0 0 {name=l181 lab=t3}
-C {lab_pin.sym} 220 1170 0 1 {name=l182 lab=VSS}
-C {lab_pin.sym} 220 1140 0 1 {name=l183 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1140 0 0 {name=MT9P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1110 0 1 {name=l184 lab=VDDC}
-C {lab_pin.sym} 540 1140 0 0 {name=l185 lab=t8}
-C {lab_pin.sym} 580 1170 0 1 {name=l186 lab=strobe}
-C {lab_pin.sym} 580 1140 0 1 {name=l187 lab=VDDC}
-T {buffer, one logic clock input} 620 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 1140 0 0 {name=MT9N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 1110 0 1 {name=l188 lab=strobe}
-C {lab_pin.sym} 900 1140 0 0 {name=l189 lab=t8}
-C {lab_pin.sym} 940 1170 0 1 {name=l190 lab=VSS}
-C {lab_pin.sym} 940 1140 0 1 {name=l191 lab=VSS}
 C {capa.sym} 1280 1140 0 0 {name=Cw1 m=1 value=40f}
 C {lab_pin.sym} 1280 1110 0 0 {name=l192 lab=track}
 C {lab_pin.sym} 1280 1170 0 0 {name=l193 lab=VSS}
@@ -290,7 +236,3 @@ C {capa.sym} 560 1300 0 0 {name=Cw4 m=1 value=10f}
 C {lab_pin.sym} 560 1270 0 0 {name=l198 lab=capture}
 C {lab_pin.sym} 560 1330 0 0 {name=l199 lab=VSS}
 T {estimated wire load, to the logic} 620 1340 0 0 0.2 0.2 {}
-C {capa.sym} 920 1300 0 0 {name=Cw5 m=1 value=10f}
-C {lab_pin.sym} 920 1270 0 0 {name=l200 lab=strobe}
-C {lab_pin.sym} 920 1330 0 0 {name=l201 lab=VSS}
-T {estimated wire load, to the logic} 980 1340 0 0 0.2 0.2 {}

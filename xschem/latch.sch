@@ -12,150 +12,138 @@ C {opin.sym} -400 -310 0 0 {name=p3 lab=outp}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -250 0 0 {name=p5 lab=VDDL}
 C {iopin.sym} -400 -220 0 0 {name=p6 lab=VSS}
-T {Latched comparator: PMOS transfer pair into an NMOS flip-flop, pre-discharged low while clk is low} -400 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Latched comparator: PMOS transfer pair straight into an NMOS flip-flop, pre-discharged low while clk is low. There is no PMOS half in the flip-flop, so the stack is switch, pair and one NMOS, which regenerates at 1.08 V and 0 C. The losing side draws pair current until reset} -400 -170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MI1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l0 lab=VDDL}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 220 -270 0 1 {name=l2 lab=clkb}
 C {lab_pin.sym} 220 -300 0 1 {name=l3 lab=VDDL}
-T {clock inverter, sized for a 40 ps edge on the tail and resets} 260 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock inverter, drives the tail switch in about 40 ps} 260 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MI2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 1 {name=l4 lab=clkb}
 C {lab_pin.sym} 540 -300 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 580 -270 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 580 -300 0 1 {name=l7 lab=VSS}
 T {clock inverter} 620 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MT l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MT l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -330 0 1 {name=l8 lab=VDDL}
 C {lab_pin.sym} 900 -300 0 0 {name=l9 lab=clkb}
 C {lab_pin.sym} 940 -270 0 1 {name=l10 lab=x}
 C {lab_pin.sym} 940 -300 0 1 {name=l11 lab=VDDL}
-T {reset switch and tail, wide for fast regeneration} 980 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=M1 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset switch and tail, wide so x stays near VDDL} 980 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=M1 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l12 lab=x}
 C {lab_pin.sym} 1260 -300 0 0 {name=l13 lab=OP}
-C {lab_pin.sym} 1300 -270 0 1 {name=l14 lab=dn}
-C {lab_pin.sym} 1300 -300 0 1 {name=l15 lab=x}
-T {transfer pair, 1.6 um2 each for 2.5 mV sigma} 1340 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=M2 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -270 0 1 {name=l14 lab=yn}
+C {lab_pin.sym} 1300 -300 0 1 {name=l15 lab=VDDL}
+T {transfer pair, 3.6 um2 each, wide for gm over Id in the integration phase and short to keep the preamp load light} 1340 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=M2 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -330 0 1 {name=l16 lab=x}
 C {lab_pin.sym} 1620 -300 0 0 {name=l17 lab=ON}
-C {lab_pin.sym} 1660 -270 0 1 {name=l18 lab=dp}
-C {lab_pin.sym} 1660 -300 0 1 {name=l19 lab=x}
+C {lab_pin.sym} 1660 -270 0 1 {name=l18 lab=yp}
+C {lab_pin.sym} 1660 -300 0 1 {name=l19 lab=VDDL}
 T {transfer pair, matched to M1} 1700 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -140 0 0 {name=M3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -170 0 1 {name=l20 lab=dn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=M5 l=0.4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -170 0 1 {name=l20 lab=yn}
 C {lab_pin.sym} 180 -140 0 0 {name=l21 lab=yp}
-C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=yn}
-C {lab_pin.sym} 220 -140 0 1 {name=l23 lab=VDDL}
-T {PMOS half of the flip-flop, twice minimum length for matching} 260 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -170 0 1 {name=l24 lab=dp}
+C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 220 -140 0 1 {name=l23 lab=VSS}
+T {flip-flop, its mismatch is divided by the integration gain} 260 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -140 0 0 {name=M6 l=0.4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -170 0 1 {name=l24 lab=yp}
 C {lab_pin.sym} 540 -140 0 0 {name=l25 lab=yn}
-C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=yp}
-C {lab_pin.sym} 580 -140 0 1 {name=l27 lab=VDDL}
-T {PMOS half of the flip-flop} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 580 -140 0 1 {name=l27 lab=VSS}
+T {flip-flop} 620 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -170 0 1 {name=l28 lab=yn}
-C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=yp}
+C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=clkb}
 C {lab_pin.sym} 940 -110 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 940 -140 0 1 {name=l31 lab=VSS}
-T {NMOS flip-flop, its mismatch adds to the offset, so not minimum} 980 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=M6 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pre-discharge, outputs low in reset} 980 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -170 0 1 {name=l32 lab=yp}
-C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=yn}
+C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=clkb}
 C {lab_pin.sym} 1300 -110 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1300 -140 0 1 {name=l35 lab=VSS}
-T {NMOS flip-flop} 1340 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -140 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 -170 0 1 {name=l36 lab=yn}
-C {lab_pin.sym} 1620 -140 0 0 {name=l37 lab=clkb}
-C {lab_pin.sym} 1660 -110 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 1660 -140 0 1 {name=l39 lab=VSS}
-T {pre-discharge, outputs low in reset} 1700 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -10 0 1 {name=l40 lab=yp}
-C {lab_pin.sym} 180 20 0 0 {name=l41 lab=clkb}
+T {pre-discharge} 1340 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -140 0 0 {name=MB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 -170 0 1 {name=l36 lab=VDDL}
+C {lab_pin.sym} 1620 -140 0 0 {name=l37 lab=yp}
+C {lab_pin.sym} 1660 -110 0 1 {name=l38 lab=zp}
+C {lab_pin.sym} 1660 -140 0 1 {name=l39 lab=VDDL}
+T {small first buffer, equal load on both sides} 1700 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=MB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -10 0 1 {name=l40 lab=zp}
+C {lab_pin.sym} 180 20 0 0 {name=l41 lab=yp}
 C {lab_pin.sym} 220 50 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 220 20 0 1 {name=l43 lab=VSS}
-T {pre-discharge} 260 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 20 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -10 0 1 {name=l44 lab=dn}
-C {lab_pin.sym} 540 20 0 0 {name=l45 lab=clkb}
-C {lab_pin.sym} 580 50 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 580 20 0 1 {name=l47 lab=VSS}
-T {pre-discharge of the pair drains, no memory between cycles} 620 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 20 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 -10 0 1 {name=l48 lab=dp}
-C {lab_pin.sym} 900 20 0 0 {name=l49 lab=clkb}
+T {first buffer} 260 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 20 0 0 {name=MB3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -10 0 1 {name=l44 lab=VDDL}
+C {lab_pin.sym} 540 20 0 0 {name=l45 lab=yn}
+C {lab_pin.sym} 580 50 0 1 {name=l46 lab=zn}
+C {lab_pin.sym} 580 20 0 1 {name=l47 lab=VDDL}
+T {first buffer} 620 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 20 0 0 {name=MB4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 -10 0 1 {name=l48 lab=zn}
+C {lab_pin.sym} 900 20 0 0 {name=l49 lab=yn}
 C {lab_pin.sym} 940 50 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 940 20 0 1 {name=l51 lab=VSS}
-T {pre-discharge} 980 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 20 0 0 {name=MB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first buffer} 980 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 20 0 0 {name=MB5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -10 0 1 {name=l52 lab=VDDL}
-C {lab_pin.sym} 1260 20 0 0 {name=l53 lab=yp}
-C {lab_pin.sym} 1300 50 0 1 {name=l54 lab=zp}
+C {lab_pin.sym} 1260 20 0 0 {name=l53 lab=zp}
+C {lab_pin.sym} 1300 50 0 1 {name=l54 lab=outp}
 C {lab_pin.sym} 1300 20 0 1 {name=l55 lab=VDDL}
-T {small first buffer, equal load on both sides} 1340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 20 0 0 {name=MB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 -10 0 1 {name=l56 lab=zp}
-C {lab_pin.sym} 1620 20 0 0 {name=l57 lab=yp}
+T {output inverter, drives a range gate and the logic} 1340 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 20 0 0 {name=MB6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -10 0 1 {name=l56 lab=outp}
+C {lab_pin.sym} 1620 20 0 0 {name=l57 lab=zp}
 C {lab_pin.sym} 1660 50 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1660 20 0 1 {name=l59 lab=VSS}
-T {first buffer} 1700 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 180 0 0 {name=MB3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output inverter} 1700 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 180 0 0 {name=MB7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=l60 lab=VDDL}
-C {lab_pin.sym} 180 180 0 0 {name=l61 lab=yn}
-C {lab_pin.sym} 220 210 0 1 {name=l62 lab=zn}
+C {lab_pin.sym} 180 180 0 0 {name=l61 lab=zn}
+C {lab_pin.sym} 220 210 0 1 {name=l62 lab=outn}
 C {lab_pin.sym} 220 180 0 1 {name=l63 lab=VDDL}
-T {first buffer} 260 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 180 0 0 {name=MB4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 150 0 1 {name=l64 lab=zn}
-C {lab_pin.sym} 540 180 0 0 {name=l65 lab=yn}
+T {output inverter} 260 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 180 0 0 {name=MB8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 150 0 1 {name=l64 lab=outn}
+C {lab_pin.sym} 540 180 0 0 {name=l65 lab=zn}
 C {lab_pin.sym} 580 210 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 580 180 0 1 {name=l67 lab=VSS}
-T {first buffer} 620 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 180 0 0 {name=MB5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 150 0 1 {name=l68 lab=VDDL}
-C {lab_pin.sym} 900 180 0 0 {name=l69 lab=zp}
-C {lab_pin.sym} 940 210 0 1 {name=l70 lab=outp}
-C {lab_pin.sym} 940 180 0 1 {name=l71 lab=VDDL}
-T {output inverter, drives a range gate and the logic} 980 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 180 0 0 {name=MB6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 150 0 1 {name=l72 lab=outp}
-C {lab_pin.sym} 1260 180 0 0 {name=l73 lab=zp}
-C {lab_pin.sym} 1300 210 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 1300 180 0 1 {name=l75 lab=VSS}
-T {output inverter} 1340 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 180 0 0 {name=MB7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 150 0 1 {name=l76 lab=VDDL}
-C {lab_pin.sym} 1620 180 0 0 {name=l77 lab=zn}
-C {lab_pin.sym} 1660 210 0 1 {name=l78 lab=outn}
-C {lab_pin.sym} 1660 180 0 1 {name=l79 lab=VDDL}
-T {output inverter} 1700 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=MB8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 310 0 1 {name=l80 lab=outn}
-C {lab_pin.sym} 180 340 0 0 {name=l81 lab=zn}
-C {lab_pin.sym} 220 370 0 1 {name=l82 lab=VSS}
-C {lab_pin.sym} 220 340 0 1 {name=l83 lab=VSS}
-T {output inverter} 260 380 0 0 0.2 0.2 {}
-C {capa.sym} 560 340 0 0 {name=Cw1 m=1 value=4f}
-C {lab_pin.sym} 560 310 0 0 {name=l84 lab=outp}
-C {lab_pin.sym} 560 370 0 0 {name=l85 lab=VSS}
+T {output inverter} 620 220 0 0 0.2 0.2 {}
+C {capa.sym} 920 180 0 0 {name=Cw1 m=1 value=4f}
+C {lab_pin.sym} 920 150 0 0 {name=l68 lab=outp}
+C {lab_pin.sym} 920 210 0 0 {name=l69 lab=VSS}
+T {estimated wire load} 980 220 0 0 0.2 0.2 {}
+C {capa.sym} 1280 180 0 0 {name=Cw2 m=1 value=4f}
+C {lab_pin.sym} 1280 150 0 0 {name=l70 lab=outn}
+C {lab_pin.sym} 1280 210 0 0 {name=l71 lab=VSS}
+T {estimated wire load} 1340 220 0 0 0.2 0.2 {}
+C {capa.sym} 1640 180 0 0 {name=Cw3 m=1 value=2f}
+C {lab_pin.sym} 1640 150 0 0 {name=l72 lab=yp}
+C {lab_pin.sym} 1640 210 0 0 {name=l73 lab=VSS}
+T {estimated wire load} 1700 220 0 0 0.2 0.2 {}
+C {capa.sym} 200 340 0 0 {name=Cw4 m=1 value=2f}
+C {lab_pin.sym} 200 310 0 0 {name=l74 lab=yn}
+C {lab_pin.sym} 200 370 0 0 {name=l75 lab=VSS}
+T {estimated wire load} 260 380 0 0 0.2 0.2 {}
+C {capa.sym} 560 340 0 0 {name=Cw5 m=1 value=3f}
+C {lab_pin.sym} 560 310 0 0 {name=l76 lab=clkb}
+C {lab_pin.sym} 560 370 0 0 {name=l77 lab=VSS}
 T {estimated wire load} 620 380 0 0 0.2 0.2 {}
-C {capa.sym} 920 340 0 0 {name=Cw2 m=1 value=4f}
-C {lab_pin.sym} 920 310 0 0 {name=l86 lab=outn}
-C {lab_pin.sym} 920 370 0 0 {name=l87 lab=VSS}
+C {capa.sym} 920 340 0 0 {name=Cw6 m=1 value=2f}
+C {lab_pin.sym} 920 310 0 0 {name=l78 lab=x}
+C {lab_pin.sym} 920 370 0 0 {name=l79 lab=VSS}
 T {estimated wire load} 980 380 0 0 0.2 0.2 {}
-C {capa.sym} 1280 340 0 0 {name=Cw3 m=1 value=1f}
-C {lab_pin.sym} 1280 310 0 0 {name=l88 lab=yp}
-C {lab_pin.sym} 1280 370 0 0 {name=l89 lab=VSS}
-T {estimated wire load} 1340 380 0 0 0.2 0.2 {}
-C {capa.sym} 1640 340 0 0 {name=Cw4 m=1 value=1f}
-C {lab_pin.sym} 1640 310 0 0 {name=l90 lab=yn}
-C {lab_pin.sym} 1640 370 0 0 {name=l91 lab=VSS}
-T {estimated wire load} 1700 380 0 0 0.2 0.2 {}
-C {capa.sym} 200 500 0 0 {name=Cw5 m=1 value=2f}
-C {lab_pin.sym} 200 470 0 0 {name=l92 lab=clkb}
-C {lab_pin.sym} 200 530 0 0 {name=l93 lab=VSS}
-T {estimated wire load} 260 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 340 0 0 {name=CXN model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 310 0 0 {name=l80 lab=yn}
+C {lab_pin.sym} 1280 370 0 0 {name=l81 lab=ON}
+T {8 fF cross to the other input cancels the transfer pair's drain-gate kick, so a reset leaves no differential memory on the preamp} 1340 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1640 340 0 0 {name=CXP model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1640 310 0 0 {name=l82 lab=yp}
+C {lab_pin.sym} 1640 370 0 0 {name=l83 lab=OP}
+T {kick cancellation, matched to CXN} 1700 380 0 0 0.2 0.2 {}

@@ -19,26 +19,26 @@ C {opin.sym} -400 -100 0 0 {name=p10 lab=OP}
 C {opin.sym} -400 -70 0 0 {name=p11 lab=ON}
 C {iopin.sym} -400 -40 0 0 {name=p12 lab=VDDA}
 C {iopin.sym} -400 -10 0 0 {name=p13 lab=VSS}
-T {Each trim bit swaps the gates of its own auxiliary pair between TRA and TRB. The threshold moves by (code - 3.5) steps of about 2.4 mV, and a higher code raises it} -400 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MA1 l=0.15u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Each trim bit swaps the gates of its own auxiliary pair between TRA and TRB. The threshold moves by (code - 3.5) steps of about 2.5 mV, and a higher code raises it. There is no zero code, so code 4 is half a step high} -400 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MA1 l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l0 lab=sa}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=HP}
 C {lab_pin.sym} 220 -270 0 1 {name=l2 lab=ON}
 C {lab_pin.sym} 220 -300 0 1 {name=l3 lab=VDDA}
-T {6 um2 for offset, wide for gm/Id at 88 uA} 260 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MA2 l=0.15u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {9.6 um2 for offset, 0.2 um long because the 2 nm length spread of a 0.15 um device adds 1.3% of current mismatch} 260 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MA2 l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 1 {name=l4 lab=sa}
 C {lab_pin.sym} 540 -300 0 0 {name=l5 lab=TAPP}
 C {lab_pin.sym} 580 -270 0 1 {name=l6 lab=OP}
 C {lab_pin.sym} 580 -300 0 1 {name=l7 lab=VDDA}
 T {pair A, matched to MA1} 620 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MB1 l=0.15u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MB1 l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -330 0 1 {name=l8 lab=sb}
 C {lab_pin.sym} 900 -300 0 0 {name=l9 lab=HN}
 C {lab_pin.sym} 940 -270 0 1 {name=l10 lab=OP}
 C {lab_pin.sym} 940 -300 0 1 {name=l11 lab=VDDA}
 T {pair B, matched to MA1} 980 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MB2 l=0.15u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MB2 l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l12 lab=sb}
 C {lab_pin.sym} 1260 -300 0 0 {name=l13 lab=TAPN}
 C {lab_pin.sym} 1300 -270 0 1 {name=l14 lab=ON}
@@ -56,19 +56,19 @@ C {lab_pin.sym} 180 -140 0 0 {name=l21 lab=PBIAS}
 C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=sb}
 C {lab_pin.sym} 220 -140 0 1 {name=l23 lab=VDDA}
 T {tail B} 260 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=MX0P l=0.15u w=1.82u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=MX0P l=0.2u w=2.03u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -170 0 1 {name=l24 lab=x0}
 C {lab_pin.sym} 540 -140 0 0 {name=l25 lab=gp0}
 C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=ON}
 C {lab_pin.sym} 580 -140 0 1 {name=l27 lab=VDDA}
-T {trim pair, weight 1, at the main pairs' current density} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -140 0 0 {name=MX0N l=0.15u w=1.82u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trim pair, weight 1, at the main pairs current density and length} 620 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -140 0 0 {name=MX0N l=0.2u w=2.03u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -170 0 1 {name=l28 lab=x0}
 C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=gn0}
 C {lab_pin.sym} 940 -110 0 1 {name=l30 lab=OP}
 C {lab_pin.sym} 940 -140 0 1 {name=l31 lab=VDDA}
 T {trim pair, weight 1} 980 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MX0T l=0.5u w=2.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MX0T l=0.5u w=2.37u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -170 0 1 {name=l32 lab=VDDA}
 C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=PBIAS}
 C {lab_pin.sym} 1300 -110 0 1 {name=l34 lab=x0}
@@ -110,19 +110,19 @@ C {lab_pin.sym} 1620 20 0 0 {name=l57 lab=T0}
 C {lab_pin.sym} 1660 50 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1660 20 0 1 {name=l59 lab=VSS}
 T {trim bit inverter} 1700 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 180 0 0 {name=MX1P l=0.15u w=3.64u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 180 0 0 {name=MX1P l=0.2u w=4.06u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=l60 lab=x1}
 C {lab_pin.sym} 180 180 0 0 {name=l61 lab=gp1}
 C {lab_pin.sym} 220 210 0 1 {name=l62 lab=ON}
 C {lab_pin.sym} 220 180 0 1 {name=l63 lab=VDDA}
 T {trim pair, weight 2, at the main pairs' current density} 260 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 180 0 0 {name=MX1N l=0.15u w=3.64u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 180 0 0 {name=MX1N l=0.2u w=4.06u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 1 {name=l64 lab=x1}
 C {lab_pin.sym} 540 180 0 0 {name=l65 lab=gn1}
 C {lab_pin.sym} 580 210 0 1 {name=l66 lab=OP}
 C {lab_pin.sym} 580 180 0 1 {name=l67 lab=VDDA}
 T {trim pair, weight 2} 620 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 180 0 0 {name=MX1T l=0.5u w=4.36u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 180 0 0 {name=MX1T l=0.5u w=4.73u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 150 0 1 {name=l68 lab=VDDA}
 C {lab_pin.sym} 900 180 0 0 {name=l69 lab=PBIAS}
 C {lab_pin.sym} 940 210 0 1 {name=l70 lab=x1}
@@ -164,19 +164,19 @@ C {lab_pin.sym} 1260 340 0 0 {name=l93 lab=T1}
 C {lab_pin.sym} 1300 370 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 1300 340 0 1 {name=l95 lab=VSS}
 T {trim bit inverter} 1340 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 340 0 0 {name=MX2P l=0.15u w=7.28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 340 0 0 {name=MX2P l=0.2u w=8.12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 310 0 1 {name=l96 lab=x2}
 C {lab_pin.sym} 1620 340 0 0 {name=l97 lab=gp2}
 C {lab_pin.sym} 1660 370 0 1 {name=l98 lab=ON}
 C {lab_pin.sym} 1660 340 0 1 {name=l99 lab=VDDA}
 T {trim pair, weight 4, at the main pairs' current density} 1700 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MX2N l=0.15u w=7.28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MX2N l=0.2u w=8.12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l100 lab=x2}
 C {lab_pin.sym} 180 500 0 0 {name=l101 lab=gn2}
 C {lab_pin.sym} 220 530 0 1 {name=l102 lab=OP}
 C {lab_pin.sym} 220 500 0 1 {name=l103 lab=VDDA}
 T {trim pair, weight 4} 260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 500 0 0 {name=MX2T l=0.5u w=8.72u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 500 0 0 {name=MX2T l=0.5u w=9.46u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 470 0 1 {name=l104 lab=VDDA}
 C {lab_pin.sym} 540 500 0 0 {name=l105 lab=PBIAS}
 C {lab_pin.sym} 580 530 0 1 {name=l106 lab=x2}
@@ -218,11 +218,11 @@ C {lab_pin.sym} 900 660 0 0 {name=l129 lab=T2}
 C {lab_pin.sym} 940 690 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 940 660 0 1 {name=l131 lab=VSS}
 T {trim bit inverter} 980 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 660 0 0 {name=RLP w=2u l=11.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 660 0 0 {name=RLP w=2u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 630 0 0 {name=l132 lab=OP}
 C {lab_pin.sym} 1280 690 0 0 {name=l133 lab=VSS}
-T {1.5 kohm, 0.3 V common mode at 200 uA} 1340 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 660 0 0 {name=RLN w=2u l=11.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.8 kohm, 0.36 V common mode at 200 uA, for a gain of 1.9 at slow} 1340 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 660 0 0 {name=RLN w=2u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 630 0 0 {name=l134 lab=ON}
 C {lab_pin.sym} 1640 690 0 0 {name=l135 lab=VSS}
 T {load, matched to RLP} 1700 700 0 0 0.2 0.2 {}

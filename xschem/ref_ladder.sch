@@ -40,8 +40,9 @@ C {opin.sym} -400 530 0 0 {name=p31 lab=t30}
 C {opin.sym} -400 560 0 0 {name=p32 lab=t31}
 C {opin.sym} -400 590 0 0 {name=p33 lab=TRA}
 C {opin.sym} -400 620 0 0 {name=p34 lab=TRB}
-C {iopin.sym} -400 650 0 0 {name=p35 lab=VSS}
-T {32 equal rppd segments from REFN (tap 0) to REFP (tap 32). Segments 15 and 18 are split in halves to bring out TRB (tap 14.5) and TRA (tap 17.5), 3/32 of REFP - REFN apart} -400 700 0 0 0.3 0.3 {}
+C {opin.sym} -400 650 0 0 {name=p35 lab=TS}
+C {iopin.sym} -400 680 0 0 {name=p36 lab=VSS}
+T {32 equal rppd segments from REFN (tap 0) to REFP (tap 32). Segments 15 and 18 are split in halves to bring out TRB (tap 14.5) and TRA (tap 17.5), 3/32 of REFP - REFN apart, for the trim pairs. Segment 31 is split to bring out TS (tap 30.5), half a segment above tap 30, for the strobe replica latch} -400 730 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R1 w=10u l=1.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l0 lab=t1}
 C {lab_pin.sym} 200 -270 0 0 {name=l1 lab=REFN}
@@ -117,7 +118,7 @@ T {equal segment} 980 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 180 0 0 {name=R18a w=20u l=1.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 150 0 0 {name=l36 lab=TRA}
 C {lab_pin.sym} 1280 210 0 0 {name=l37 lab=t17}
-T {half segment, same length at twice the width} 1340 220 0 0 0.2 0.2 {}
+T {half segment} 1340 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1640 180 0 0 {name=R18b w=20u l=1.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 150 0 0 {name=l38 lab=t18}
 C {lab_pin.sym} 1640 210 0 0 {name=l39 lab=TRA}
@@ -170,11 +171,15 @@ C {sg13g2_pr/rppd.sym} 560 660 0 0 {name=R30 w=10u l=1.07u model=rppd body=VSS s
 C {lab_pin.sym} 560 630 0 0 {name=l62 lab=t30}
 C {lab_pin.sym} 560 690 0 0 {name=l63 lab=t29}
 T {equal segment} 620 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 660 0 0 {name=R31 w=10u l=1.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 630 0 0 {name=l64 lab=t31}
+C {sg13g2_pr/rppd.sym} 920 660 0 0 {name=R31a w=20u l=1.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 630 0 0 {name=l64 lab=TS}
 C {lab_pin.sym} 920 690 0 0 {name=l65 lab=t30}
-T {equal segment} 980 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 660 0 0 {name=R32 w=10u l=1.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 630 0 0 {name=l66 lab=REFP}
-C {lab_pin.sym} 1280 690 0 0 {name=l67 lab=t31}
-T {equal segment} 1340 700 0 0 0.2 0.2 {}
+T {half segment} 980 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 660 0 0 {name=R31b w=20u l=1.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 630 0 0 {name=l66 lab=t31}
+C {lab_pin.sym} 1280 690 0 0 {name=l67 lab=TS}
+T {half segment} 1340 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 660 0 0 {name=R32 w=10u l=1.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1640 630 0 0 {name=l68 lab=REFP}
+C {lab_pin.sym} 1640 690 0 0 {name=l69 lab=t31}
+T {equal segment} 1700 700 0 0 0.2 0.2 {}

@@ -1,0 +1,15 @@
+# Block benches at the corner crossings, outside CI
+
+CROSSING_BENCHES := clock_buffer_edges track_hold_step track_hold_static latch_delay preamp_tran \
+    trim_range preamp detector startup
+CROSSING_JOBS ?= 2
+
+.PHONY: crossings crossings-table
+
+crossings: install
+	@$(MAKE) --no-print-directory netlist
+	CROSSING_JOBS=$(CROSSING_JOBS) tclsh scripts/crossings.tcl crossings/crossings.toml build/crossings $(CROSSING_BENCHES)
+
+# Table of a finished or stopped run, without simulating
+crossings-table:
+	tclsh scripts/crossings.tcl -table crossings/crossings.toml build/crossings $(CROSSING_BENCHES)
