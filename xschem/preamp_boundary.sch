@@ -44,31 +44,31 @@ C {lab_pin.sym} 1260 -300 0 0 {name=l13 lab=TAPN}
 C {lab_pin.sym} 1300 -270 0 1 {name=l14 lab=ON}
 C {lab_pin.sym} 1300 -300 0 1 {name=l15 lab=VDDA}
 T {pair B, matched to MA1} 1340 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=MTA l=0.5u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=MTA l=0.5u w=84u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -330 0 1 {name=l16 lab=VDDA}
 C {lab_pin.sym} 1620 -300 0 0 {name=l17 lab=PBIAS}
 C {lab_pin.sym} 1660 -270 0 1 {name=l18 lab=sa}
 C {lab_pin.sym} 1660 -300 0 1 {name=l19 lab=VDDA}
-T {175 uA from PBIAS} 1700 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -140 0 0 {name=MTB l=0.5u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {260 uA from PBIAS, for a 135 ps output time constant at slow with the drawn wiring} 1700 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -140 0 0 {name=MTB l=0.5u w=84u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l20 lab=VDDA}
 C {lab_pin.sym} 180 -140 0 0 {name=l21 lab=PBIAS}
 C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=sb}
 C {lab_pin.sym} 220 -140 0 1 {name=l23 lab=VDDA}
 T {tail B} 260 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=MX0P l=0.2u w=2.03u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=MX0P l=0.2u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -170 0 1 {name=l24 lab=x0}
 C {lab_pin.sym} 540 -140 0 0 {name=l25 lab=gp0}
 C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=ON}
 C {lab_pin.sym} 580 -140 0 1 {name=l27 lab=VDDA}
 T {trim pair, weight 1, at the main pairs current density and length} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -140 0 0 {name=MX0N l=0.2u w=2.03u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -140 0 0 {name=MX0N l=0.2u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -170 0 1 {name=l28 lab=x0}
 C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=gn0}
 C {lab_pin.sym} 940 -110 0 1 {name=l30 lab=OP}
 C {lab_pin.sym} 940 -140 0 1 {name=l31 lab=VDDA}
 T {trim pair, weight 1} 980 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MX0T l=0.5u w=2.37u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MX0T l=0.5u w=3.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -170 0 1 {name=l32 lab=VDDA}
 C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=PBIAS}
 C {lab_pin.sym} 1300 -110 0 1 {name=l34 lab=x0}
@@ -110,19 +110,19 @@ C {lab_pin.sym} 1620 20 0 0 {name=l57 lab=T0}
 C {lab_pin.sym} 1660 50 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1660 20 0 1 {name=l59 lab=VSS}
 T {trim bit inverter} 1700 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 180 0 0 {name=MX1P l=0.2u w=4.06u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 180 0 0 {name=MX1P l=0.2u w=5.34u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=l60 lab=x1}
 C {lab_pin.sym} 180 180 0 0 {name=l61 lab=gp1}
 C {lab_pin.sym} 220 210 0 1 {name=l62 lab=ON}
 C {lab_pin.sym} 220 180 0 1 {name=l63 lab=VDDA}
 T {trim pair, weight 2, at the main pairs' current density} 260 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 180 0 0 {name=MX1N l=0.2u w=4.06u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 180 0 0 {name=MX1N l=0.2u w=5.34u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 1 {name=l64 lab=x1}
 C {lab_pin.sym} 540 180 0 0 {name=l65 lab=gn1}
 C {lab_pin.sym} 580 210 0 1 {name=l66 lab=OP}
 C {lab_pin.sym} 580 180 0 1 {name=l67 lab=VDDA}
 T {trim pair, weight 2} 620 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 180 0 0 {name=MX1T l=0.5u w=4.73u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 180 0 0 {name=MX1T l=0.5u w=6.24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 150 0 1 {name=l68 lab=VDDA}
 C {lab_pin.sym} 900 180 0 0 {name=l69 lab=PBIAS}
 C {lab_pin.sym} 940 210 0 1 {name=l70 lab=x1}
@@ -164,19 +164,19 @@ C {lab_pin.sym} 1260 340 0 0 {name=l93 lab=T1}
 C {lab_pin.sym} 1300 370 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 1300 340 0 1 {name=l95 lab=VSS}
 T {trim bit inverter} 1340 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 340 0 0 {name=MX2P l=0.2u w=8.12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 340 0 0 {name=MX2P l=0.2u w=10.68u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 310 0 1 {name=l96 lab=x2}
 C {lab_pin.sym} 1620 340 0 0 {name=l97 lab=gp2}
 C {lab_pin.sym} 1660 370 0 1 {name=l98 lab=ON}
 C {lab_pin.sym} 1660 340 0 1 {name=l99 lab=VDDA}
 T {trim pair, weight 4, at the main pairs' current density} 1700 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MX2N l=0.2u w=8.12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MX2N l=0.2u w=10.68u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l100 lab=x2}
 C {lab_pin.sym} 180 500 0 0 {name=l101 lab=gn2}
 C {lab_pin.sym} 220 530 0 1 {name=l102 lab=OP}
 C {lab_pin.sym} 220 500 0 1 {name=l103 lab=VDDA}
 T {trim pair, weight 4} 260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 500 0 0 {name=MX2T l=0.5u w=9.46u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 500 0 0 {name=MX2T l=0.5u w=12.48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 470 0 1 {name=l104 lab=VDDA}
 C {lab_pin.sym} 540 500 0 0 {name=l105 lab=PBIAS}
 C {lab_pin.sym} 580 530 0 1 {name=l106 lab=x2}
@@ -218,11 +218,11 @@ C {lab_pin.sym} 900 660 0 0 {name=l129 lab=T2}
 C {lab_pin.sym} 940 690 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 940 660 0 1 {name=l131 lab=VSS}
 T {trim bit inverter} 980 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 660 0 0 {name=RLP w=2u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 660 0 0 {name=RLP w=2u l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 630 0 0 {name=l132 lab=OP}
 C {lab_pin.sym} 1280 690 0 0 {name=l133 lab=VSS}
-T {1.8 kohm, 0.36 V common mode at 200 uA, for a gain of 1.9 at slow} 1340 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 660 0 0 {name=RLN w=2u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.2 kohm, 0.33 V common mode at 280 uA, gain 1.7 at slow} 1340 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 660 0 0 {name=RLN w=2u l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 630 0 0 {name=l134 lab=ON}
 C {lab_pin.sym} 1640 690 0 0 {name=l135 lab=VSS}
 T {load, matched to RLP} 1700 700 0 0 0.2 0.2 {}
