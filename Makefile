@@ -14,7 +14,7 @@ endif
 
 .PHONY: all install netlist test test-setup check demo clean
 
-all: netlist logic logic-cells
+all: netlist layout logic logic-cells
 
 # Packages and tools, checked before anything is built or simulated
 install:

@@ -5,48 +5,27 @@ source [file join [file dirname [info script]] .. scripts trim.tcl]
 source [file join [file dirname [info script]] .. scripts converter.tcl]
 
 set period 4e-9
-set lsb 0.01875
 set sine [bench::setting sine 0]
 set vdd [bench::setting vdd]
 set temp [bench::setting temp]
-set record_start 2
+set lead 2
+set tail 3
 
 # Record waveform, the same formula in the deck and in the ideal code
-if {$sine} {
-    set record_samples 64
-    set frequency [expr {999.0 / 4096.0 / $period}]
-    set amplitude 0.3
-    proc vin {t} {
-        global frequency amplitude record_start period
-        set t0 [expr {$record_start * $period}]
-        if {$t < $t0} {return 0.0}
-        return [expr {$amplitude * sin(2 * acos(-1) * $frequency * ($t - $t0))}]
-    }
-    set record_source "sin(0 {krec*[expr {$amplitude / 2}]} $frequency [expr {$record_start * $period}])"
-} else {
-    set record_samples 128
-    set span 0.31
-    proc vin {t} {
-        global span record_start record_samples period
-        set t0 [expr {$record_start * $period}]
-        set t1 [expr {($record_start + $record_samples) * $period}]
-        set t [expr {min(max($t, $t0), $t1)}]
-        return [expr {-$span + 2 * $span * ($t - $t0) / ($t1 - $t0)}]
-    }
-    set t0 [expr {$record_start * $period}]
-    set t1 [expr {($record_start + $record_samples) * $period}]
-    set half [expr {$span / 2}]
-    set record_source "pwl(0 {-krec*$half} $t0 {-krec*$half} $t1 {krec*$half})"
+set record [converter::record $sine]
+proc vin {t} {
+    global record
+    return [converter::record_value $record $t]
 }
 
-# Trim staircases around each boundary in turn
-foreach pass {coarse fine} {
-    set points {}
-    foreach {t v} [bench::staircase [trim::staircase $pass] $period 50e-12] {
-        lappend points $t "{k$pass*[format %.6g [expr {$v / 2}]]}"
-    }
-    set trim_source($pass) "pwl($points)"
+# Trim input at each boundary's threshold plus half a step while its word steps
+set schedule [trim::sequential_schedule $lead]
+set trim_cycles [expr {[trim::schedule_end $schedule] + $tail}]
+set points {}
+foreach {t v} [bench::staircase [trim::staircase $schedule $trim_cycles] $period 50e-12] {
+    lappend points $t "{ktrim*[format %.6g [expr {$v / 2}]]}"
 }
+set trim_source "pwl([join $points])"
 
 # The guard values printed before (0) and after (1) the corner change
 proc guard_pair {output which} {
@@ -61,20 +40,20 @@ proc guard_pair {output which} {
     return $values
 }
 
-proc deck {settings temperature control {logic logic_cosim}} {
-    global trim_source record_source
+proc deck {settings temperature codes control {logic logic_cosim}} {
+    global trim_source record schedule trim_cycles
     return "* Aurgate conversion bench
 [bench::includes {*}$logic]
 $temperature
 .options noinit
 .param $settings
-[trim::parameters]
+[trim::parameters $codes]
 
 [converter::sources]
 
-[converter::input [list $trim_source(coarse) $trim_source(fine) $record_source {{kguard/2}}]]
+[converter::input [concat [list $trim_source] [converter::record_sources $record krec] [list "{kguard/2}"]]]
 
-[converter::pins vsup]
+[converter::pins vsup $schedule $trim_cycles]
 
 [converter::circuit $logic]
 $control
@@ -82,76 +61,82 @@ $control
 "
 }
 
+proc report_usage {name output cycles} {
+    lassign [converter::usage $output] seconds points
+    bench::figure ${name}_cpu_s $seconds
+    bench::figure ${name}_points $points
+    bench::figure ${name}_cycles $cycles
+}
+
 # One transient each, because d_cosim runs only the first analysis of an ngspice process
 # and can hang on a reset. Every run draws the same die from the header's seed.
 
-# Untrimmed transition at 1.2 V and 27 C, read at the B pins
-bench::say "trim at 1.2 V and 27 C"
-set pins "v(bnd8) v(bnd16) v(bnd24)"
-set tran "tran 20p [expr {[trim::cycles coarse] * $period}] 0 50p"
-set output [bench::run trim_coarse [deck "vsup=1.2 kcoarse=1 kfine=0 krec=0" ".temp 27" \
-    [converter::control $pins "$tran\n[trim::pin_measures coarse]"]]]
-set before [trim::pin_offsets $output coarse]
-dict for {boundary offset} $before {
-    if {$offset eq ""} {
-        error "boundary $boundary has no transition within the untrimmed ramp, so it can't be trimmed"
-    }
-    dict set trim::codes $boundary [measure::trim_code $offset $trim::step_mv $trim::untrimmed]
-    bench::figure untrimmed_offset_b${boundary}_mv $offset
-    bench::figure trim_code_b$boundary [dict get $trim::codes $boundary]
-}
-
-# Confirming transition with the computed codes
-set tran "tran 20p [expr {[trim::cycles fine] * $period}] 0 50p"
-set output [bench::run trim_fine [deck "vsup=1.2 kcoarse=0 kfine=1 krec=0" ".temp 27" \
-    [converter::control $pins "$tran\n[trim::pin_measures fine]"]]]
-dict for {boundary offset} [trim::pin_offsets $output fine] {
-    if {$offset ne ""} {
-        bench::say [format "boundary %d: code %d, %.2f mV before and %.2f mV after trim" \
-            $boundary [dict get $trim::codes $boundary] [dict get $before $boundary] $offset]
-        bench::figure trimmed_offset_b${boundary}_mv $offset
+# Step each boundary's word at 1.2 V and 27 C, read at the B pins two capture edges later
+bench::say "trim at 1.2 V and 27 C, stepping each word through its codes"
+set zero [dict create 8 0 16 0 24 0]
+set commands [list "tran 20p [expr {$trim_cycles * $period}] 0 50p" [converter::usage_commands]]
+dict for {boundary first} $schedule {
+    for {set code 0} {$code < $trim::codes} {incr code} {
+        set n [trim::code_cycle $schedule $boundary $code]
+        lappend commands "meas tran b${boundary}_c$code find v(bnd$boundary) at=[trim::read_time $n]"
     }
 }
+set output [bench::run trim [deck "vsup=1.2 ktrim=1 krec=0" ".temp 27" $zero \
+    [converter::control "v(bnd8) v(bnd16) v(bnd24)" [join $commands \n] [converter::solver 1]]]]
+set decisions [dict create]
+dict for {boundary first} $schedule {
+    set list {}
+    for {set code 0} {$code < $trim::codes} {incr code} {
+        lappend list [expr {[measure::value_of $output b${boundary}_c$code] > 0.5 ? 1 : 0}]
+    }
+    dict set decisions $boundary $list
+}
+set codes [trim::pick $decisions]
+dict for {boundary code} $codes {
+    bench::say "boundary $boundary: decisions [join [dict get $decisions $boundary] {}] from code 0 up, code $code"
+    bench::figure trim_code_b$boundary $code
+}
+report_usage trim $output $trim_cycles
 
 # Record at the corner
-bench::say "recording [expr {$sine ? {the sine} : {the ramp}}] at $vdd V, $temp C"
-set record_cycles [expr {$record_start + $record_samples + 3}]
-set commands [list "tran 20p [expr {$record_cycles * $period}] 0 50p" "let points = length(time)" "print points" "rusage totaltime"]
-for {set n $record_start} {$n < $record_start + $record_samples} {incr n} {
+bench::say "recording [expr {$sine ? {the sine and the falling cases} : {the ramp}}] at $vdd V, $temp C"
+set record_cycles [dict get $record cycles]
+set commands [list "tran 20p [expr {$record_cycles * $period}] 0 50p" [converter::usage_commands]]
+foreach n [dict get $record samples] {
     lappend commands "meas tran c$n find v(code) at=[trim::read_time $n]"
 }
-set output [bench::run record [deck "vsup=$vdd kcoarse=0 kfine=0 krec=1" "" \
-    [converter::control "v(code) v(over) v(inp) v(inn)" [join $commands \n]]]]
+set output [bench::run record [deck "vsup=$vdd ktrim=0 krec=1" "" $codes \
+    [converter::control "v(code) v(over) v(inp) v(inn)" [join $commands \n] [converter::solver 1]]]]
 set samples {}
-for {set n $record_start} {$n < $record_start + $record_samples} {incr n} {
+foreach n [dict get $record samples] {
     lappend samples [list [trim::sample_time $n] [expr {round([measure::value_of $output c$n])}]]
 }
+report_usage record $output $record_cycles
 
 # Guard without the logic: the trimmed die at 1.2 V and 27 C, at the corner, and back
 set first [trim::guard_commands xcore.xdetector]
-set corner "alterparam vsup=$vdd\noption temp=$temp\nreset\nop"
-set guard [bench::run guard [deck "vsup=1.2 kcoarse=0 kfine=0 krec=0" ".temp 27" \
+set corner "alterparam vsup=$vdd\nreset\noption temp=$temp\nop"
+set guard [bench::run guard [deck "vsup=1.2 ktrim=0 krec=0" ".temp 27" $codes \
     [converter::control "all" "$first\n$corner\n[trim::guard_commands xcore.xdetector]"] ""]]
 trim::compare_guard [guard_pair $guard 0] [guard_pair $guard 1]
-if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $output -> seconds]} {
-    bench::figure record_cpu_s $seconds
-}
-bench::figure record_points [measure::value_of $output points]
-bench::figure record_cycles $record_cycles
 
 # Ideal code at the fitted aperture delay
-set result [measure::code_error $samples vin]
+set result [measure::code_error $samples vin {*}$converter::aperture]
 set worst [dict get $result worst]
 set aperture [dict get $result aperture]
 set errors [dict get $result errors]
-set index 0
-foreach sample $samples error $errors {
-    if {abs($error) > 1} {
-        bench::say [format "sample %d at %.3f ns: code %d, error %+d" [expr {$index + $record_start}] \
-            [expr {[lindex $sample 0] * 1e9}] [lindex $sample 1] $error]
-    }
-    incr index
+lassign $converter::aperture earliest latest
+if {abs($aperture - $earliest) < 1e-15 || abs($aperture - $latest) < 1e-15} {
+    bench::say [format "the fitted aperture delay %.3f ns is at the end of its range" [expr {$aperture * 1e9}]]
 }
+set falling [expr {[dict exists $record falling] ? [dict get $record falling] : {}}]
+foreach sample $samples error $errors n [dict get $record samples] {
+    if {abs($error) > 1 || ($n in $falling && $error != 0)} {
+        bench::say [format "sample %d at %.3f ns%s: code %d, error %+d" $n [expr {[lindex $sample 0] * 1e9}] \
+            [expr {$n in $falling ? ", falling case" : ""}] [lindex $sample 1] $error]
+    }
+}
+
 # Keep the record for plots
 set handle [open [file join [bench::folder] codes.txt] w]
 puts $handle "# time_s input_v code ideal_code, input at the fitted aperture"
@@ -164,3 +149,12 @@ close $handle
 
 bench::figure code_error_lsb $worst
 bench::figure aperture_ns [expr {$aperture * 1e9}]
+if {[llength $falling] > 0} {
+    set cases {}
+    foreach sample $samples n [dict get $record samples] {
+        if {$n in $falling} {
+            lappend cases $sample
+        }
+    }
+    bench::figure falling_code_error_lsb [dict get [measure::code_error_at $cases vin $aperture] worst]
+}

@@ -3,6 +3,16 @@
 .include ../spice/detector_slice.spice
 .include ../spice/detector.spice
 
+* leaf cells around the slice, which a configuration of the drawn slice alone does not supply
+.include ../build/netlist/clock_buffer.spice
+.include ../build/netlist/track_hold.spice
+.include ../build/netlist/ref_ladder.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/preamp.spice
+.include ../build/netlist/preamp_boundary.spice
+.include ../build/netlist/latch.spice
+.include ../build/netlist/range_gate.spice
+
 * supplies and pins
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}

@@ -43,7 +43,8 @@ proc deck {gate} {
 
 xmacro inp inn refp refn clk [trim::pins] gate_en rst_n d0 d1 d2 d3 d4 ovr b8 b16 b24
 + vdda vddc vddl vddd 0 aurgate
-[converter::control {i(vdda) i(vddc) i(vddl) i(vddd) i(vrefp) i(vrefn)} "tran 20p $stop 0 50p\n[join $measures \n]"]
+[converter::control {i(vdda) i(vddc) i(vddl) i(vddd) i(vrefp) i(vrefn)} \
+    "tran 20p $stop 0 50p\n[converter::usage_commands]\n[join $measures \n]" [converter::solver 0]]
 .end
 "
 }
@@ -61,8 +62,14 @@ proc powers {output} {
     return [measure::power_shares $table]
 }
 
-bench::say "gated, then with every group clocked, at $vdd V"
+bench::say "gated and with every group clocked, at $vdd V, as two processes"
 lassign [bench::run_all [list gated [deck vsup] defeated [deck 0]]] gated defeated
+foreach name {gated defeated} {
+    lassign [converter::usage [set $name]] seconds points
+    bench::figure ${name}_cpu_s $seconds
+    bench::figure ${name}_points $points
+    bench::figure ${name}_cycles [expr {$lead + $samples}]
+}
 set gated [powers $gated]
 set defeated [powers $defeated]
 

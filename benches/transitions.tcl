@@ -2,15 +2,17 @@
 
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 source [file join [file dirname [info script]] .. scripts trim.tcl]
+source [file join [file dirname [info script]] .. scripts converter.tcl]
 
 set period 4e-9
 set lsb 0.01875
 set vdd [bench::setting vdd]
 set temp [bench::setting temp]
+set corner [bench::setting corner]
 set lead 2
-set tail 3
-set ramp_steps 65
-set ramp_spacing 0.5e-3
+set tail 1
+set ramp_steps 35
+set ramp_spacing 1e-3
 
 # Thirty-five comparators, each on its own input
 set comparators {}
@@ -24,27 +26,25 @@ proc threshold {name} {
     return [expr {([string range $name 1 end] - 16) * $lsb}]
 }
 
-proc ramp {steps spacing} {
-    set values {}
-    for {set i 0} {$i < $steps} {incr i} {
-        lappend values [expr {($i - ($steps - 1) / 2) * $spacing}]
-    }
-    return $values
+# Measurement ramp, centred on every threshold at once
+set ramp {}
+for {set i 0} {$i < $ramp_steps} {incr i} {
+    lappend ramp [expr {($i - ($ramp_steps - 1) / 2) * $ramp_spacing}]
 }
+set ramp_cycles [expr {$lead + $ramp_steps + $tail}]
 
-# The measurement ramp, and the two trim ramps of every comparator at once
-set ramps(ramp) [ramp $ramp_steps $ramp_spacing]
-set ramps(coarse) [trim::offsets coarse]
-set ramps(fine) [trim::offsets fine]
+# Word stepping of the three boundaries together, each held half a step above its threshold
+set schedule [trim::parallel_schedule $lead]
+set trim_cycles [expr {[trim::schedule_end $schedule] + $tail}]
 
-proc staircase_source {scale} {
-    global lead tail period ramps
-    set values [concat [lrepeat $lead [lindex $ramps($scale) 0]] $ramps($scale) [lrepeat $tail [lindex $ramps($scale) end]]]
+proc staircase_source {} {
+    global lead tail period ramp
+    set values [concat [lrepeat $lead [lindex $ramp 0]] $ramp [lrepeat $tail [lindex $ramp end]]]
     set points {}
     foreach {t v} [bench::staircase $values $period 50e-12] {
-        lappend points $t "{k$scale*[format %.6g [expr {$v / 2}]]}"
+        lappend points $t "{kramp*[format %.6g [expr {$v / 2}]]}"
     }
-    return "pwl($points)"
+    return "pwl([join $points])"
 }
 
 proc rail {name} {
@@ -80,9 +80,11 @@ for {set q 0} {$q < 4} {incr q} {
     append groups "xgroup$q $hp $hn $tp $tn pbias gclk$q $g vdda vddl 0 group\n"
 }
 
+# Keep Sparse 1.3, because on this netlist KLU took 2.8 times as long (6 cycles at typical, 50 s
+# against 18 s), although it saves about a quarter on the whole converter
 set deck "* Aurgate comparator transitions
 [bench::includes]
-.param vsup=1.2 kcoarse=0 kfine=0 kramp=0
+.param vsup=1.2 ktrim=0 kramp=0
 [trim::parameters]
 
 * supplies
@@ -99,25 +101,23 @@ rrefn refn_s refn 2
 * clock, with the track-and-hold as the clock buffer's load
 vclk clk_s 0 pulse({vsup} 0 1n 50p 50p 2.95n $period)
 rclk clk_s clk 50
-xclock clk track trackb hold capture strobe vddc 0 clock_buffer
+xclock clk track trackb hold capture vddc 0 clock_buffer
 xth cm cm track trackb th_p th_n vdda 0 track_hold
 
 * common ramps around 0.2 V, then each comparator's own threshold
 vcm cm 0 0.2
-vcoarsep coarse_p cm [staircase_source coarse]
-vfinep fine_p coarse_p [staircase_source fine]
-vrampp ramp0_p fine_p [staircase_source ramp]
+vtrimp trim_p cm {ktrim*[format %.6g [expr {[trim::hold_offset] / 2}]]}
+vrampp ramp0_p trim_p [staircase_source]
 vguardp ramp_p ramp0_p {kguard/2}
-vcoarsen cm coarse_n [staircase_source coarse]
-vfinen coarse_n fine_n [staircase_source fine]
-vrampn fine_n ramp0_n [staircase_source ramp]
+vtrimn cm trim_n {ktrim*[format %.6g [expr {[trim::hold_offset] / 2}]]}
+vrampn trim_n ramp0_n [staircase_source]
 vguardn ramp0_n ramp_n {kguard/2}
 $inputs
 * pins, with every group clocked
-[trim::pin_sources]
+[trim::pin_sources $schedule $trim_cycles]
 vgate gate_en 0 0
 
-xladder refp refn $taps tra trb 0 ref_ladder
+xladder refp refn $taps tra trb ts 0 ref_ladder
 xbias vdda 0 pbias bias
 xdetector hp_b8 hn_b8 hp_b16 hn_b16 hp_b24 hn_b24 t8 t16 t24 pbias [trim::pins] tra trb
 + hold gate_en bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 vdda vddl 0 detector
@@ -125,61 +125,104 @@ $groups
 .end
 "
 
-# Read each comparator's rail at the capture edge of every ramp cycle
-proc ramp_decisions {session names pass supply} {
-    global lead tail period ramps
-    set steps [llength $ramps($pass)]
-    set cycles [expr {$lead + $steps + $tail}]
-    bench::send $session "[trim::waveform_commands k$pass]\nreset\ntran 20p [expr {$cycles * $period}] 0 50p"
+# A reset reloads the deck's temperature and drops option temp, so the temperature follows it
+proc transient {session settings supply temperature cycles} {
+    global period
+    bench::send $session "[join [lmap setting $settings {string cat "alterparam " $setting}] \n]\nreset\noption temp=$temperature"
+    set output [bench::send $session "tran 20p [expr {$cycles * $period}] 0 50p\n[converter::usage_commands]"]
+    if {![regexp {TEMP = ([0-9.-]+)} $output -> used] || abs($used - $temperature) > 1e-6} {
+        error "the transient ran at [expr {[info exists used] ? "$used C" : "an unknown temperature"}], not $temperature C"
+    }
+    return [converter::usage $output]
+}
+
+# Rail of each comparator at the capture edge ending a cycle, as 0 or 1
+proc decisions {session names cycles supply} {
+    global period
     set commands {}
     foreach name $names {
-        for {set i 0} {$i < $steps} {incr i} {
-            set n [expr {$lead + $i}]
-            lappend commands "meas tran ${name}_$i find v([rail $name]) at=[expr {$n * $period + 4.1e-9}]"
+        foreach n $cycles {
+            lappend commands "meas tran ${name}_$n find v([rail $name]) at=[expr {$n * $period + 4.1e-9}]"
         }
     }
     set output [bench::send $session [join $commands \n]]
     set result [dict create]
     foreach name $names {
-        set decisions {}
-        for {set i 0} {$i < $steps} {incr i} {
-            lappend decisions [expr {[measure::value_of $output ${name}_$i] > $supply / 2 ? 1 : 0}]
-        }
-        dict set result $name $decisions
+        dict set result $name [lmap n $cycles {expr {[measure::value_of $output ${name}_$n] > $supply / 2 ? 1 : 0}}]
     }
     return $result
 }
 
-proc trim_transitions {session pass} {
-    set offsets [dict create]
-    dict for {name decisions} [ramp_decisions $session {b8 b16 b24} $pass 1.2] {
-        set boundary [string range $name 1 end]
-        dict set offsets $boundary [trim::edge_offset $boundary $pass $decisions]
+proc ramp_transitions {session names supply} {
+    global lead ramp
+    set cycles {}
+    for {set i 0} {$i < [llength $ramp]} {incr i} {
+        lappend cycles [expr {$lead + $i}]
     }
-    return $offsets
+    set edges [dict create]
+    dict for {name list} [decisions $session $names $cycles $supply] {
+        dict set edges $name [expr {[threshold $name] + [measure::transition $ramp $list]}]
+    }
+    return $edges
 }
 
-set trim::waveforms {kcoarse kfine kramp}
+proc report_usage {name usage cycles} {
+    lassign $usage seconds points
+    bench::figure ${name}_cpu_s $seconds
+    bench::figure ${name}_points $points
+    bench::figure ${name}_cycles $cycles
+}
+
+set trim::waveforms {ktrim kramp}
 set session [bench::open_session transitions $deck]
 bench::send $session "save [join [lmap name $comparators {string cat v( [rail $name] )}]]"
 
-# Trim at 1.2 V and 27 C
-set trim [trim::run $session trim_transitions]
-set guard [trim::guard $session xdetector]
+# Step the three words at 1.2 V and 27 C
+bench::say "trim at 1.2 V and 27 C, stepping the three words through their codes"
+set zero [dict create 8 0 16 0 24 0]
+set usage [transient $session [list vsup=1.2 ktrim=1 kramp=0 {*}[trim::word_settings $zero]] 1.2 27 $trim_cycles]
+set words [dict create]
+foreach name {b8 b16 b24} {
+    set boundary [string range $name 1 end]
+    set cycles {}
+    for {set code 0} {$code < $trim::codes} {incr code} {
+        lappend cycles [trim::code_cycle $schedule $boundary $code]
+    }
+    dict set words $boundary [dict get [decisions $session $name $cycles 1.2] $name]
+}
+set codes [trim::pick $words]
+dict for {boundary code} $codes {
+    bench::say "boundary $boundary: decisions [join [dict get $words $boundary] {}] from code 0 up, code $code"
+    bench::figure trim_code_b$boundary $code
+}
+report_usage trim $usage $trim_cycles
+
+# Untrimmed offsets at the trim conditions, at typical only, where their row is read
+if {$corner eq "typical"} {
+    bench::say "untrimmed ramp of the boundaries at 1.2 V and 27 C"
+    set untrimmed [dict create 8 $trim::untrimmed 16 $trim::untrimmed 24 $trim::untrimmed]
+    set usage [transient $session [list vsup=1.2 ktrim=0 kramp=1 {*}[trim::word_settings $untrimmed]] 1.2 27 $ramp_cycles]
+    set offsets {}
+    dict for {name edge} [ramp_transitions $session {b8 b16 b24} 1.2] {
+        set offset [expr {($edge - [threshold $name]) * 1e3}]
+        bench::figure untrimmed_offset_${name}_mv $offset
+        lappend offsets $offset
+    }
+    bench::figure untrimmed_offset_rms_mv [measure::rms $offsets]
+    report_usage untrimmed $usage $ramp_cycles
+}
+
+# Trimmed die at 1.2 V and 27 C before the corner
+bench::send $session [trim::apply_commands $codes]
+set guard [trim::guard $session xdetector own]
 
 # One ramp around every threshold at the corner
 bench::say "ramping all 35 comparators at $vdd V, $temp C"
-bench::send $session "alterparam vsup=$vdd\noption temp=$temp"
-set edges [dict create]
-dict for {name decisions} [ramp_decisions $session $comparators ramp $vdd] {
-    dict set edges $name [expr {[threshold $name] + [measure::transition $ramps(ramp) $decisions]}]
-}
-trim::compare_guard $guard [trim::guard $session xdetector]
-set usage [bench::send $session "rusage totaltime"]
+set usage [transient $session [list vsup=$vdd ktrim=0 kramp=1] $vdd $temp $ramp_cycles]
+set edges [ramp_transitions $session $comparators $vdd]
+report_usage ramp $usage $ramp_cycles
+trim::compare_guard $guard [trim::guard $session xdetector own]
 bench::close_session $session
-if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $usage -> seconds]} {
-    bench::figure cpu_s $seconds
-}
 
 # Figures
 set group_offsets {}
@@ -194,5 +237,4 @@ bench::figure missing_codes [measure::missing_codes $code_edges]
 foreach name {b8 b16 b24} {
     bench::figure boundary_offset_mv [expr {([dict get $edges $name] - [threshold $name]) * 1e3}]
 }
-bench::figure untrimmed_offset_rms_mv [measure::rms [dict values [dict get $trim before]]]
 bench::figure comparator_sigma_mv [measure::sigma $group_offsets]

@@ -30,7 +30,14 @@ proc bench::includes {args} {
     variable root
     variable levels
     set lines [list ".include [setting header]" ".include [setting netlist]"]
+    set handle [open [setting netlist]]
+    set cells [read $handle]
+    close $handle
     foreach level [concat $levels $args] {
+        # Skip a level that the sign-off supplies itself, as it does for a drawn block
+        if {[regexp -nocase -line "^\\.subckt\\s+$level\\s" $cells]} {
+            continue
+        }
         set handle [open [file join $root spice $level.spice]]
         lappend lines [string map [list \$ROOT $root] [read $handle]]
         close $handle

@@ -6,7 +6,7 @@ package provide aurgate_measure 1.0
 namespace eval measure {
     namespace export read_columns value_of ideal_code code_error code_error_at \
         transition code_edges dnl missing_codes worst_high worst_low \
-        rms sigma mean trim_code power_shares bank_ratio saving
+        rms sigma mean trim_code stepped_trim power_shares bank_ratio saving
 
     variable lsb 0.01875
     variable codes 32
@@ -183,18 +183,35 @@ proc measure::code_error_at {samples vin delay} {
     return [summary [errors_at $samples $vin $delay] $delay]
 }
 
-proc measure::code_error {samples vin {aperture_max 0.5e-9} {step 5e-12}} {
+# The grid is scanned outwards from zero, +d before -d, and the first of
+# equal fits is kept, so a tie goes to the delay nearest zero.
+proc measure::code_error {samples vin {aperture_min -0.5e-9} {aperture_max 0.5e-9} {step 5e-12}} {
     check_samples $samples
-    set aperture_max [number $aperture_max "aperture range"]
+    set aperture_min [number $aperture_min "aperture range start"]
+    set aperture_max [number $aperture_max "aperture range end"]
     set step [number $step "aperture step"]
-    if {$aperture_max < 0 || $step <= 0} {
-        fail "aperture range $aperture_max and step $step must be >= 0 and > 0"
+    if {$aperture_max < $aperture_min || $step <= 0} {
+        fail "aperture range $aperture_min to $aperture_max and step $step must be ordered and > 0"
     }
 
-    # Scan the grid, keeping the first of equal fits
-    set points [expr {int(floor($aperture_max / $step + 1e-9))}]
+    # Grid points, nearest zero first
+    set first [expr {int(ceil($aperture_min / $step - 1e-9))}]
+    set last [expr {int(floor($aperture_max / $step + 1e-9))}]
+    if {$last < $first} {
+        fail "aperture range $aperture_min to $aperture_max holds no point of the $step grid"
+    }
+    set grid {}
+    for {set i $first} {$i <= $last} {incr i} {
+        lappend grid $i
+    }
+    set grid [lsort -command {apply {{a b} {
+        if {abs($a) != abs($b)} {return [expr {abs($a) < abs($b) ? -1 : 1}]}
+        return [expr {$b - $a}]
+    }}} $grid]
+
+    # Fit the smallest worst error, then the smallest sum
     set best {}
-    for {set i 0} {$i <= $points} {incr i} {
+    foreach i $grid {
         set delay [expr {$i * $step}]
         set errors [errors_at $samples $vin $delay]
         set worst 0
@@ -359,6 +376,38 @@ proc measure::trim_code {offset step {mid 3.5} {codes 8}} {
     }
     set code [expr {round($mid - $offset / $step)}]
     return [expr {min(max($code, 0), $codes - 1)}]
+}
+
+# Decisions of one boundary with the input held half a step above its
+# threshold and the word stepped from code 0 up, one decision a code. The
+# highest code still deciding high leaves the offset nearest zero. A trim out
+# of range gives the end code, and the status says which end.
+proc measure::stepped_trim {decisions {codes 8}} {
+    if {![string is integer -strict $codes] || $codes < 2} {
+        fail "trim code count must be an integer of 2 or more, not \"$codes\""
+    }
+    if {[llength $decisions] != $codes} {
+        fail "stepped trim needs $codes decisions, one a code, got [llength $decisions]"
+    }
+    foreach decision $decisions {
+        if {$decision ne "0" && $decision ne "1"} {
+            fail "decision \"$decision\" is not 0 or 1"
+        }
+    }
+
+    # Highest code deciding high
+    set high [lsearch -exact -all $decisions 1]
+    if {[llength $high] == 0} {
+        return [dict create code 0 status "no code high"]
+    }
+    set code [lindex $high end]
+    if {[llength $high] == $codes} {
+        return [dict create code $code status "every code high"]
+    }
+    if {[llength $high] != $code + 1} {
+        return [dict create code $code status "not monotonic"]
+    }
+    return [dict create code $code status ok]
 }
 
 # Power

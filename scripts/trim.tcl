@@ -1,21 +1,22 @@
-# Boundary comparator trim for the whole converter
+# Boundary comparator trim for the benches
 
 namespace eval trim {
     variable boundaries {8 16 24}
     variable lsb 0.01875
     variable period 4e-9
-    variable lead 2
-    variable tail 3
-    # A coarse ramp finds the untrimmed transition, a fine one confirms the trimmed one
-    variable passes {coarse {steps 21 spacing 2e-3} fine {steps 13 spacing 1e-3}}
     # Threshold shift per trim code, from the trim_range deck at typical
-    variable step_mv 2.37
+    variable step_mv 2.46
+    # Code c shifts the threshold by (c - centre) steps, and a higher code raises it
+    variable centre 3.5
+    variable codes 8
     # Offset-binary zero, the word applied before trim
     variable untrimmed 4
-    variable codes [dict create 8 4 16 4 24 4]
+    variable picked [dict create 8 4 16 4 24 4]
+    # Cycles before the first code of each boundary, so the input settles at its new level
+    variable settle 1
     variable guard_limit 10e-6
     # Waveform scale parameters of the bench
-    variable waveforms {kcoarse kfine krec}
+    variable waveforms {ktrim krec}
 }
 
 proc trim::waveform_commands {on} {
@@ -28,68 +29,95 @@ proc trim::threshold {boundary} {
     return [expr {($boundary - 16) * $lsb}]
 }
 
-proc trim::steps {pass} {
-    variable passes
-    return [dict get $passes $pass steps]
+proc trim::shift_mv {code} {
+    variable step_mv
+    variable centre
+    return [expr {($code - $centre) * $step_mv}]
 }
 
-# Per-cycle input offsets of one ramp, centred on zero
-proc trim::offsets {pass} {
-    variable passes
-    set steps [dict get $passes $pass steps]
-    set spacing [dict get $passes $pass spacing]
-    set values {}
-    for {set i 0} {$i < $steps} {incr i} {
-        lappend values [expr {($i - ($steps - 1) / 2) * $spacing}]
-    }
-    return $values
-}
-
-proc trim::ramp {boundary pass} {
-    return [lmap offset [offsets $pass] {expr {[threshold $boundary] + $offset}}]
-}
-
-# Per-cycle input of the whole converter: each boundary in turn
-proc trim::staircase {pass} {
-    variable boundaries
-    variable lead
-    variable tail
-    set values [lrepeat $lead 0.0]
-    foreach boundary $boundaries {
-        lappend values {*}[ramp $boundary $pass]
-    }
-    lappend values {*}[lrepeat $tail [lindex $values end]]
-    return $values
-}
-
-proc trim::cycles {pass} {
-    return [llength [staircase $pass]]
-}
-
-proc trim::first_sample {boundary pass} {
-    variable boundaries
-    variable lead
-    return [expr {$lead + [lsearch $boundaries $boundary] * [steps $pass]}]
-}
-
-# Clock falls 1 ns into each cycle, and the code leaves the output register two capture edges later
-proc trim::sample_time {n} {
-    variable period
-    return [expr {$n * $period + 1.025e-9}]
-}
-
-proc trim::read_time {n} {
-    variable period
-    return [expr {$n * $period + 10e-9}]
+# Input held above each threshold while the word steps, in volts
+proc trim::hold_offset {} {
+    variable step_mv
+    return [expr {$step_mv / 2 * 1e-3}]
 }
 
 proc trim::bits {code} {
     return [list [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
 }
 
-proc trim::parameters {} {
-    variable boundaries
+# A schedule gives the cycle at which each boundary's window starts
+proc trim::window_cycles {} {
+    variable settle
     variable codes
+    return [expr {$settle + $codes}]
+}
+
+proc trim::code_cycle {schedule boundary code} {
+    variable settle
+    return [expr {[dict get $schedule $boundary] + $settle + $code}]
+}
+
+# Word of one boundary in a cycle, code 0 while the input settles and then each code in turn
+proc trim::stepped_code {schedule boundary cycle} {
+    variable settle
+    variable codes
+    variable untrimmed
+    set offset [expr {$cycle - [dict get $schedule $boundary] - $settle}]
+    if {$offset < -$settle || $offset >= $codes} {
+        return $untrimmed
+    }
+    return [expr {max($offset, 0)}]
+}
+
+# One boundary after the other on a shared input (convert)
+proc trim::sequential_schedule {lead} {
+    variable boundaries
+    set schedule [dict create]
+    set cycle $lead
+    foreach boundary $boundaries {
+        dict set schedule $boundary $cycle
+        incr cycle [window_cycles]
+    }
+    return $schedule
+}
+
+# Every boundary at once on its own input (transitions)
+proc trim::parallel_schedule {lead} {
+    variable boundaries
+    set schedule [dict create]
+    foreach boundary $boundaries {
+        dict set schedule $boundary $lead
+    }
+    return $schedule
+}
+
+proc trim::schedule_end {schedule} {
+    return [expr {[tcl::mathfunc::max {*}[dict values $schedule]] + [window_cycles]}]
+}
+
+# Per-cycle input of the whole converter, each boundary's threshold plus half a step during its window
+proc trim::staircase {schedule cycles} {
+    variable boundaries
+    set values {}
+    set level 0.0
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        foreach boundary $boundaries {
+            if {$cycle == [dict get $schedule $boundary]} {
+                set level [expr {[threshold $boundary] + [hold_offset]}]
+            }
+        }
+        lappend values $level
+    }
+    return $values
+}
+
+# Parameters of the static trim words
+proc trim::parameters {{codes ""}} {
+    variable boundaries
+    variable picked
+    if {$codes eq ""} {
+        set codes $picked
+    }
     set words {}
     foreach boundary $boundaries {
         foreach bit {2 1 0} value [bits [dict get $codes $boundary]] {
@@ -110,107 +138,88 @@ proc trim::pins {} {
     return [join $pins]
 }
 
-# Trim pins are static, driven through 100 ohm
-proc trim::pin_sources {} {
+# Trim pins through 100 ohm, the static word in series with the stepped word scaled by ktrim.
+# Set every static word to code 0 while ktrim is 1, because the two add.
+proc trim::pin_sources {{schedule ""} {cycles 0}} {
+    variable period
     set lines {}
     foreach pin [pins] {
-        lappend lines "v$pin ${pin}_s 0 {vsup*tb[string range $pin 1 end]}" "r$pin ${pin}_s $pin 100"
+        set name [string range $pin 1 end]
+        if {$schedule eq ""} {
+            lappend lines "v$pin ${pin}_s 0 {vsup*tb$name}"
+        } else {
+            lassign [split $name _] boundary bit
+            set values {}
+            for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+                set value [lindex [bits [stepped_code $schedule $boundary $cycle]] [expr {2 - $bit}]]
+                lappend values [expr {$value ? "{ktrim*vsup}" : 0}]
+            }
+            lappend lines "v$pin ${pin}_w 0 {vsup*tb$name}" \
+                "vs$pin ${pin}_s ${pin}_w pwl([join [bench::staircase $values $period 50e-12]])"
+        }
+        lappend lines "r$pin ${pin}_s $pin 100"
     }
     return [join $lines \n]
 }
 
-proc trim::apply {session} {
-    variable codes
-    set commands {}
+proc trim::word_settings {codes} {
+    set settings {}
     dict for {boundary code} $codes {
         foreach bit {2 1 0} value [bits $code] {
-            lappend commands "alterparam tb${boundary}_$bit=$value"
+            lappend settings tb${boundary}_$bit=$value
         }
     }
-    bench::send $session [join $commands \n]
+    return $settings
 }
 
-# Measures of the B pins during one ramp across every boundary in turn
-proc trim::pin_measures {pass} {
-    variable boundaries
-    set steps [steps $pass]
-    set commands {}
-    foreach boundary $boundaries {
-        set first [first_sample $boundary $pass]
-        for {set n $first} {$n < $first + $steps} {incr n} {
-            lappend commands "meas tran b${boundary}_$n find v(bnd$boundary) at=[read_time $n]"
+proc trim::apply_commands {codes} {
+    return [join [lmap setting [word_settings $codes] {string cat "alterparam " $setting}] \n]
+}
+
+# Code of each boundary from its decisions at codes 0 to 7
+proc trim::pick {decisions} {
+    variable picked
+    dict for {boundary list} $decisions {
+        set result [measure::stepped_trim $list]
+        set code [dict get $result code]
+        set seen "decisions [join $list {}] from code 0 up"
+        switch -- [dict get $result status] {
+            "no code high" {
+                bench::say "boundary $boundary: no code high ($seen), so the offset is beyond the trim range and code $code is taken"
+            }
+            "every code high" {
+                bench::say "boundary $boundary: every code high ($seen), so the offset may be beyond the trim range and code $code is taken"
+            }
+            "not monotonic" {
+                bench::say "boundary $boundary: $seen are not monotonic, and code $code is taken"
+            }
         }
+        dict set picked $boundary $code
     }
-    return [join $commands \n]
+    return $picked
 }
 
-# Offsets in mV of each boundary from the B pin measures of one ramp
-proc trim::pin_offsets {output pass} {
-    variable boundaries
-    set steps [steps $pass]
-    set offsets [dict create]
-    foreach boundary $boundaries {
-        set first [first_sample $boundary $pass]
-        set decisions {}
-        for {set n $first} {$n < $first + $steps} {incr n} {
-            lappend decisions [expr {round([measure::value_of $output b${boundary}_$n])}]
-        }
-        dict set offsets $boundary [edge_offset $boundary $pass $decisions]
-    }
-    return $offsets
-}
-
-# Offset of one transition from its threshold, in mV; empty when the ramp holds none
-proc trim::edge_offset {boundary pass decisions} {
-    if {[catch {measure::transition [offsets $pass] $decisions} edge]} {
-        bench::say "boundary $boundary: no transition within the $pass ramp ($edge)"
-        return ""
-    }
-    return [expr {$edge * 1e3}]
-}
-
-# Untrimmed transition, computed code, confirming transition
-proc trim::run {session measure} {
-    variable codes
-    variable untrimmed
-    variable step_mv
-    bench::say "trim at 1.2 V and 27 C"
-    bench::send $session "option temp=27\nalterparam vsup=1.2"
-    set before [{*}$measure $session coarse]
-    dict for {boundary offset} $before {
-        if {$offset eq ""} {
-            error "boundary $boundary has no transition within the untrimmed ramp, so it can't be trimmed"
-        }
-        dict set codes $boundary [measure::trim_code $offset $step_mv $untrimmed]
-        bench::figure untrimmed_offset_b${boundary}_mv $offset
-    }
-    apply $session
-    set after [{*}$measure $session fine]
-    dict for {boundary offset} $after {
-        bench::figure trim_code_b$boundary [dict get $codes $boundary]
-        if {$offset ne ""} {
-            bench::say [format "boundary %d: code %d, %.2f mV before and %.2f mV after trim" \
-                $boundary [dict get $codes $boundary] [dict get $before $boundary] $offset]
-            bench::figure trimmed_offset_b${boundary}_mv $offset
-        }
-    }
-    return [dict create before $before after $after]
-}
-
-# Commands that print each boundary preamp's output with the input held at its threshold, at 1.2 V and 27 C
-proc trim::guard_commands {prefix} {
+# Commands that print each boundary preamp's output with its input held at its threshold, at 1.2 V and 27 C.
+# On a shared input each boundary needs its own operating point, and where every comparator has its own
+# input offset by its threshold, one operating point at zero holds all three.
+# A reset reloads the deck's temperature, so option temp must follow it.
+proc trim::guard_commands {prefix {inputs shared}} {
     variable boundaries
     set outputs {
         8 {xslice.opl xslice.onl}
         16 {xslice.oph xslice.onh}
         24 {op24 on24}
     }
+    set passes [expr {$inputs eq "shared" ? [lmap boundary $boundaries {list $boundary}] : [list $boundaries]}]
     set commands {}
-    foreach boundary $boundaries {
-        lassign [lmap node [dict get $outputs $boundary] {string cat $prefix . $node}] positive negative
+    foreach pass $passes {
+        set level [expr {$inputs eq "shared" ? [threshold [lindex $pass 0]] : 0}]
         lappend commands "alterparam vsup=1.2" [waveform_commands none] \
-            "alterparam kguard=[threshold $boundary]" "option temp=27" "reset" "op" \
-            "let guard$boundary = v($positive) - v($negative)" "print guard$boundary"
+            "alterparam kguard=$level" "reset" "option temp=27" "op"
+        foreach boundary $pass {
+            lassign [lmap node [dict get $outputs $boundary] {string cat $prefix . $node}] positive negative
+            lappend commands "let guard$boundary = v($positive) - v($negative)" "print guard$boundary"
+        }
     }
     return [join $commands \n]
 }
@@ -233,8 +242,19 @@ proc trim::compare_guard {before after} {
 }
 
 # Guard through an open session
-proc trim::guard {session prefix} {
-    set values [guard_values [bench::send $session [guard_commands $prefix]]]
+proc trim::guard {session prefix {inputs shared}} {
+    set values [guard_values [bench::send $session [guard_commands $prefix $inputs]]]
     bench::send $session "alterparam kguard=0"
     return $values
+}
+
+# Clock falls 1 ns into each cycle, and the code leaves the output register two capture edges later
+proc trim::sample_time {n} {
+    variable period
+    return [expr {$n * $period + 1.025e-9}]
+}
+
+proc trim::read_time {n} {
+    variable period
+    return [expr {$n * $period + 10e-9}]
 }

@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts bench.tcl]
 source [file join $root scripts trim.tcl]
+source [file join $root scripts converter.tcl]
 
 set passed 0
 set failed 0
@@ -41,21 +42,59 @@ check "staircase reaches the new value after the edge" {[near [lindex $points 4]
 check "staircase third step is at 8 ns" {[near [lindex $points 6] 8e-9] && [lindex $points 9] == 4.0}
 check "staircase has two points a step" {[llength $points] == 10}
 
-# Trim ramps straddle each boundary symmetrically
-set coarse [trim::offsets coarse]
-check "coarse ramp has 21 steps" {[llength $coarse] == 21}
-check "coarse ramp is centred" {[near [lindex $coarse 10] 0.0]}
-check "coarse ramp spans 40 mV" {[near [expr {[lindex $coarse end] - [lindex $coarse 0]}] 40e-3 1e-15]}
-check "fine ramp step is 1 mV" {[near [expr {[lindex [trim::offsets fine] 1] - [lindex [trim::offsets fine] 0]}] 1e-3 1e-15]}
+# Trim step and code-to-shift mapping, code c moving the threshold by (c - 3.5) steps
+check "code 4 is half a step up" {[near [trim::shift_mv 4] [expr {$trim::step_mv / 2}]]}
+check "code 0 is 3.5 steps down" {[near [trim::shift_mv 0] [expr {-3.5 * $trim::step_mv}]]}
+check "input held half a step above the threshold" {[near [trim::hold_offset] [expr {$trim::step_mv / 2 * 1e-3}] 1e-15]}
+set saved $trim::step_mv
+set trim::step_mv 3.0
+check "held input follows the step" {[near [trim::hold_offset] 1.5e-3 1e-15]}
+set trim::step_mv $saved
 check "boundary 8 is 8 LSB below zero" {[near [trim::threshold 8] -0.15]}
 check "boundary 24 is 8 LSB above zero" {[near [trim::threshold 24] 0.15]}
-check "ramp around boundary 16 starts 20 mV low" {[near [lindex [trim::ramp 16 coarse] 0] -20e-3 1e-15]}
 
-# Whole-converter staircase: lead, three ramps, tail
-set values [trim::staircase fine]
-check "staircase length is lead, 39 steps and tail" {[llength $values] == 2 + 39 + 3}
-check "boundary 16 ramp starts at its sample" {[near [lindex $values [trim::first_sample 16 fine]] -6e-3 1e-15]}
-check "boundary 24 ramp ends 6 mV high" {[near [lindex $values [expr {[trim::first_sample 24 fine] + 12}]] 0.156 1e-12]}
+# Word stepping on the shared input, one boundary after the other for nine cycles each
+set schedule [trim::sequential_schedule 2]
+check "boundary 8 window starts after the lead" {[dict get $schedule 8] == 2}
+check "boundary 16 window starts nine cycles later" {[dict get $schedule 16] == 11}
+check "boundary 24 window starts nine more cycles later" {[dict get $schedule 24] == 20}
+check "stepping ends after 27 cycles of windows" {[trim::schedule_end $schedule] == 29}
+check "code 0 of boundary 16 follows its settling cycle" {[trim::code_cycle $schedule 16 0] == 12}
+check "code 7 of boundary 24 is the last window cycle" {[trim::code_cycle $schedule 24 7] == 28}
+check "word at code 0 while the input settles" {[trim::stepped_code $schedule 16 11] == 0}
+check "word at code 5 in its cycle" {[trim::stepped_code $schedule 16 17] == 5}
+check "word untrimmed before its window" {[trim::stepped_code $schedule 16 10] == 4}
+check "word untrimmed after its window" {[trim::stepped_code $schedule 16 20] == 4}
+set levels [trim::staircase $schedule 32]
+check "input at zero during the lead" {[lindex $levels 1] == 0.0}
+check "input half a step above boundary 8" {[near [lindex $levels 2] [expr {-0.15 + [trim::hold_offset]}]]}
+check "input half a step above boundary 16 at its code 7" {[near [lindex $levels [trim::code_cycle $schedule 16 7]] [trim::hold_offset]]}
+check "input half a step above boundary 24 in the tail" {[near [lindex $levels 31] [expr {0.15 + [trim::hold_offset]}]]}
+
+# Every boundary at once on its own input
+set together [trim::parallel_schedule 2]
+check "parallel windows start together" {[lsort -unique [dict values $together]] eq {2}}
+check "parallel stepping ends after one window" {[trim::schedule_end $together] == 11}
+
+# Trim pins carrying each bit of the stepped word in its cycle, most significant bit on pin 2
+proc pin_level {text pin t} {
+    if {![regexp -line "^vs$pin \\S+ \\S+ pwl\\((.*)\\)$" $text -> points]} {
+        error "no stepped source for $pin"
+    }
+    return [converter::pwl_value [string map {"{ktrim*vsup}" 1} $points] $t]
+}
+set text [trim::pin_sources $schedule 32]
+set bits_ok 1
+foreach cycle {12 13 14 15 16 17 18 19 5 25} {
+    set code [trim::stepped_code $schedule 16 $cycle]
+    set t [expr {($cycle + 0.5) * 4e-9}]
+    set word [expr {4 * [pin_level $text t16_2 $t] + 2 * [pin_level $text t16_1 $t] + [pin_level $text t16_0 $t]}]
+    if {$word != $code} {
+        set bits_ok 0
+    }
+}
+check "stepped pins carry each code in its cycle" {$bits_ok}
+check "static pins without a schedule" {![string match *pwl* [trim::pin_sources]]}
 
 # Sample and read times: the code of sample n leaves the register two capture edges later
 check "sample 0 at the falling clock edge" {[near [trim::sample_time 0] 1.025e-9]}
@@ -66,14 +105,47 @@ check "code 4 is 100" {[trim::bits 4] eq {1 0 0}}
 check "code 3 is 011" {[trim::bits 3] eq {0 1 1}}
 check "code 6 is 110" {[trim::bits 6] eq {1 1 0}}
 
-# Edge offsets from pin decisions
-proc bench::say {message} {}
-set decisions {0 0 0 0 0 0 0 1 1 1 1 1 1}
-check "transition between steps 6 and 7 of the fine ramp" {[near [trim::edge_offset 8 fine $decisions] 0.5 1e-9]}
-set decisions {0 0 1 1 1 1 1 1 1 1 1 1 1}
-check "low transition reads negative" {[near [trim::edge_offset 8 fine $decisions] -4.5 1e-9]}
-check "a record with no one gives no offset" {[trim::edge_offset 8 fine [lrepeat 13 0]] eq ""}
-check "a record with no zero gives no offset" {[trim::edge_offset 8 coarse [lrepeat 21 1]] eq ""}
+# Picking from word-stepped decisions of a comparator with a known offset.
+# The threshold is offset + shift(code), and the input sits half a step above zero offset.
+proc stepped_decisions {offset_mv} {
+    set decisions {}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend decisions [expr {$trim::step_mv / 2 > $offset_mv + [trim::shift_mv $code] ? 1 : 0}]
+    }
+    return $decisions
+}
+set said {}
+proc bench::say {message} {
+    lappend ::said $message
+}
+set residual_ok 1
+foreach offset {-6.5 -5.0 -1.3 -0.2 0.0 0.4 1.9 5.0 8.0} {
+    set code [dict get [trim::pick [dict create 8 [stepped_decisions $offset]]] 8]
+    if {abs($offset + [trim::shift_mv $code]) > $trim::step_mv / 2 + 1e-9} {
+        set residual_ok 0
+    }
+}
+check "picked code leaves at most half a step, offsets of either sign" {$residual_ok}
+check "+5 mV picks code 1" {[dict get [trim::pick [dict create 8 [stepped_decisions 5.0]]] 8] == 1}
+check "-5 mV picks code 6" {[dict get [trim::pick [dict create 8 [stepped_decisions -5.0]]] 8] == 6}
+check "no message within range" {[llength $said] == 0}
+set codes [trim::pick [dict create 16 [stepped_decisions 12.0] 24 [stepped_decisions -12.0]]]
+check "+12 mV stops at code 0" {[dict get $codes 16] == 0}
+check "-12 mV stops at code 7" {[dict get $codes 24] == 7}
+check "each trim out of range is reported" {[llength $said] == 2
+    && [string match "*boundary 16*no code high*code 0*" [lindex $said 0]]
+    && [string match "*boundary 24*every code high*code 7*" [lindex $said 1]]}
+raises "picking from a garbled decision fails" {trim::pick [dict create 8 {1 1 x 0 0 0 0 0}]}
+raises "picking from too few decisions fails" {trim::pick [dict create 8 {1 1 0}]}
+
+# Guard operating points, one a boundary on the shared input and one for all on separate inputs
+set shared [trim::guard_commands xcore.xdetector]
+set own [trim::guard_commands xdetector own]
+check "shared-input guard takes three operating points" {[regexp -all -line {^op$} $shared] == 3}
+check "shared-input guard holds boundary 24 at its threshold" {[string match "*alterparam kguard=0.15*" $shared]}
+check "separate-input guard takes one operating point at zero" {[regexp -all -line {^op$} $own] == 1 && [string match "*alterparam kguard=0\n*" $own]}
+check "separate-input guard prints every boundary" {[regexp -all -line {^print guard(8|16|24)$} $own] == 3}
+check "guard sets the temperature after its reset" {[string first "reset\noption temp=27\nop" $own] >= 0}
 
 # Guard: a move under 10 uV passes, over it fails, in either direction
 proc bench::figure {name value} {}
@@ -81,6 +153,102 @@ check "guard passes an unchanged die" {![catch {trim::compare_guard {0.1 0.2 0.3
 check "guard passes a 9 uV move" {![catch {trim::compare_guard {0.1 0.2 0.3} {0.1 0.200009 0.3}}]}
 raises "guard fails an 11 uV rise" {trim::compare_guard {0.1 0.2 0.3} {0.1 0.2 0.300011}}
 raises "guard fails an 11 uV fall" {trim::compare_guard {0.1 0.2 0.3} {0.099989 0.2 0.3}}
+
+# Sine record up to a zero crossing after its last sample, then the falling cases
+set record [converter::record 1]
+set falling [dict get $record falling]
+set lsb 0.01875
+check "64 sine samples and 12 falling cases" {[llength [dict get $record samples]] == 76 && [llength $falling] == 12}
+check "falling cases follow the sine samples" {[lindex $falling 0] > [lindex [dict get $record samples] 63]}
+check "record runs three cycles past its last sample" {[dict get $record cycles] == [lindex $falling end] + 4}
+set t [trim::sample_time 20]
+check "record follows the 61 MHz sine" \
+    {[near [converter::record_value $record $t] [expr {0.3 * sin(2 * acos(-1) * 999.0 / 4096 / 4e-9 * ($t - 8e-9))}] 1e-9]}
+set last [trim::sample_time 65]
+check "sine still running half a nanosecond after its last sample" {abs([converter::record_value $record [expr {$last + 0.5e-9}]]) > 0.01}
+check "sine stopped before the falling cases" {abs([converter::record_value $record [expr {[lindex $falling 0] * 4e-9 - 1e-9}]]) < 1e-9}
+set stop [lindex [dict get $record sources] 1 3]
+check "sine stops without a step" {abs([converter::record_value $record $stop]) < 1e-6
+    && abs([converter::record_value $record [expr {$stop - 1e-12}]]) < 1e-3}
+
+# Falling cases 0.5 to 1.5 LSB below each boundary, falling at 0.115 V/ns through the aperture range
+set landing_ok 1
+set slope_ok 1
+set codes_seen {}
+foreach n $falling boundary {8 8 8 8 16 16 16 16 24 24 24 24} {
+    set t [trim::sample_time $n]
+    set below [expr {([trim::threshold $boundary] - [converter::record_value $record $t]) / $lsb}]
+    if {$below < 0.5 - 1e-6 || $below > 1.5 + 1e-6} {
+        set landing_ok 0
+    }
+    foreach delay {-0.5e-9 0.0 0.45e-9} {
+        set early [converter::record_value $record [expr {$t + $delay}]]
+        set late [converter::record_value $record [expr {$t + $delay + 50e-12}]]
+        if {abs(($early - $late) / 50e-12 - 0.115e9) > 0.001e9} {
+            set slope_ok 0
+        }
+    }
+    lappend codes_seen [measure::ideal_code [converter::record_value $record $t]]
+}
+check "falling cases land 0.5 to 1.5 LSB below their boundary" {$landing_ok}
+check "falling cases fall at 0.115 V/ns across the aperture range" {$slope_ok}
+check "falling cases read one and two codes below each boundary" {$codes_seen eq {7 7 6 6 15 15 14 14 23 23 22 22}}
+check "input back at zero after the falling cases" {abs([converter::record_value $record [expr {([lindex $falling end] + 1.5) * 4e-9}]]) < 1e-9}
+
+# Ramp record
+set ramp [converter::record 0]
+check "ramp of 128 samples" {[llength [dict get $ramp samples]] == 128 && [dict get $ramp cycles] == 133}
+check "ramp starts at -0.31 V" {[near [converter::record_value $ramp 8e-9] -0.31 1e-12]}
+check "ramp rises through zero at its middle" {[near [converter::record_value $ramp [expr {(2 + 64) * 4e-9}]] 0.0 1e-12]}
+
+# Deck sources against the formula in ngspice, both sides together making the differential value
+proc simulated {record times} {
+    set folder [file join $::root build tests record_sources]
+    file mkdir $folder
+    set lines [list "* record sources" ".param krec=1" "vgroundn n0 0 0"]
+    set index 0
+    foreach text [converter::record_sources $record krec] {
+        lappend lines "vp$index p[expr {$index + 1}] p$index $text" "vn$index n$index n[expr {$index + 1}] $text"
+        incr index
+    }
+    lappend lines "vgroundp p0 0 0" "rp p$index 0 1meg" "rn n$index 0 1meg" ".control" \
+        "tran 10p [expr {[dict get $record cycles] * 4e-9}] 0 10p"
+    set names {}
+    foreach t $times {
+        lappend lines "meas tran top[llength $names] find v(p$index) at=$t" "meas tran bottom[llength $names] find v(n$index) at=$t"
+        lappend names [llength $names]
+    }
+    lappend lines ".endc" ".end"
+    set handle [open [file join $folder record.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set output [exec ngspice -b [file join $folder record.sp] 2>@1]
+    return [lmap name $names {expr {[measure::value_of $output top$name] - [measure::value_of $output bottom$name]}}]
+}
+foreach name {record ramp} {
+    set times {}
+    foreach n [dict get [set $name] samples] {
+        foreach delay {-0.5e-9 0.0 0.3e-9} {
+            lappend times [expr {[trim::sample_time $n] + $delay}]
+        }
+    }
+    if {[catch {simulated [set $name] $times} values]} {
+        check "ngspice runs the $name sources ($values)" 0
+        continue
+    }
+    set worst 0.0
+    foreach t $times value $values {
+        set worst [expr {max($worst, abs($value - [converter::record_value [set $name] $t]))}]
+    }
+    check "ngspice's $name sources equal the formula within 10 uV at every sample" {$worst < 10e-6}
+}
+
+# Solver options and cost lines
+check "KLU without XSPICE" {"option klu" in [converter::solver 0] && "option xtrtol=7" ni [converter::solver 0]}
+check "truncation tolerance restored with XSPICE" {"option xtrtol=7" in [converter::solver 1]}
+check "transient cost read" {[converter::usage "Transient analysis time = 107.595\nTransient timepoints = 3778\n"] eq {107.595 3778}}
+raises "transient cost missing fails" {converter::usage "Transient analysis time = 107.595\n"}
+raises "transient cost garbled fails" {converter::usage "Transient analysis time = fast\nTransient timepoints = many\n"}
 
 # Simulator errors end a bench
 raises "a missing setting fails" {bench::setting no_such_setting_here}

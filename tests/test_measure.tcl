@@ -125,6 +125,31 @@ set sine700 [quantise sine 64 700e-12]
 check "sine, 700 ps, beyond the fit range" {dict get [measure::code_error $sine700 sine] worst} 2
 check_near "sine, 700 ps, aperture at range end" {dict get [measure::code_error $sine700 sine] aperture} 500e-12 1e-15
 
+# Code error with the input ahead of the sample, a negative aperture delay
+
+set sine_early [quantise sine 64 -150e-12]
+check "sine, -150 ps, fitted worst" {dict get [measure::code_error $sine_early sine] worst} 0
+# Every delay from -150 to -140 ps fits with no error, and the fit keeps the end nearest zero
+check_near "sine, -150 ps, fitted aperture" {dict get [measure::code_error $sine_early sine] aperture} -145e-12 5.5e-12
+check "sine, -150 ps, unfitted worst" {dict get [measure::code_error_at $sine_early sine 0] worst} 1
+check "sine, -150 ps, fit limited to positive delays" \
+    {expr {[dict get [measure::code_error $sine_early sine 0 0.5e-9] worst] > 0}} 1
+
+set sine_late [quantise sine 64 -700e-12]
+check "sine, -700 ps, beyond the fit range" {dict get [measure::code_error $sine_late sine] worst} 2
+check_near "sine, -700 ps, aperture at range start" {dict get [measure::code_error $sine_late sine] aperture} -500e-12 5.5e-12
+
+# Fits that tie go to the delay nearest zero, +d before -d
+proc notch {t} {
+    return [expr {abs($t) >= 97.5e-12 ? 0.025 : 0.0}]
+}
+check_near "aperture tie at plus and minus 100 ps" {dict get [measure::code_error {{0 17}} notch] aperture} 100e-12 1e-15
+check_near "aperture tie, range below zero" \
+    {dict get [measure::code_error {{0 16}} {steps {{0 0.0}}} -0.3e-9 -0.1e-9] aperture} -100e-12 1e-15
+check_error "aperture range reversed" {measure::code_error {{0 16}} {steps {{0 0.0}}} 0.5e-9 -0.5e-9}
+check_error "aperture range as text" {measure::code_error {{0 16}} {steps {{0 0.0}}} early 0.5e-9}
+check_error "aperture range between grid points" {measure::code_error {{0 16}} {steps {{0 0.0}}} 1e-12 2e-12}
+
 # Code error on the ramp
 
 set ramp128 [quantise ramp 128 0]
@@ -277,6 +302,24 @@ check "trim, own mid code" {measure::trim_code 0 2.0 3 8} 3
 check_error "trim, zero step" {measure::trim_code 5 0}
 check_error "trim, negative step" {measure::trim_code 5 -2.5}
 check_error "trim, text step" {measure::trim_code 5 fine}
+
+# Stepped trim
+
+check "stepped trim, high up to code 2" {dict get [measure::stepped_trim {1 1 1 0 0 0 0 0}] code} 2
+check "stepped trim, in range" {dict get [measure::stepped_trim {1 1 1 0 0 0 0 0}] status} ok
+check "stepped trim, high up to code 5" {dict get [measure::stepped_trim {1 1 1 1 1 1 0 0}] code} 5
+check "stepped trim, only code 0 high" {dict get [measure::stepped_trim {1 0 0 0 0 0 0 0}] code} 0
+check "stepped trim, only code 0 high is in range" {dict get [measure::stepped_trim {1 0 0 0 0 0 0 0}] status} ok
+check "stepped trim, no code high" {measure::stepped_trim {0 0 0 0 0 0 0 0}} {code 0 status {no code high}}
+check "stepped trim, every code high" {measure::stepped_trim {1 1 1 1 1 1 1 1}} {code 7 status {every code high}}
+check "stepped trim, bubble" {measure::stepped_trim {1 1 0 1 0 0 0 0}} {code 3 status {not monotonic}}
+check "stepped trim, rising decisions" {measure::stepped_trim {0 0 0 1 1 1 1 1}} {code 7 status {not monotonic}}
+check "stepped trim, four codes" {dict get [measure::stepped_trim {1 1 0 0} 4] code} 1
+check_error "stepped trim, seven decisions" {measure::stepped_trim {1 1 1 0 0 0 0}}
+check_error "stepped trim, nine decisions" {measure::stepped_trim {1 1 1 0 0 0 0 0 0}}
+check_error "stepped trim, no decisions" {measure::stepped_trim {}}
+check_error "stepped trim, a decision of 2" {measure::stepped_trim {1 1 2 0 0 0 0 0}}
+check_error "stepped trim, a decision as text" {measure::stepped_trim {1 1 high 0 0 0 0 0}}
 
 # Power
 
