@@ -229,6 +229,7 @@ set group_offsets {}
 for {set k 1} {$k <= 32} {incr k} {
     lappend group_offsets [expr {([dict get $edges g$k] - [threshold g$k]) * 1e3}]
 }
+bench::say "group comparator offsets in mV, thresholds 1 to 32: [lmap offset $group_offsets {format %.1f $offset}]"
 set code_edges [measure::code_edges $edges]
 set dnl [measure::dnl $code_edges]
 bench::figure dnl_lsb [measure::worst_high $dnl]

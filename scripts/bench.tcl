@@ -132,6 +132,8 @@ namespace eval bench {
         {no such command}
         {(?m)^Too (few|many) parameters}
         {(?i)measure .* failed}
+        {Unable to open input file}
+        {mismatched XSPICE/co-simulator}
     }
 }
 

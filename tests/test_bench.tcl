@@ -254,5 +254,22 @@ raises "transient cost garbled fails" {converter::usage "Transient analysis time
 raises "a missing setting fails" {bench::setting no_such_setting_here}
 check "a default serves when unset" {[bench::setting no_such_setting_here 7] == 7}
 
+# A run log and its stderr, read as a bench reads them
+proc checked_run {log errors} {
+    set folder [file join [file dirname [file normalize [info script]]] .. build test_bench]
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    foreach {suffix text} [list log $log err $errors] {
+        set handle [open [file join $folder run.$suffix] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return [bench::check_log run 0 ""]
+}
+check "a clean run log is returned" {[checked_run "code = 3\n" ""] eq "code = 3\n"}
+raises "a cosimulation file that did not open fails" {checked_run "code = 0\n" "build/logic/aurgate_logic_cosim.vvp: Unable to open input file.\n"}
+raises "a cosimulator with no ports fails" {checked_run "Message: Warning: mismatched XSPICE/co-simulator input counts: 41/0.\n" ""}
+raises "a singular matrix fails" {checked_run "Warning: singular matrix:  check node x\n" ""}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

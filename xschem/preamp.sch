@@ -59,11 +59,11 @@ C {sg13g2_pr/rppd.sym} 920 -140 0 0 {name=RLN w=1.25u l=24.5u model=rppd body=VS
 C {lab_pin.sym} 920 -170 0 0 {name=l26 lab=ON}
 C {lab_pin.sym} 920 -110 0 0 {name=l27 lab=VSS}
 T {load, matched to RLP} 980 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 -140 0 0 {name=CNA model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 -140 0 0 {name=CNA model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -170 0 0 {name=l28 lab=HP}
 C {lab_pin.sym} 1280 -110 0 0 {name=l29 lab=OP}
-T {25 fF, found by settling a full-scale step at slow with all 35 preamps on the hold node} 1340 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1640 -140 0 0 {name=CNB model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {12 fF, found by settling a full-scale step at slow with all 35 preamps and their latches on the hold node. More overshoots at slow_cold} 1340 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1640 -140 0 0 {name=CNB model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1640 -170 0 0 {name=l30 lab=HN}
 C {lab_pin.sym} 1640 -110 0 0 {name=l31 lab=ON}
 T {neutralising, matched to CNA} 1700 -100 0 0 0.2 0.2 {}

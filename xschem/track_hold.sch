@@ -70,11 +70,11 @@ C {sg13g2_pr/cap_cmim.sym} 1640 -140 0 0 {name=CHN model=cap_cmim w=10u l=10u m=
 C {lab_pin.sym} 1640 -170 0 0 {name=l34 lab=HN}
 C {lab_pin.sym} 1640 -110 0 0 {name=l35 lab=VSS}
 T {hold capacitor, matched to CHP} 1700 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 20 0 0 {name=CKP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 20 0 0 {name=CKP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -10 0 0 {name=l36 lab=track}
 C {lab_pin.sym} 200 50 0 0 {name=l37 lab=HP}
-T {54 fF from the falling track edge cancels the pedestal of the full-size dummies} 260 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 20 0 0 {name=CKN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {73 fF from the falling track edge cancels the pedestal of the full-size dummies} 260 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 20 0 0 {name=CKN model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 -10 0 0 {name=l38 lab=track}
 C {lab_pin.sym} 560 50 0 0 {name=l39 lab=HN}
 T {pedestal cancellation, matched to CKP} 620 60 0 0 0.2 0.2 {}
