@@ -11,7 +11,7 @@ namespace eval converter {
     variable sine_amplitude 0.3
     variable sine_frequency [expr {999.0 / 4096.0 / 4e-9}]
     # Range of the fitted aperture delay, which the falling cases cover
-    variable aperture {-0.5e-9 0.5e-9}
+    variable aperture {-0.5e-9 1.0e-9}
     # Falling cases at the sine's peak slope, landing this many LSB below each boundary
     variable falling_slope 0.115e9
     variable falling_depths {0.5 0.75 1.25 1.5}

@@ -185,7 +185,7 @@ proc measure::code_error_at {samples vin delay} {
 
 # The grid is scanned outwards from zero, +d before -d, and the first of
 # equal fits is kept, so a tie goes to the delay nearest zero.
-proc measure::code_error {samples vin {aperture_min -0.5e-9} {aperture_max 0.5e-9} {step 5e-12}} {
+proc measure::code_error {samples vin {aperture_min -0.5e-9} {aperture_max 1.0e-9} {step 5e-12}} {
     check_samples $samples
     set aperture_min [number $aperture_min "aperture range start"]
     set aperture_max [number $aperture_max "aperture range end"]

@@ -122,8 +122,12 @@ check "sine, 400 ps, fitted worst" {dict get [measure::code_error $sine400 sine]
 check_near "sine, 400 ps, fitted aperture" {dict get [measure::code_error $sine400 sine] aperture} 400e-12 5e-12
 
 set sine700 [quantise sine 64 700e-12]
-check "sine, 700 ps, beyond the fit range" {dict get [measure::code_error $sine700 sine] worst} 2
-check_near "sine, 700 ps, aperture at range end" {dict get [measure::code_error $sine700 sine] aperture} 500e-12 1e-15
+check "sine, 700 ps, fitted worst" {dict get [measure::code_error $sine700 sine] worst} 0
+check_near "sine, 700 ps, fitted aperture" {dict get [measure::code_error $sine700 sine] aperture} 700e-12 5e-12
+
+set sine1300 [quantise sine 64 1300e-12]
+check "sine, 1.3 ns, beyond the fit range" {expr {[dict get [measure::code_error $sine1300 sine] worst] >= 2}} 1
+check_near "sine, 1.3 ns, aperture at range end" {dict get [measure::code_error $sine1300 sine] aperture} 1000e-12 1e-15
 
 # Code error with the input ahead of the sample, a negative aperture delay
 

@@ -45,3 +45,50 @@ After the latch pairs were enlarged for offset, the hold edge to group clock del
 ## Planted logic fault read as a crash
 
 The first clean-clone sign-off run did not count the planted bubble-window fault as caught. The logic testbench ended with `$fatal` when a check failed, and the sign-off reads a fatal message as a crashed run rather than a failed row. The testbenches now print their counts and end normally, and the failure count is the figure (3,535 failures with the fault applied to a copy, 0 without, both through `signoff sim`).
+
+## Latch too slow at the low supply
+
+The first latch stacked a PMOS tail, the PMOS transfer pair, a PMOS and an NMOS flip-flop. At 1.08 V and 0 C its internal nodes hung near 0.45 V for up to 0.7 ns before they parted, and it needed 1.22 ns at 2 mV (latch_delay deck, slow_cold). The PMOS half of the flip-flop is gone, so the transfer pair drives the NMOS flip-flop directly, and the latch now decides in about 0.6 ns at 2 mV at slow_cold. Without the PMOS half the losing side draws pair current until reset, which the comparator bank's power includes.
+
+## Strobe from an inverter chain
+
+The strobe came from a chain of long-channel inverters, which put it 0.68 ns after hold at typical and 0.85 ns at slow_cold, while the boundary latches slowed from 0.75 to 1.22 ns. The strobe now comes from a replica of the boundary path, a latch and a range gate clocked by hold. The first replica compared two ladder taps one segment apart (9.4 mV) near the middle of the ladder and decided as fast as a boundary latch at 1 LSB, with 1% of the hold-to-strobe time to spare, because its inputs sat at a lower common mode and a lower source impedance than the boundary preamp outputs. The replica now compares tap 30.5, a new split in the ladder's top segment, with tap 30 (4.7 mV, close to the preamp output common mode), which leaves 25 to 34% to spare (timing deck).
+
+## Hold capacitor alone left the held value stretched
+
+A cap_cmim on each hold node did not cut the signal-dependent held error in proportion to its size. The switches leave a common-mode pedestal on HP and HN, and the 35 preamp gates give the two nodes unequal capacitance that depends on the input, so the pedestal becomes a differential error that grows with the input. The NMOS dummies are now full size, which cancels the signal-dependent switch charge, and a 73 fF cap_cmim from track to each hold node cancels the pedestal that they leave.
+
+## Full-scale step did not settle
+
+With the hold capacitor, a full-scale step at slow was 20 mV short at the end of the track phase and fell further after the switches opened. The preamp inputs far from their thresholds go into triode, where their drain capacitance reaches half their gate capacitance, and the preamp outputs swing by 0.4 V with a 300 to 400 ps time constant, so the hold node kept receiving charge long after the step. Neutralising cap_cmim devices from each input to the opposite output cancel it. At 25 fF they over-corrected, so the held value overshot by 20 mV at slow_cold and the sine record there read 2 LSB high after large steps. At 12 fF the step is 4.4 mV short at slow (track_hold_error deck).
+
+## Latch reset left memory on the preamps
+
+When the latches reset, the winning side falls by the supply and kicks its preamp output through the transfer device's drain capacitance, and that differential kick reached the hold node in the next track phase. Two 8 fF cap_cmim devices from each latch node to the opposite input cancel the differential part.
+
+## Larger latch pairs slowed the group preamp
+
+A latch transfer pair of 16 by 0.4 um cut the latch offset but loaded the group preamp outputs, whose time constant at slow rose to 374 ps, and 20 by 0.5 um gave 438 ps. The pairs are 12 by 0.3 um, and a narrower tail switch (4 um) holds them near threshold in the integration phase, which cut the latch offset more than the larger pairs did.
+
+## Length spread of short boundary inputs
+
+At 0.15 um, the kit's 2 nm length spread gives each boundary preamp input device 1.3% of current mismatch, about 1.3 mV input-referred, more than its threshold mismatch. The inputs are now 48 by 0.2 um.
+
+## Boundary preamp too slow once drawn
+
+The drawn slice adds about 28 fF of wiring to each boundary preamp output, and the slewing case of the detector bench then gave no group clock, because the preamp output still lagged the held input when the latch fired. The boundary preamp tails now carry 260 uA each into 1.2 kohm loads (115 ps at slow on the schematic), with the trim pairs scaled to keep a 2.46 mV step.
+
+## Convert read a missing cosimulation file as code errors
+
+A convert run in a tree whose logic had not been built gave code 0 for every sample and a 31 LSB error, because ngspice only printed that it could not open the cosimulation file and went on. Such a message now ends the run as a simulator failure, and a test covers it.
+
+## KLU and reset
+
+With KLU, the first plain iteration of every operating point is reported as a singular matrix, so the benches that use KLU start at gmin stepping (`option noopiter`). A `reset` drops `option temp` and `option klu`, so the transitions bench sets the temperature after every reset and checks it in each transient's log. KLU made the transitions netlist 2.8 times slower, so that bench keeps Sparse 1.3.
+
+## Drawn slice
+
+- Magic writes rppd without the EXTBlock layer (111/0), so the kit's deck saw no resistor. The layout rule copies each resistor's pSD to 111/0 with KLayout.
+- Magic dropped via3 cuts drawn at exactly 0.2 um, which left hold and one rail open. Vias are now drawn at 0.22 um.
+- On the first extracted run the upper comparator never fired. clkb coupled 3.1 fF into yn against 1.0 fF into yp, and OP and ON shared 9.6 fF. Reordered tracks with free tracks between them cut these to 0.7, 0.3 and 3.1 fF.
+- LVS split OP and ON because wire trunks were resolved before the latch rows existed. Trunk spans are now resolved at the end, with a collision check.
