@@ -14,9 +14,9 @@ xladder REFP REFN t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 xbias VDDA VSS PBIAS bias
 
 * strobe from a replica of the boundary path, a latch at half a segment (4.7 mV) and a range gate,
-* so the strobe slows down with the boundary latches
-xstrobe TS t30 hold sp sn VDDL VSS latch
-xstrobe_gate hold sp VDDL VDDL strobe VDDL VSS range_gate
+* so the strobe slows down with the boundary latches. It belongs to the clock path, so VDDC feeds it.
+xstrobe TS t30 hold sp sn VDDC VSS latch
+xstrobe_gate hold sp VDDC VDDC strobe VDDC VSS range_gate
 
 * range detector
 xdetector HP HN HP HN HP HN t8 t16 t24 PBIAS T8_2 T8_1 T8_0 T16_2 T16_1 T16_0 T24_2 T24_1 T24_0 TRA

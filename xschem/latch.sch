@@ -25,12 +25,12 @@ C {lab_pin.sym} 540 -300 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 580 -270 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 580 -300 0 1 {name=l7 lab=VSS}
 T {clock inverter} 620 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MT l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -330 0 1 {name=l8 lab=VDDL}
 C {lab_pin.sym} 900 -300 0 0 {name=l9 lab=clkb}
 C {lab_pin.sym} 940 -270 0 1 {name=l10 lab=x}
 C {lab_pin.sym} 940 -300 0 1 {name=l11 lab=VDDL}
-T {reset switch and tail, narrow enough to hold the pair near its threshold in the integration phase, where the 2 nm length spread weighs less} 980 -260 0 0 0.2 0.2 {}
+T {reset switch and tail, narrow enough to hold the pair near its threshold in the integration phase, where the 2 nm length spread weighs less, and to limit the current of the losing side until reset} 980 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=M1 l=0.3u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l12 lab=x}
 C {lab_pin.sym} 1260 -300 0 0 {name=l13 lab=OP}
