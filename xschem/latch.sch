@@ -25,7 +25,7 @@ C {lab_pin.sym} 540 -300 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 580 -270 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 580 -300 0 1 {name=l7 lab=VSS}
 T {clock inverter} 620 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MT l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MT l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -330 0 1 {name=l8 lab=VDDL}
 C {lab_pin.sym} 900 -300 0 0 {name=l9 lab=clkb}
 C {lab_pin.sym} 940 -270 0 1 {name=l10 lab=x}
@@ -43,13 +43,13 @@ C {lab_pin.sym} 1620 -300 0 0 {name=l17 lab=ON}
 C {lab_pin.sym} 1660 -270 0 1 {name=l18 lab=yp}
 C {lab_pin.sym} 1660 -300 0 1 {name=l19 lab=VDDL}
 T {transfer pair, matched to M1} 1700 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=M5 l=0.4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=M5 l=0.35u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l20 lab=yn}
 C {lab_pin.sym} 180 -140 0 0 {name=l21 lab=yp}
 C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 220 -140 0 1 {name=l23 lab=VSS}
 T {flip-flop, its mismatch is divided by the integration gain} 260 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -140 0 0 {name=M6 l=0.4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -140 0 0 {name=M6 l=0.35u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -170 0 1 {name=l24 lab=yp}
 C {lab_pin.sym} 540 -140 0 0 {name=l25 lab=yn}
 C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=VSS}

@@ -25,19 +25,19 @@ C {lab_pin.sym} 540 -300 0 0 {name=l5 lab=GATE_EN}
 C {lab_pin.sym} 580 -270 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 580 -300 0 1 {name=l7 lab=VSS}
 T {static pin} 620 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -300 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -300 0 0 {name=MN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -330 0 1 {name=l8 lab=gb}
 C {lab_pin.sym} 900 -300 0 0 {name=l9 lab=hold}
 C {lab_pin.sym} 940 -270 0 1 {name=l10 lab=s1}
 C {lab_pin.sym} 940 -300 0 1 {name=l11 lab=VSS}
 T {three in series, 2u each for a 100 ps fall} 980 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -300 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -300 0 0 {name=MN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l12 lab=s1}
 C {lab_pin.sym} 1260 -300 0 0 {name=l13 lab=ra}
 C {lab_pin.sym} 1300 -270 0 1 {name=l14 lab=s2}
 C {lab_pin.sym} 1300 -300 0 1 {name=l15 lab=VSS}
 T {rail A} 1340 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -300 0 0 {name=MN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -300 0 0 {name=MN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -330 0 1 {name=l16 lab=s2}
 C {lab_pin.sym} 1620 -300 0 0 {name=l17 lab=rb}
 C {lab_pin.sym} 1660 -270 0 1 {name=l18 lab=VSS}
@@ -73,13 +73,13 @@ C {lab_pin.sym} 1620 -140 0 0 {name=l37 lab=enb}
 C {lab_pin.sym} 1660 -110 0 1 {name=l38 lab=s3}
 C {lab_pin.sym} 1660 -140 0 1 {name=l39 lab=VDDL}
 T {in series with the rails, so wider} 1700 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 20 0 0 {name=MD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 20 0 0 {name=MD1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 1 {name=l40 lab=VDDL}
 C {lab_pin.sym} 180 20 0 0 {name=l41 lab=gb}
 C {lab_pin.sym} 220 50 0 1 {name=l42 lab=gclk}
 C {lab_pin.sym} 220 20 0 1 {name=l43 lab=VDDL}
 T {driver, eight clock inverters and the wire} 260 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 20 0 0 {name=MD2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 20 0 0 {name=MD2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -10 0 1 {name=l44 lab=gclk}
 C {lab_pin.sym} 540 20 0 0 {name=l45 lab=gb}
 C {lab_pin.sym} 580 50 0 1 {name=l46 lab=VSS}
