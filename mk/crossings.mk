@@ -1,13 +1,13 @@
 # Block benches at the corner crossings, outside CI
 
 CROSSING_BENCHES := clock_buffer_edges track_hold_step track_hold_static latch_delay preamp_tran \
-    trim_range preamp detector startup
+    trim_range preamp detector startup track_hold_error timing
 CROSSING_JOBS ?= 2
 
 .PHONY: crossings crossings-table
 
 crossings: install
-	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory netlist layout
 	CROSSING_JOBS=$(CROSSING_JOBS) tclsh scripts/crossings.tcl crossings/crossings.toml build/crossings $(CROSSING_BENCHES)
 
 # Table of a finished or stopped run, without simulating
