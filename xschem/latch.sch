@@ -55,18 +55,18 @@ C {lab_pin.sym} 540 -140 0 0 {name=l25 lab=yn}
 C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 580 -140 0 1 {name=l27 lab=VSS}
 T {flip-flop} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -170 0 1 {name=l28 lab=yn}
 C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=clkb}
 C {lab_pin.sym} 940 -110 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 940 -140 0 1 {name=l31 lab=VSS}
-T {pre-discharge, outputs low in reset} 980 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pre-discharge, outputs low in reset; 1 um so the drawn yn reaches VSS within the 0.72 ns reset at slow (at 0.5 um the last winner stayed 28 mV up and gave 4 mV of hysteresis)} 980 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -170 0 1 {name=l32 lab=yp}
 C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=clkb}
 C {lab_pin.sym} 1300 -110 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1300 -140 0 1 {name=l35 lab=VSS}
-T {pre-discharge} 1340 -100 0 0 0.2 0.2 {}
+T {pre-discharge, matched to M7} 1340 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -140 0 0 {name=MB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -170 0 1 {name=l36 lab=VDDL}
 C {lab_pin.sym} 1620 -140 0 0 {name=l37 lab=yp}
@@ -123,22 +123,22 @@ C {capa.sym} 1280 180 0 0 {name=Cw2 m=1 value=4f}
 C {lab_pin.sym} 1280 150 0 0 {name=l70 lab=outn}
 C {lab_pin.sym} 1280 210 0 0 {name=l71 lab=VSS}
 T {estimated wire load} 1340 220 0 0 0.2 0.2 {}
-C {capa.sym} 1640 180 0 0 {name=Cw3 m=1 value=2f}
+C {capa.sym} 1640 180 0 0 {name=Cw3 m=1 value=7.5f}
 C {lab_pin.sym} 1640 150 0 0 {name=l72 lab=yp}
 C {lab_pin.sym} 1640 210 0 0 {name=l73 lab=VSS}
-T {estimated wire load} 1700 220 0 0 0.2 0.2 {}
-C {capa.sym} 200 340 0 0 {name=Cw4 m=1 value=2f}
+T {wire load of the drawn latch (detector slice extraction)} 1700 220 0 0 0.2 0.2 {}
+C {capa.sym} 200 340 0 0 {name=Cw4 m=1 value=7.5f}
 C {lab_pin.sym} 200 310 0 0 {name=l74 lab=yn}
 C {lab_pin.sym} 200 370 0 0 {name=l75 lab=VSS}
-T {estimated wire load} 260 380 0 0 0.2 0.2 {}
-C {capa.sym} 560 340 0 0 {name=Cw5 m=1 value=3f}
+T {wire load of the drawn latch} 260 380 0 0 0.2 0.2 {}
+C {capa.sym} 560 340 0 0 {name=Cw5 m=1 value=6.5f}
 C {lab_pin.sym} 560 310 0 0 {name=l76 lab=clkb}
 C {lab_pin.sym} 560 370 0 0 {name=l77 lab=VSS}
-T {estimated wire load} 620 380 0 0 0.2 0.2 {}
-C {capa.sym} 920 340 0 0 {name=Cw6 m=1 value=2f}
+T {wire load of the drawn latch} 620 380 0 0 0.2 0.2 {}
+C {capa.sym} 920 340 0 0 {name=Cw6 m=1 value=6.5f}
 C {lab_pin.sym} 920 310 0 0 {name=l78 lab=x}
 C {lab_pin.sym} 920 370 0 0 {name=l79 lab=VSS}
-T {estimated wire load} 980 380 0 0 0.2 0.2 {}
+T {wire load of the drawn latch} 980 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 340 0 0 {name=CXN model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 310 0 0 {name=l80 lab=yn}
 C {lab_pin.sym} 1280 370 0 0 {name=l81 lab=ON}
