@@ -47,11 +47,7 @@ check: test
 	    name=$$(basename $$config .toml); \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config 2>&1 | tee build/signoff_$$name.log; \
-	    verdict=$$(tail -n 1 build/signoff_$$name.log); \
-	    if [[ ! $$verdict =~ ^SIGNOFF\ (PASS|OPEN)$$ ]]; then \
-	        echo "check: $$config ended in '$$verdict'"; \
-	        status=1; \
-	    fi; \
+	    tclsh scripts/verdict.tcl build/signoff_$$name.log || status=1; \
 	done; \
 	exit $$status
 

@@ -90,6 +90,27 @@ lassign [run_with_path "[file join $scratch fake]:$env(PATH)" {tclsh scripts/dem
 check "demo fails when gnuplot can't draw" {$status != 0 && [string match "*pngcairo*" $output]}
 check "demo did not simulate" {![file exists [file join $scratch simulated]]}
 
+# Verdict of a signoff log, as make check reads it
+proc verdict_of {name text} {
+    global scratch
+    set path [file join $scratch $name.log]
+    if {$text ne "none"} {
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return [catch {exec tclsh scripts/verdict.tcl $path 2>@1}]
+}
+check "verdict: PASS with its summary" {[verdict_of pass "PASS  spec\nSIGNOFF PASS detector_slice: 6 passed; not applicable: lef\n"] == 0}
+check "verdict: OPEN with its summary" {[verdict_of open "SIGNOFF OPEN aurgate (not signed off): 2 passed; open: spec\n"] == 0}
+check "verdict: bare PASS" {[verdict_of bare "SIGNOFF PASS"] == 0}
+check "verdict: FAIL" {[verdict_of fail "SIGNOFF FAIL aurgate: 1 failed\n"] != 0}
+check "verdict: ERROR" {[verdict_of error "SIGNOFF ERROR aurgate\n"] != 0}
+check "verdict: PASS only earlier in the log" {[verdict_of earlier "SIGNOFF PASS x\nTraceback (most recent call last)\n"] != 0}
+check "verdict: a word that starts with PASS" {[verdict_of passed "SIGNOFF PASSED\n"] != 0}
+check "verdict: empty log" {[verdict_of empty ""] != 0}
+check "verdict: no log" {[verdict_of missing none] != 0}
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
