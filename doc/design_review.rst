@@ -19,7 +19,7 @@ First review
      - On a 61 MHz full-scale sine a boundary preamp of 150 to 350 ps, clocked 0.10 ns after hold, lags the held input by 9 to 24 mV, so a falling sample 0.7 to 1.5 LSB below a boundary selects the upper group and reads 1 to 2 LSB high.
      - high
      - Boundary preamps of their own with a time constant of 120 ps or less at slow (95 ps small-signal and 111 ps for a step at slow, preamp_tran deck), clocked when hold rises 0.28 ns after the switches open at typical and 0.41 ns at slow (clock_buffer_edges deck).
-     - ``convert`` with sine = 1 at every corner (row conversion). The ``detector`` bench holds the input 2 mV past each transition and also slews it into the sampling instant at the sine's peak slope from both sides. A ramp case with falling samples 0.5 to 1.5 LSB below each boundary is not built yet (pending key ``falling_boundary_case``).
+     - ``convert`` with sine = 1 at every corner (row conversion). The ``detector`` bench holds the input 2 mV past each transition and also slews it into the sampling instant at the sine's peak slope from both sides. Twelve falling cases, 0.5 to 1.5 LSB below each boundary, are appended to the sine record at every corner; they read within 1 LSB at every corner (figure falling_code_error_lsb, CI run of 2026-12-23).
    * - R2
      - The group preamp cannot reach 150 ps at 100 uA with the input area that a 2.0 mV offset needs.
      - medium
@@ -83,8 +83,8 @@ These cases came from a second reading of the plan, without simulation.
    * - C1
      - An input a few microvolts below threshold 8 makes the boundary decide late (b8n at 2.8 ns). Group 0 is clocked too late to decide by capture, and with b8n high at capture the logic reads group 0 as all zeros, code 0 instead of 7.
      - high
-     - The clock buffer gives a strobe edge about 1 ns after the switches open (0.96 ns typical, 1.41 ns slow, 0.73 ns fast, clock_buffer_edges deck). The logic registers the boundary rails on it, and a boundary undecided at the strobe gives that boundary's code.
-     - Logic bench cases for each boundary decided late on both sides (row logic_bench). At slow_cold the strobe comes too early for the boundary latches, so inputs up to about 2 LSB from a boundary get the boundary code and the conversion row misses there by 1 to 2 LSB (``signoff/pending``).
+     - A strobe edge after the boundary decisions, now from a replica of the boundary path (a latch on ladder taps 30.5 and 30 and a range gate), 0.98 ns after the switches open at typical, 1.56 ns at slow, 0.68 ns at fast (timing deck). The logic registers the boundary rails on it, and a boundary undecided at the strobe gives that boundary's code.
+     - Logic bench cases for each boundary decided late on both sides (row logic_bench). The strobe leaves 19 to 25% of its delay to spare after the boundary decision at 1 LSB at the four corners, and the conversion rows read 1 LSB at every corner (CI run of 2026-12-23).
    * - C2
      - Only D and OVR leave the macro, so a tester cannot see a boundary comparator whose transition lies above the repeated group comparator's, and cannot trim it.
      - high
@@ -94,4 +94,92 @@ These cases came from a second reading of the plan, without simulation.
      - The detector delay limit binds the extracted slice, but the only locked table is of kind models, which judges the schematic.
      - medium
      - A locked table of kind analog for the drawn detector slice, with the same 1.5 ns row at all four corners, is needed when the slice is drawn.
-     - Not built yet: the slice is not drawn (pending key ``extracted_detector_delay``).
+     - signoff/detector_slice.toml, of kind analog, includes the locked detector_slice.limits.toml and runs the detector deck on the extracted slice: 1.43 ns worst at slow (CI run of 2026-12-23).
+
+Review of the first converter
+-----------------------------
+
+These findings came from reading the first converter's netlists and running its benches on the schematic. Figures in the last column come from the runs named there. "CI run of 2026-12-23" is ``signoff run`` of both configurations on a clean clone at the commit that widened the latch pre-discharge; the design decks were run with ``signoff sim`` at the same commit. Every run below simulates the netlist extracted from the drawn detector slice (boundaries 8 and 16 and the range gate of group 1) and the schematic of every other block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - track_hold had no hold capacitor. The held value drifted about 7 mV after the switches opened, and with no mismatch the trim found boundary 8 at +5 mV and 24 at -3 mV at typical, an error growing with the input.
+     - high
+     - A 150 fF cap_cmim on each hold node (10 by 10 um), full-size NMOS dummies that cancel the signal-dependent switch charge, 7 by 7 um cap_cmim from track to each hold node against the common-mode pedestal, and 12 fF neutralising cap_cmim in each group preamp from input to opposite output against the Miller charge of preamps in triode (doc/failures.md).
+     - ``benches/track_hold_error.sp`` prints held minus input at -0.15, 0 and +0.15 V. Signal-dependent error at the boundary latches 0.85 mV typical, 1.70 mV slow, 0.54 mV slow_cold (crossings), 2.99 mV fast, so the 1 mV target is met at typical and slow_cold only. Drift after opening within 3.5 mV (0.19 LSB) at every corner, met. Full-scale step short by 4.4 mV (0.24 LSB) at slow, met; 8.7 mV (0.47 LSB) at slow_cold. The nominal-die trim now picks code 4 for all three boundaries at typical (convert). The conversion rows are met at every corner (1 LSB). Missed parts stay here as misses: the fast corner, whose error comes from the faster switches' charge, was not repaired.
+   * - D2
+     - The boundary latch needed 1.22 ns at 2 mV at slow_cold while the strobe came 0.85 ns after hold; the detector delay was 1.45 ns at slow on the schematic.
+     - high
+     - Latch with a PMOS transfer pair straight into an NMOS flip-flop (no PMOS half), 12 by 0.3 um pair, 4 um tail switch. The strobe comes from a replica latch comparing ladder tap 30.5 with tap 30 (4.7 mV) and a range gate, so it slows with the boundary latches. Pre-discharge devices widened to 1 um once drawn.
+     - Timing table at every corner in the README (timing deck): strobe spare 19 to 25%, setup spare 0.18 ns at slow. detector_delay on the extracted slice 1.43 ns at slow, 1.30 ns at slow_cold, 0.86 ns typical, 0.60 ns fast (CI run of 2026-12-23), against 1.5 ns. The 1.2 ns target for the schematic is missed at slow, where the extracted slice gives 1.43 ns; conversion at slow_cold reads 1 LSB, met.
+   * - D3
+     - The untrimmed boundary offset was 4.33 mV rms against a ±8.3 mV trim, so about one boundary in sixteen could not be trimmed.
+     - high
+     - Boundary preamp inputs 48 by 0.2 um (8 fingers), tails 84 by 0.5 um, trim pairs rescaled to a 2.46 mV step and ±8.62 mV range at typical.
+     - Untrimmed rms 2.34 mV, mean of 4 samples at typical (2.99 mV on sample 3), against 2.7 mV, met on the mean (CI run of 2026-12-23). ``trim_range`` deck: step 2.44 to 2.48 mV and range ±8.55 to ±8.68 mV at the four corners, monotonic; 3 sigma plus 1 mV systematic is 8.0 mV, inside the range. boundary_offset after trim -1.5 to +1.5 mV at every corner and sample (CI run of 2026-12-23); before the pre-discharge was widened, a hysteresis of the drawn latches gave +4.5 mV at slow (doc/failures.md).
+   * - D4
+     - Comparator sigma up to 3.95 mV against 2.5 mV, group preamp gain 2.24 at slow.
+     - medium
+     - Latch offset cut by the narrow tail switch in the integration phase; group preamp inputs 18 by 0.3 um.
+     - comparator_sigma_mv 1.36 to 2.86 mV over 16 dice (CI run of 2026-12-23): 6 of 16 exceed 2.5 mV, so the target is missed. The group preamp gain is 2.01 at slow (preamp_tran deck), below 2.5. DNL is -0.64 to +0.65 LSB on all 16 dice, inside ±0.7.
+   * - D5
+     - CI took 61 minutes on 8 cores, one convert run 34 minutes.
+     - high
+     - ``option klu``, ``option xtrtol=7`` and ``option noopiter`` in convert and power, trim by stepping the word at a fixed input, transitions ramp of 35 steps of 1 mV, untrimmed ramp at typical only, power as two processes.
+     - doc/cpu.md. The whole .ci/run took 181.8 CPU minutes (43.8 minutes wall on 8 cores shared with other simulations); the longest ngspice run is a convert record at about 12 minutes. The 200 CPU-minute limit is met, the 15% spare is not.
+   * - D6
+     - The conversion rows run on the nominal die only.
+     - medium
+     - ``make convert-dice``: convert on seeds 1 and 2 and the nominal die at typical and slow_cold, ramp and sine.
+     - doc/convert_dice.md: 12 runs, all at 1 LSB.
+   * - D7
+     - The bias cell sets its own current, so start-up must be shown.
+     - low
+     - Locked row bias_startup.
+     - ``startup`` deck: 0% tail-current error at every corner (CI run of 2026-12-23) and at the six crossings.
+   * - D8
+     - Three binary-weighted pairs give odd multiples of a half step, so code 4 is not zero.
+     - low
+     - Documents corrected: code 4 raises the threshold by half a step (+1.23 mV at typical), code 3 lowers it by half a step. ``scripts/trim.tcl`` computes shifts as (code - 3.5) steps.
+     - ``trim_range`` deck prints the shift of every code at every corner.
+   * - D9
+     - The fitted aperture sat at 0, the lower bound of its 0 to 0.5 ns range.
+     - low
+     - Range widened to -0.5 to +1.0 ns.
+     - tests/test_measure.tcl: known delays of -150, 150, 400 and 700 ps are found, -700 ps and 1.3 ns stop at the range ends. Fitted apertures in the CI run lie between 0 and 0.66 ns, inside the range.
+   * - D10
+     - ``make demo`` stopped with a Tcl error after its whole simulation because gnuplot was missing.
+     - medium
+     - ``scripts/install.sh``, shared by ``make demo``, ``make check`` and .ci/run, installs the apt packages and checks every tool, and the demo checks gnuplot before simulating.
+     - tests/test_setup.tcl. ``make demo`` in a clean clone with an empty HOME wrote build/demo/ramp.png (13 minutes wall); ``make check`` runs inside .ci/run in a clean clone with an empty HOME.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - Once the slice is drawn, the planted detector fault in spice/detector_slice.spice is no longer simulated.
+     - medium
+     - The fault (tests/faults/range_gate_rail.patch) feeds the gate of group 2 in spice/detector.spice from the wrong rail of boundary 16. The detector deck holds the whole detector and measures gclk2 beside gclk1.
+     - Fault entry range_gate_rail, failing spec:detector_delay (CI run of 2026-12-23). The drawn slice has its own planted layout fault, slice_drain_cross, which fails lvs.
+   * - E2
+     - The CPU budget was nearly spent before the flow, layout and slow corners.
+     - medium
+     - Transitions ramp at 1 mV a step; power as two processes of 52 cycles; each bench timed at typical and slow_cold.
+     - doc/cpu.md. Power takes 9.3 and 9.4 CPU minutes for its two processes. The whole CI took 181.8 CPU minutes, so the 15% spare (170) is missed by 12 minutes, before the model and flow benches are added.

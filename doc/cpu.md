@@ -1,6 +1,6 @@
 # Simulation cost
 
-Every ngspice run uses one thread. The figures below come from `signoff sim` runs of the first converter's schematic netlists, before the faster latch, the hold capacitor and the retuned trim. Each bench prints the cost of its own transients beside its figures, as NAME_cpu_s (ngspice's transient analysis time, operating point included), NAME_points and NAME_cycles. The CPU minutes of a whole run are the user time of `signoff sim` and its children, so they also hold the parsing of the kit, the guard and the measures. Four to six other single-thread simulations shared the 8-core machine while these were taken.
+Every ngspice run uses one thread. The netlist and solver-setting sections below come from `signoff sim` runs of the schematic netlists before the faster latch, the hold capacitor, the retuned trim and the drawn slice; the cost of each run and the budget come from the clean-clone CI run of 2026-12-23, with the detector slice extracted from its layout. Each bench prints the cost of its own transients beside its figures, as NAME_cpu_s (ngspice's transient analysis time, operating point included), NAME_points and NAME_cycles. The CPU minutes of a whole run are the user time of `signoff sim` and its children, so they also hold the parsing of the kit, the guard and the measures. Four to six other single-thread simulations shared the 8-core machine while these were taken.
 
 ## Netlists
 
@@ -28,38 +28,38 @@ The first plain iteration of every operating point fails on these netlists with 
 
 ## Cost of each run
 
-Seconds a cycle are those of the transient, with its operating point. Every netlist is the schematic.
+From the clean-clone CI run of 2026-12-23 (.ci/run with an empty HOME), with the extracted slice. Six to eight other single-thread simulations (`make convert-dice`, `make crossings` and single bench timings) shared the 8-core machine during most of it, so the seconds are higher than on an idle machine. Seconds a cycle are those of ngspice's transient, operating point included, as each bench prints them (NAME_cpu_s, NAME_points, NAME_cycles). The convert bench runs its trim, its record and a short guard as three ngspice processes; the guard is not timed.
 
 | Run | Corner | Cycles | Time points | Seconds a cycle | CPU minutes |
 |---|---|---|---|---|---|
-| convert, trim by word stepping at 1.2 V and 27 C | typical | 32 | 3,778 | 3.4 | 1.8 |
-| convert, 128-sample ramp record | typical | 133 | 15,699 | 3.2 | 7.1 |
-| convert with the ramp, whole run | typical | 165 | | | 9.6 |
-| convert, 64-sample sine and 12 falling cases | typical | 81 | 10,077 | 3.5 | 4.8 |
-| convert with the sine, whole run | typical | 113 | | | 7.1 |
-| convert, trim by word stepping at 1.2 V and 27 C | slow_cold | 32 | 3,762 | 4.1 | 2.2 |
-| convert, 128-sample ramp record | slow_cold | 133 | 14,389 | 3.3 | 7.3 |
-| convert with the ramp, whole run | slow_cold | 165 | | | 10.3 |
-| convert, 64-sample sine and 12 falling cases | slow_cold | 81 | 9,074 | 3.8 | 5.1 |
-| convert with the sine, whole run | slow_cold | 113 | | | 8.3 |
-| transitions, trim by word stepping at 1.2 V and 27 C | typical | 12 | 1,372 | 3.1 | 0.6 |
-| transitions, untrimmed ramp of the boundaries | typical | 38 | 4,372 | 3.5 | 2.2 |
-| transitions, measurement ramp | typical | 38 | 4,374 | 3.3 | 2.1 |
-| transitions, whole run | typical | 88 | | | 5.6 |
-| transitions, trim by word stepping at 1.2 V and 27 C | slow_cold | 12 | 1,357 | 3.5 | 0.7 |
-| transitions, measurement ramp | slow_cold | 38 | 4,025 | 3.0 | 1.9 |
-| transitions, whole run | slow_cold | 50 | | | 3.2 |
-| power, gated | typical | 52 | 5,907 | 11.6 | 10.1 |
-| power, every group clocked | typical | 52 | 5,805 | 11.0 | 9.6 |
-| power, whole run with its two processes at once | typical | 104 | | | 20.1 |
-| power, gated | slow_cold | 52 | 5,333 | 11.2 | 9.7 |
-| power, every group clocked | slow_cold | 52 | 5,331 | 11.0 | 9.5 |
-| power, whole run with its two processes at once | slow_cold | 104 | | | 19.9 |
-| detector, whole run | typical | | | | 2.2 |
-| detector, whole run | slow_cold | | | | 2.2 |
-| preamp, whole run of two samples | typical | | | | 0.25 |
+| convert, trim by word stepping at 1.2 V and 27 C | typical | 32 | 3,995 | 6.0 | 3.2 (mean of two) |
+| convert, 128-sample ramp record | typical | 133 | 16,473 | 5.2 | 11.6 |
+| convert, 64-sample sine and 12 falling cases | typical | 81 | 10,700 | 5.6 | 7.6 |
+| convert, trim | slow_cold | 32 | 4,000 | 6.2 | 3.3 (mean of two) |
+| convert, ramp record | slow_cold | 133 | 15,097 | 4.7 | 10.4 |
+| convert, sine and falling cases | slow_cold | 81 | 9,817 | 5.1 | 6.9 |
+| convert, ramp record | slow | 133 | 15,185 | 4.9 | 10.8 |
+| convert, ramp record | fast | 133 | 18,748 | 5.5 | 12.1, the longest single ngspice run |
+| convert, all 8 runs | all | | | | 101.0 |
+| transitions, trim by word stepping | typical | 12 | 1,425 | 4.9 | 1.0 |
+| transitions, untrimmed ramp of the boundaries (typical only) | typical | 38 | 4,537 | 4.4 | 2.8 |
+| transitions, measurement ramp | typical | 38 | 4,534 | 3.8 | 2.4 |
+| transitions, trim | slow_cold | 12 | 1,405 | 3.7 | 0.7 |
+| transitions, measurement ramp | slow_cold | 38 | 4,171 | 4.0 | 2.6 |
+| transitions, all 16 runs (4 corners of 4 samples) | all | | | | 63.9 |
+| power, gated | typical | 52 | 6,159 | 10.7 | 9.3 |
+| power, every group clocked | typical | 52 | 6,205 | 10.8 | 9.4 |
+| detector, whole run (12 transients) | typical | | | | 2.6 (user time of `signoff sim`, alone on the machine) |
+| detector, whole run | slow_cold | | | | 2.9 (the same) |
+| startup, whole run | typical and slow_cold | | | | 0.1 each (the same) |
 
-The transitions figures are the mean of two samples. The convert trim is the same deck in both convert runs of a corner, and its cost varied by 10% between them with the load of the machine. The power bench runs its two processes side by side, so its wall time is about half its CPU time (10.3 minutes at typical). The detector and preamp runs are of the committed decks, timed only for the budget below.
+The power bench runs its two processes side by side, so its wall time is about half its CPU time.
+
+## Whole CI
+
+The clean-clone run of .ci/run took 181.8 CPU minutes (10,873 s user and 34 s system, from `/usr/bin/time -v` around it, children included) and 43.8 minutes of wall time on 8 cores. Its parts, from the figures above: convert 101.0, transitions 63.9 and power 18.7 ngspice minutes; the detector deck runs 8 times in aurgate.toml (4 corners, and 4 more for the planted range-gate fault) and 8 times in detector_slice.toml, about 20 minutes; the rest is the build, layout and its checks, the tests, startup and preamp. The sum of the ngspice figures is a little higher than the measured total because the machine was shared while the benches timed themselves.
+
+The whole CI is within the 200 CPU-minute limit and every ngspice run within 20 minutes, but it is over the 170 minutes that would leave 15% spare, before the model and flow benches are added. The levers left are the convert trim, which runs the same 32 cycles in the ramp and the sine run of each corner (27 CPU minutes in all), and the transitions bench's untrimmed ramp at typical (11 minutes).
 
 ## Solver settings and the codes
 
@@ -75,21 +75,3 @@ The convert bench with the ramp was run at typical with and without the solver s
 | CPU minutes of the whole run | 9.6 | 21.3 |
 
 The settings are therefore not exact to the code. Samples 100 and 115 are 2.8 mV and 5.2 mV below the ideal thresholds of codes 25 and 29, where the converter's own transitions lie because it reads high near the top of its range. If the settings move every transition by the same small amount, about 31 times that amount over the 4.84 mV ramp step of samples change code, so two changed codes stand for a shift of about 0.3 mV (0.02 LSB). The transitions bench showed the same kind of shift between KLU and Sparse 1.3 on sample 1 at typical, where the untrimmed boundaries 16 and 24 read 4.5 and 12.5 mV with KLU and 3.5 and 11.5 mV with Sparse 1.3, one step of the 1 mV ramp apart.
-
-## Sign-off budget
-
-The slow and fast corners were not timed, so the sum below takes slow at the slow_cold cost and fast at the typical cost. The whole of `.ci/run` must stay within 200 CPU minutes with 15% to spare, which is 170.
-
-| Part | Runs | CPU minutes |
-|---|---|---|
-| convert with the ramp | 4 corners | 39.8 |
-| convert with the sine | 4 corners | 30.8 |
-| transitions | 4 corners of 4 samples | 60.8 |
-| power | 1 | 20.1 |
-| detector, with its planted fault | 8 | 17.6 |
-| preamp | 8 samples | 1.0 |
-| Tests (`tclsh tests/run.tcl`) | 1 | 6.0 |
-| Sum | | 176 |
-
-The benches and tests that exist today already take 176 CPU minutes, over the 170 that the budget allows, before the model bench (3 runs and 3 more for its fault), the startup bench, the drawn slice's extracted detector runs, its layout checks and the logic flow. Convert, transitions and power take 151.5 of them.
-

@@ -92,8 +92,8 @@ With KLU, the first plain iteration of every operating point is reported as a si
 - Magic dropped via3 cuts drawn at exactly 0.2 um, which left hold and one rail open. Vias are now drawn at 0.22 um.
 - On the first extracted run the upper comparator never fired. clkb coupled 3.1 fF into yn against 1.0 fF into yp, and OP and ON shared 9.6 fF. Reordered tracks with free tracks between them cut these to 0.7, 0.3 and 3.1 fF.
 - LVS split OP and ON because wire trunks were resolved before the latch rows existed. Trunk spans are now resolved at the end, with a collision check.
-- With the slice drawn, boundaries 8 and 16 read 2 to 3 mV higher after trim at slow than at typical, and boundary 16 of sample 3 reached +4.5 mV against the ±4 mV row (transitions, extracted slice, `signoff run signoff/aurgate.toml` on 2026-12-23). A falling ramp read them about 4 mV lower than the rising one, and the schematic boundary 24 showed no such difference, so the comparators remembered their last decision. Keeping the extracted coupling capacitors of one net class at a time, on the nominal die at slow, traced it to the capacitors on yn and yp: with the drawn 7.5 fF on each, the 0.5 um pre-discharge devices left the winning side 28 mV above the losing one at the end of the 0.72 ns reset, which favoured the same decision in the next cycle. The pre-discharge devices are now 1 um, and the same deck then shows no difference between the rising and the falling ramp at slow and slow_cold.
-- The undrawn latches of the groups and the strobe replica carried wire estimates of 2 fF on yn and yp, 3 fF on clkb and 2 fF on the tail node, against 7.5, 6.6 and 6.6 fF extracted from the drawn latch. They now carry the drawn figures (7.5, 6.5 and 6.5 fF). At slow the group decision at 0.1 LSB then comes 2.66 ns after the switches open, 0.18 ns before capture (timing deck, schematic, was 0.29 ns).
+- With the slice drawn, boundaries 8 and 16 read 2 to 3 mV higher after trim at slow than at typical, and boundary 16 of sample 3 reached +4.5 mV against the ±4 mV row (transitions, extracted slice, in the CI run of the commit before the fix). A falling ramp read them about 4 mV lower than the rising one, and the schematic boundary 24 showed no such difference, so the comparators remembered their last decision. Keeping the extracted coupling capacitors of one net class at a time, on the nominal die at slow, traced it to the capacitors on yn and yp: with the drawn 7.5 fF on each, the 0.5 um pre-discharge devices left the winning side 28 mV above the losing one at the end of the 0.72 ns reset, which favoured the same decision in the next cycle. The pre-discharge devices are now 1 um, and the same deck then shows no difference between the rising and the falling ramp at slow and slow_cold.
+- The undrawn latches of the groups and the strobe replica carried wire estimates of 2 fF on yn and yp, 3 fF on clkb and 2 fF on the tail node, against 7.5, 6.6 and 6.6 fF extracted from the drawn latch. They now carry the drawn figures (7.5, 6.5 and 6.5 fF). At slow the group decision at 0.1 LSB then comes 2.66 ns after the switches open, 0.18 ns before capture (timing deck, group latches from the schematic, was 0.29 ns).
 
 ## make check read every verdict as a failure
 
