@@ -134,7 +134,7 @@ These findings came from reading the first converter's netlists and running its 
      - CI took 61 minutes on 8 cores, one convert run 34 minutes.
      - high
      - ``option klu``, ``option xtrtol=7`` and ``option noopiter`` in convert and power, trim by stepping the word at a fixed input, transitions ramp of 35 steps of 1 mV, untrimmed ramp at typical only, power as two processes.
-     - doc/cpu.md. The whole .ci/run took 181.8 CPU minutes (43.8 minutes wall on 8 cores shared with other simulations); the longest ngspice run is a convert record at about 12 minutes. The 200 CPU-minute limit is met, the 15% spare is not.
+     - doc/cpu.md. Two clean-clone runs of .ci/run took 181.8 and 202.9 CPU minutes on 8 cores (43.8 and 39.9 minutes wall); the longest ngspice run is a convert record at about 12 minutes. The 20-minute limit on a run is met; the 200 CPU-minute limit is not shown met, and the 15% spare is missed.
    * - D6
      - The conversion rows run on the nominal die only.
      - medium
@@ -182,4 +182,4 @@ Review of the revised plan
      - The CPU budget was nearly spent before the flow, layout and slow corners.
      - medium
      - Transitions ramp at 1 mV a step; power as two processes of 52 cycles; each bench timed at typical and slow_cold.
-     - doc/cpu.md. Power takes 9.3 and 9.4 CPU minutes for its two processes. The whole CI took 181.8 CPU minutes, so the 15% spare (170) is missed by 12 minutes, before the model and flow benches are added.
+     - doc/cpu.md. Power takes 9.3 and 9.4 CPU minutes for its two processes. The whole CI took 181.8 and 202.9 CPU minutes in two runs, so the 15% spare (170) is missed, before the model and flow benches are added.

@@ -73,7 +73,7 @@ Timing deck, `signoff sim signoff/aurgate.toml timing --corner ...` on 2026-12-2
 - The held value's signal-dependent error is 3.0 mV at fast (3.1 and 5.1 mV at the fast, high-passives crossing) against the 1 mV design target; it is met at typical and slow_cold and 1.7 mV at slow.
 - Comparator sigma is 1.36 to 2.86 mV over the 16 dice against a 2.5 mV design target; DNL is inside ±0.7 LSB on every die.
 - The group latches and the strobe replica are not drawn; they carry the wire loads extracted from the drawn latch.
-- The whole CI takes 181.8 CPU minutes (doc/cpu.md), within 200 but over the 170 that leaves 15% spare.
+- The whole CI took 181.8 and 202.9 CPU minutes in two clean-clone runs on 8 cores (doc/cpu.md), so it is not shown within the 200 CPU-minute limit or the 170 that leave 15% spare.
 
 ## Using the macro
 

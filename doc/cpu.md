@@ -57,9 +57,16 @@ The power bench runs its two processes side by side, so its wall time is about h
 
 ## Whole CI
 
-The clean-clone run of .ci/run took 181.8 CPU minutes (10,873 s user and 34 s system, from `/usr/bin/time -v` around it, children included) and 43.8 minutes of wall time on 8 cores. Its parts, from the figures above: convert 101.0, transitions 63.9 and power 18.7 ngspice minutes; the detector deck runs 8 times in aurgate.toml (4 corners, and 4 more for the planted range-gate fault) and 8 times in detector_slice.toml, about 20 minutes; the rest is the build, layout and its checks, the tests, startup and preamp. The sum of the ngspice figures is a little higher than the measured total because the machine was shared while the benches timed themselves.
+Two clean-clone runs of .ci/run with an empty HOME were timed with `/usr/bin/time -v` around them (user and system time, children included) on the 8-core machine, both at the same circuit:
 
-The whole CI is within the 200 CPU-minute limit and every ngspice run within 20 minutes, but it is over the 170 minutes that would leave 15% spare, before the model and flow benches are added. The levers left are the convert trim, which runs the same 32 cycles in the ramp and the sine run of each corner (27 CPU minutes in all), and the transitions bench's untrimmed ramp at typical (11 minutes).
+| Run | CPU minutes | Wall time | Load |
+|---|---|---|---|
+| First, 2026-12-23 | 181.8 (10,873 s user, 34 s system) | 43.8 min | six to eight other simulations shared the machine |
+| Second, 2026-12-23, the commit with these documents' figures | 202.9 (12,138 s user, 39 s system) | 39.9 min | nothing else ran; the sign-off ran up to 8 simulations at once |
+
+In the second run the benches' own figures give convert 65.7, transitions 60.0 and power 21.3 ngspice minutes. The other 56 minutes are the detector deck (12 runs of about 2.7 minutes: four corners in each configuration and four for the planted range-gate fault), the convert guards, the tests, the build, the layout and its checks, startup and preamp. The CPU time of a simulation grows when all cores are busy, as the two runs show for convert (101.0 and 65.7 minutes with different loads), so a 2-core machine running two simulations at once may take less; this was not measured.
+
+The whole CI is therefore not shown within the 200 CPU-minute limit, and it is over the 170 minutes that would leave 15% spare. Every ngspice run stays within 20 minutes (the longest is a convert ramp record at about 12 minutes). The levers left are the detector deck, which runs twelve transients in each of its 12 runs, the convert trim, which runs the same 32 cycles in the ramp and the sine run of each corner (about 25 CPU minutes in all), and the transitions bench's untrimmed ramp at typical (11 minutes).
 
 ## Solver settings and the codes
 
