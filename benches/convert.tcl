@@ -40,8 +40,15 @@ proc guard_pair {output which} {
     return $values
 }
 
-proc deck {settings temperature codes control {logic logic_cosim}} {
+# The trim deck leaves the record's sources out, so that the ramp and the sine runs of a corner
+# simulate the same trim, time steps included
+proc deck {settings temperature codes control {with_record 1} {logic logic_cosim}} {
     global trim_source record schedule trim_cycles
+    set waveforms [list $trim_source]
+    if {$with_record} {
+        lappend waveforms {*}[converter::record_sources $record krec]
+    }
+    lappend waveforms "{kguard/2}"
     return "* Aurgate conversion bench
 [bench::includes {*}$logic]
 $temperature
@@ -51,7 +58,7 @@ $temperature
 
 [converter::sources]
 
-[converter::input [concat [list $trim_source] [converter::record_sources $record krec] [list "{kguard/2}"]]]
+[converter::input $waveforms]
 
 [converter::pins vsup $schedule $trim_cycles]
 
@@ -81,8 +88,10 @@ dict for {boundary first} $schedule {
         lappend commands "meas tran b${boundary}_c$code find v(bnd$boundary) at=[trim::read_time $n]"
     }
 }
-set output [bench::run trim [deck "vsup=1.2 ktrim=1 krec=0" ".temp 27" $zero \
-    [converter::control "v(bnd8) v(bnd16) v(bnd24)" [join $commands \n] [converter::solver 1]]]]
+# The ramp and the sine runs of a corner, and corners that differ only in temperature, share the
+# trim, whose deck does not use the record's setting sine
+lassign [bench::run_shared trim [deck "vsup=1.2 ktrim=1 krec=0" ".temp 27" $zero \
+    [converter::control "v(bnd8) v(bnd16) v(bnd24)" [join $commands \n] [converter::solver 1]] 0] sine] output shared
 set decisions [dict create]
 dict for {boundary first} $schedule {
     set list {}
@@ -96,7 +105,10 @@ dict for {boundary code} $codes {
     bench::say "boundary $boundary: decisions [join [dict get $decisions $boundary] {}] from code 0 up, code $code"
     bench::figure trim_code_b$boundary $code
 }
-report_usage trim $output $trim_cycles
+bench::figure trim_shared $shared
+if {!$shared} {
+    report_usage trim $output $trim_cycles
+}
 
 # Record at the corner
 bench::say "recording [expr {$sine ? {the sine and the falling cases} : {the ramp}}] at $vdd V, $temp C"
@@ -113,11 +125,12 @@ foreach n [dict get $record samples] {
 }
 report_usage record $output $record_cycles
 
-# Guard without the logic: the trimmed die at 1.2 V and 27 C, at the corner, and back
+# Guard without the logic: the trimmed die at 1.2 V and 27 C, at the corner, and back. It takes
+# operating points only, so it leaves the record out and the ramp and the sine runs share it.
 set first [trim::guard_commands xcore.xdetector]
 set corner "alterparam vsup=$vdd\nreset\noption temp=$temp\nop"
-set guard [bench::run guard [deck "vsup=1.2 ktrim=0 krec=0" ".temp 27" $codes \
-    [converter::control "all" "$first\n$corner\n[trim::guard_commands xcore.xdetector]"] ""]]
+lassign [bench::run_shared guard [deck "vsup=1.2 ktrim=0 krec=0" ".temp 27" $codes \
+    [converter::control "all" "$first\n$corner\n[trim::guard_commands xcore.xdetector]"] 0 ""] sine] guard
 trim::compare_guard [guard_pair $guard 0] [guard_pair $guard 1]
 
 # Ideal code at the fitted aperture delay

@@ -112,14 +112,15 @@ save v(hp) v(hn) v(hold) v(gclk1) v(gclk2) v(track) v(xdetector.xslice.opl) v(xd
 
 * transitions of boundaries 8, 16 and 24 from their preamps' balance
 * The held input is read just before hold rises, after the preamp loads have pulled it
-* and before the latches kick back.
-dc vdm -0.17 -0.13 0.05m
+* and before the latches kick back. A preamp is linear over far more than the 0.5 mV step,
+* so the interpolated balance point is as good as a finer sweep's.
+dc vdm -0.17 -0.13 0.5m
 meas dc t_8 when v(xdetector.xslice.opl)=v(xdetector.xslice.onl)
 set edge8 = "$&t_8"
-dc vdm -0.02 0.02 0.05m
+dc vdm -0.02 0.02 0.5m
 meas dc t_16 when v(xdetector.xslice.oph)=v(xdetector.xslice.onh)
 set edge16 = "$&t_16"
-dc vdm 0.13 0.17 0.05m
+dc vdm 0.13 0.17 0.5m
 meas dc t_24 when v(xdetector.op24)=v(xdetector.on24)
 set edge24 = "$&t_24"
 
@@ -131,6 +132,10 @@ meas tran t_hold when v(hold)=$&vhalf rise=1 td=0.5n
 set opening = "$&t_open"
 let t_settled = t_hold - 20p
 set settled = "$&t_settled"
+* The runs that only aim the held value stop 0.2 ns after it is read. Their steps up to
+* then are those of a whole run, since the 20 ps step bounds both.
+let t_aim = t_hold + 0.2n
+set aim = "$&t_aim"
 alterparam topen=$opening
 
 * 2 mV inside each edge of the slice's quarter (gclk1), held and slewing both ways, then
@@ -169,12 +174,14 @@ foreach case 1 2 3 4
     alterparam slope=$rate
     alterparam shift=0
     reset
-    tran 20p 3.6n
+    tran 20p $aim
     set shift = "0"
     if $rate eq 0
       set passes = ( 1 )
+      set last = 1
     else
       set passes = ( 1 2 )
+      set last = 2
     end
     foreach pass $passes
       meas tran first_p find v(hp) at=$settled
@@ -183,7 +190,11 @@ foreach case 1 2 3 4
       set shift = "$&move"
       alterparam shift=$shift
       reset
-      tran 20p 3.6n
+      if $pass eq $last
+        tran 20p 3.6n
+      else
+        tran 20p $aim
+      end
     end
     meas tran held_p find v(hp) at=$settled
     meas tran held_n find v(hn) at=$settled

@@ -126,18 +126,28 @@ $groups
 "
 
 # A reset reloads the deck's temperature and drops option temp, so the temperature follows it
-proc transient {session settings supply temperature cycles} {
+proc transient_commands {settings temperature cycles} {
     global period
-    bench::send $session "[join [lmap setting $settings {string cat "alterparam " $setting}] \n]\nreset\noption temp=$temperature"
-    set output [bench::send $session "tran 20p [expr {$cycles * $period}] 0 50p\n[converter::usage_commands]"]
+    return [list "[join [lmap setting $settings {string cat "alterparam " $setting}] \n]\nreset\noption temp=$temperature" \
+        "tran 20p [expr {$cycles * $period}] 0 50p\n[converter::usage_commands]"]
+}
+
+proc check_temperature {output temperature} {
     if {![regexp {TEMP = ([0-9.-]+)} $output -> used] || abs($used - $temperature) > 1e-6} {
         error "the transient ran at [expr {[info exists used] ? "$used C" : "an unknown temperature"}], not $temperature C"
     }
+}
+
+proc transient {session settings supply temperature cycles} {
+    lassign [transient_commands $settings $temperature $cycles] setup run
+    bench::send $session $setup
+    set output [bench::send $session $run]
+    check_temperature $output $temperature
     return [converter::usage $output]
 }
 
 # Rail of each comparator at the capture edge ending a cycle, as 0 or 1
-proc decisions {session names cycles supply} {
+proc decision_commands {names cycles} {
     global period
     set commands {}
     foreach name $names {
@@ -145,12 +155,19 @@ proc decisions {session names cycles supply} {
             lappend commands "meas tran ${name}_$n find v([rail $name]) at=[expr {$n * $period + 4.1e-9}]"
         }
     }
-    set output [bench::send $session [join $commands \n]]
+    return [join $commands \n]
+}
+
+proc read_decisions {output names cycles supply} {
     set result [dict create]
     foreach name $names {
         dict set result $name [lmap n $cycles {expr {[measure::value_of $output ${name}_$n] > $supply / 2 ? 1 : 0}}]
     }
     return $result
+}
+
+proc decisions {session names cycles supply} {
+    return [read_decisions [bench::send $session [decision_commands $names $cycles]] $names $cycles $supply]
 }
 
 proc ramp_transitions {session names supply} {
@@ -177,37 +194,57 @@ set trim::waveforms {ktrim kramp}
 set session [bench::open_session transitions $deck]
 bench::send $session "save [join [lmap name $comparators {string cat v( [rail $name] )}]]"
 
-# Step the three words at 1.2 V and 27 C
+# Step the three words at 1.2 V and 27 C. Corners that differ only in temperature (slow and
+# slow_cold) trim the same die in the same way, so they share this transient.
 bench::say "trim at 1.2 V and 27 C, stepping the three words through their codes"
 set zero [dict create 8 0 16 0 24 0]
-set usage [transient $session [list vsup=1.2 ktrim=1 kramp=0 {*}[trim::word_settings $zero]] 1.2 27 $trim_cycles]
-set words [dict create]
-foreach name {b8 b16 b24} {
-    set boundary [string range $name 1 end]
+set trim_commands [transient_commands [list vsup=1.2 ktrim=1 kramp=0 {*}[trim::word_settings $zero]] 27 $trim_cycles]
+set word_cycles [dict create]
+foreach boundary {8 16 24} {
     set cycles {}
     for {set code 0} {$code < $trim::codes} {incr code} {
         lappend cycles [trim::code_cycle $schedule $boundary $code]
     }
-    dict set words $boundary [dict get [decisions $session $name $cycles 1.2] $name]
+    dict set word_cycles $boundary $cycles
+}
+set read_commands [join [lmap {boundary cycles} $word_cycles {decision_commands b$boundary $cycles}] \n]
+set key [bench::deck_key "$deck\n[join $trim_commands \n]\n$read_commands" 27]
+lassign [bench::shared $key trim {
+    bench::send $session [lindex $trim_commands 0]
+    set output [bench::send $session [lindex $trim_commands 1]]
+    check_temperature $output 27
+    append output [bench::send $session $read_commands]
+}] output shared
+set words [dict create]
+dict for {boundary cycles} $word_cycles {
+    dict set words $boundary [dict get [read_decisions $output b$boundary $cycles 1.2] b$boundary]
 }
 set codes [trim::pick $words]
 dict for {boundary code} $codes {
     bench::say "boundary $boundary: decisions [join [dict get $words $boundary] {}] from code 0 up, code $code"
     bench::figure trim_code_b$boundary $code
 }
-report_usage trim $usage $trim_cycles
+bench::figure trim_shared $shared
+if {!$shared} {
+    report_usage trim [converter::usage $output] $trim_cycles
+}
 
-# Untrimmed offsets at the trim conditions, at typical only, where their row is read
+# Untrimmed offsets at the trim conditions, at typical only, where their row is read. This ramp
+# runs the detector without the four groups, in a process of its own: a group decides only after
+# the boundaries in each cycle, and the ramp then costs a fraction of the whole netlist's.
 if {$corner eq "typical"} {
-    bench::say "untrimmed ramp of the boundaries at 1.2 V and 27 C"
+    bench::say "untrimmed ramp of the boundaries at 1.2 V and 27 C, the detector without the groups"
+    set alone [bench::open_session untrimmed [string map [list $groups ""] $deck]]
+    bench::send $alone "save v(bp8) v(bp16) v(bp24)"
     set untrimmed [dict create 8 $trim::untrimmed 16 $trim::untrimmed 24 $trim::untrimmed]
-    set usage [transient $session [list vsup=1.2 ktrim=0 kramp=1 {*}[trim::word_settings $untrimmed]] 1.2 27 $ramp_cycles]
+    set usage [transient $alone [list vsup=1.2 ktrim=0 kramp=1 {*}[trim::word_settings $untrimmed]] 1.2 27 $ramp_cycles]
     set offsets {}
-    dict for {name edge} [ramp_transitions $session {b8 b16 b24} 1.2] {
+    dict for {name edge} [ramp_transitions $alone {b8 b16 b24} 1.2] {
         set offset [expr {($edge - [threshold $name]) * 1e3}]
         bench::figure untrimmed_offset_${name}_mv $offset
         lappend offsets $offset
     }
+    bench::close_session $alone
     bench::figure untrimmed_offset_rms_mv [measure::rms $offsets]
     report_usage untrimmed $usage $ramp_cycles
 }

@@ -270,6 +270,90 @@ check "a clean run log is returned" {[checked_run "code = 3\n" ""] eq "code = 3\
 raises "a cosimulation file that did not open fails" {checked_run "code = 0\n" "build/logic/aurgate_logic_cosim.vvp: Unable to open input file.\n"}
 raises "a cosimulator with no ports fails" {checked_run "Message: Warning: mismatched XSPICE/co-simulator input counts: 41/0.\n" ""}
 raises "a singular matrix fails" {checked_run "Warning: singular matrix:  check node x\n" ""}
+raises "an error line fails" {checked_run "code = 0\nError: no such vector code\n" ""}
+raises "an error line on stderr fails" {checked_run "code = 0\n" "  ERROR: model not found\n"}
+check "a word that only begins with Error passes" {[checked_run "Errors_seen = 0\n" ""] eq "Errors_seen = 0\n"}
+
+# Deck keys: the same simulation gives the same key, anything simulated otherwise another
+set keyfolder [file join $root build test_bench_key]
+file delete -force $keyfolder
+file mkdir $keyfolder
+set ::env(SIGNOFF_DIR) $keyfolder
+proc keyfile {name text} {
+    set path [file join $::keyfolder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+set header [keyfile header.spice "* typical\n.temp 85\n.param vdd=1.08\n"]
+set other [keyfile other.spice "* slow_cold\n.temp 0\n.param vdd=1.08\n"]
+set cells [keyfile cells.spice ".subckt a x\nr1 x 0 1k\n.ends\n"]
+proc key_of {header {temp 27} {extra ""}} {
+    return [bench::deck_key "* deck\n.include $header\n.include $::cells\n.temp $temp\nx1 n a\n$extra\n.end"]
+}
+set base [key_of $header]
+check "a deck's key is repeatable" {$base eq [key_of $header]}
+check "the header's temperature is overridden by the deck's own, so it leaves the key alone" {$base eq [key_of $other]}
+check "another simulated temperature changes the key" {$base ne [key_of $header 0] && [key_of $header 0] ne [key_of $header 85]}
+check "a comment leaves the key alone" {$base eq [key_of $header 27 "* a note"]}
+check "another line changes the key" {$base ne [key_of $header 27 "r2 n 0 2k"]}
+keyfile cells.spice ".subckt a x\nr1 x 0 2k\n.ends\n"
+check "an included file's contents change the key" {$base ne [key_of $header]}
+keyfile cells.spice ".subckt a x\nr1 x 0 1k\n.ends\n"
+check "the key comes back with the contents" {$base eq [key_of $header]}
+set named [keyfile sim.vvp "one"]
+set with_file [key_of $header 27 "a1 x y m\n.model m d_cosim sim_args=\[\"$named\"\]"]
+keyfile sim.vvp "two"
+check "a file named in the text changes the key with its contents" {$with_file ne [key_of $header 27 "a1 x y m\n.model m d_cosim sim_args=\[\"$named\"\]"]}
+raises "a missing included file fails" {key_of [file join $keyfolder no_such_header.spice]}
+set with_sine [keyfile sine0.spice "* typical sine=0\n.param vdd=1.2\n.param sine=0.0\n"]
+set with_other [keyfile sine1.spice "* typical sine=1\n.param vdd=1.2\n.param sine=1.0\n"]
+proc sine_key {header {extra ""}} {
+    return [bench::deck_key "* deck\n.include $header\nx1 n a\n$extra\n.end" "" sine]
+}
+check "an unused setting of the run leaves the key alone" {[sine_key $with_sine] eq [sine_key $with_other]}
+check "without being named unused it changes the key" {[bench::deck_key "* d\n.include $with_sine\n"] ne [bench::deck_key "* d\n.include $with_other\n"]}
+raises "a setting named unused that the deck uses fails" {sine_key $with_sine "vin in 0 {0.1*sine}"}
+
+# Shared runs: the first simulates, the next takes its log; a failed run leaves nothing behind
+set bench::share_folder [file join $keyfolder shared]
+set bench::share_interval 10
+set simulated 0
+set fail_next 0
+proc bench::run {name text} {
+    incr ::simulated
+    if {$::fail_next} {
+        error "ngspice run $name failed"
+    }
+    set handle [open [file join [bench::folder] $name.log] w]
+    puts -nonewline $handle "code = $::simulated\n"
+    close $handle
+    return "code = $::simulated\n"
+}
+set deck "* deck\n.include $header\nx1 n a\n.end"
+lassign [bench::run_shared trim $deck] first first_shared
+lassign [bench::run_shared trim $deck] second second_shared
+check "the first run of a deck simulates it" {$first eq "code = 1\n" && !$first_shared}
+check "the second takes the first's log without simulating" {$second eq "code = 1\n" && $second_shared && $simulated == 1}
+lassign [bench::run_shared trim "$deck\n.temp 0"] third third_shared
+check "another deck simulates" {$third eq "code = 2\n" && !$third_shared}
+set fail_next 1
+raises "a failed simulation fails its run" {bench::run_shared trim "$deck\n.temp 50"}
+check "a failed simulation leaves no log and no lock" {[llength [glob -nocomplain -directory $bench::share_folder *]] == 2}
+set fail_next 0
+lassign [bench::run_shared trim "$deck\n.temp 50"] fourth fourth_shared
+check "after a failure the next run simulates again" {$fourth eq "code = 4\n" && !$fourth_shared}
+set bench::share_polls 3
+set lock [file join $bench::share_folder [bench::deck_key "$deck\n.temp 60"].lock]
+close [open $lock w]
+lassign [bench::run_shared trim "$deck\n.temp 60"] fifth fifth_shared
+check "a run waits a counted number of looks on another's lock, then simulates itself" {$fifth eq "code = 5\n" && !$fifth_shared
+    && [string match "*no log came*3 looks*" [lindex $said end]]}
+set bad [file join $bench::share_folder [bench::deck_key "$deck\n.temp 70"].log]
+keyfile shared/[file tail $bad] "Error: no such vector\n"
+raises "a kept log with a simulator error fails the run that takes it" {bench::run_shared trim "$deck\n.temp 70"}
+file delete -force $keyfolder
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -6,6 +6,8 @@ Every bench feeds the circuit from real source impedances with real edges. The i
 
 The benches that need trimmed boundary comparators trim them on their own die at 1.2 V and 27 C. The input is held half a trim step above a boundary's ideal threshold while its word steps through the eight codes, one a cycle. A code raises the threshold by (code - 3.5) steps of 2.46 mV, so the highest code whose decision is still high leaves the threshold nearest the ideal one, within half a step. A word that gives no high decision, or a high one at every code, is beyond the trim range; the end code is taken and the bench says so. The guard then holds the input at each threshold, reads each boundary preamp's output at 1.2 V and 27 C, takes an operating point at the corner and reads the outputs again at 1.2 V and 27 C. A move of more than 10 uV fails the run, because it would mean that the corner change drew a new die.
 
+Runs of the sign-off that would simulate the same trim share it. The trim happens at 1.2 V and 27 C on the corner's process and passives, so the ramp and the sine runs of convert at one corner, and the runs at slow and slow_cold of the same die, trim the same circuit in the same way. `bench::shared` keys a simulation by its deck with every included file's text in place (comments and blank lines left out, only the temperature that is simulated, and a run setting that the deck does not use, such as sine, left out), together with the contents of every other file that the deck names by its full path, such as the kit's model files and the logic's compiled simulation. The first run of a key simulates it and keeps its log under `build/shared_runs/`; a run that finds the same simulation under way waits for its log, and any later run takes the kept log, writes it to its own folder and reads it for simulator errors like its own. A run that takes a kept log prints trim_shared = 1 and no trim cost. A failed simulation leaves no log behind, and a run that waits more than 450 looks of 2 s simulates the trim itself.
+
 ## convert
 
 The whole converter runs with the logic in d_cosim. d_cosim runs only the first analysis of an ngspice process and can hang on a `reset`, so the bench runs three processes that draw the same die from the header's seed.
@@ -18,7 +20,7 @@ A sample's code is read 9 ns after its sampling edge. The ideal code comes from 
 
 ## transitions
 
-The ladder, the bias, the clock buffer (with the track-and-hold as its load), the detector and the four comparator groups run in one ngspice process, with every group clocked. Each of the 35 comparators has its own input through 100 ohm into 8 fF, offset by its own threshold from a common ramp. The bench trims the three boundaries at once, reading their rails, and then ramps every comparator at once by 35 steps of 1 mV (0.05 LSB) at the corner. At typical, where the trim conditions and the corner are the same, it also ramps the boundaries once at code 4 for the untrimmed offset. A decision is read at the capture edge of each cycle. The bench keeps ngspice's Sparse solver, because KLU made this netlist 2.8 times slower.
+The ladder, the bias, the clock buffer (with the track-and-hold as its load), the detector and the four comparator groups run in one ngspice process, with every group clocked. Each of the 35 comparators has its own input through 100 ohm into 8 fF, offset by its own threshold from a common ramp. The bench trims the three boundaries at once, reading their rails, and then ramps every comparator at once by 35 steps of 1 mV (0.05 LSB) at the corner. At typical, where the trim conditions and the corner are the same, it also ramps the boundaries once at code 4 for the untrimmed offset, in a second ngspice process that holds the same netlist without the four groups; a group decides only after the boundaries in each cycle. A decision is read at the capture edge of each cycle. The bench keeps ngspice's Sparse solver, because KLU made this netlist 2.8 times slower.
 
 Code edges follow the encoder's rule, the lower of the boundary comparator's and the repeated group comparator's transition at thresholds 8, 16 and 24. DNL uses the endpoint LSB of edges 1 and 31. The bench prints dnl_lsb twice (largest and smallest), missing_codes, boundary_offset_mv for each boundary after trim, untrimmed_offset_rms_mv (typical only) and comparator_sigma_mv (the 32 group comparators), and it lists the group comparator offsets on stderr.
 
@@ -28,7 +30,7 @@ A DC sweep of the 32 group preamps on the ladder finds each preamp's zero crossi
 
 ## detector
 
-The clock buffer, track-and-hold, ladder, bias, the whole detector (the drawn slice, boundary 24 and the gates of groups 0, 2 and 3), eight latches on the slice's group clock (gclk1) and eight on gclk2, and the 32 group preamps as the track-and-hold's load. DC sweeps find the transitions of boundaries 8, 16 and 24 from their preamps' balance. The input is then placed 2 mV inside each edge of the slice's quarter, held and slewing at the sine's peak slope into the sampling instant from either side, and 2 mV inside each edge of quarter 2, held. One correction run (two for a slewing input) puts the held value, read just before hold rises, on its goal within 0.1 mV. The bench measures in the first clock cycle, after a static input from the start. delay_ns is the time from the rising edge of hold to the rising edge of the group clock, and a group clock that never rises counts as 3 ns. The same deck runs in the slice's own configuration, which supplies the leaf cells around the slice from their netlists.
+The clock buffer, track-and-hold, ladder, bias, the whole detector (the drawn slice, boundary 24 and the gates of groups 0, 2 and 3), eight latches on the slice's group clock (gclk1) and eight on gclk2, and the 32 group preamps as the track-and-hold's load. DC sweeps find the transitions of boundaries 8, 16 and 24 from their preamps' balance. The input is then placed 2 mV inside each edge of the slice's quarter, held and slewing at the sine's peak slope into the sampling instant from either side, and 2 mV inside each edge of quarter 2, held. One correction run (two for a slewing input) puts the held value, read just before hold rises, on its goal within 0.1 mV. The runs that only aim the held value stop 0.2 ns after hold rises; only the last run of each case goes on to the group clock. The DC sweeps step 0.5 mV and interpolate the balance point. The bench measures in the first clock cycle, after a static input from the start. delay_ns is the time from the rising edge of hold to the rising edge of the group clock, and a group clock that never rises counts as 3 ns. The same deck runs in the slice's own configuration, which supplies the leaf cells around the slice from their netlists.
 
 ## power
 

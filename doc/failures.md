@@ -98,3 +98,7 @@ With KLU, the first plain iteration of every operating point is reported as a si
 ## make check read every verdict as a failure
 
 `make check` compared the whole last line of each sign-off log with `SIGNOFF PASS` or `SIGNOFF OPEN`, but the line goes on with the configuration's name and a summary, so every configuration failed the comparison and CI ended with status 2 even where the sign-off passed. `scripts/verdict.tcl` now reads the verdict word at the start of the last line, and tests/test_setup.tcl covers PASS and OPEN with their summaries, FAIL, ERROR, a verdict that is not the last line, SIGNOFF PASSED, an empty log and a missing one.
+
+## Error lines in the benches' logs went unread
+
+The benches' list of simulator failures held the pattern `^\s*(Error|ERROR|Fatal)\b`, but in Tcl's regular expressions `\b` is a backspace, not a word boundary, so a line such as `Error: no such vector` never matched it; other patterns caught a singular matrix, a failed measure or a file that would not open, and the tests covered only those. The pattern now ends in `\y`, Tcl's word boundary, and tests cover an error line in the log, one on stderr, and a word that only begins with Error.
