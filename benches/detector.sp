@@ -124,23 +124,21 @@ dc vdm 0.13 0.17 0.5m
 meas dc t_24 when v(xdetector.op24)=v(xdetector.on24)
 set edge24 = "$&t_24"
 
-* switch opening in the first cycle, which follows a static input from the start
-reset
-tran 20p 3.6n
-meas tran t_open when v(track)=$&vhalf fall=1
-meas tran t_hold when v(hold)=$&vhalf rise=1 td=0.5n
-set opening = "$&t_open"
-let t_settled = t_hold - 20p
-set settled = "$&t_settled"
-* The runs that only aim the held value stop 0.2 ns after it is read. Their steps up to
-* then are those of a whole run, since the 20 ps step bounds both.
-let t_aim = t_hold + 0.2n
-set aim = "$&t_aim"
-alterparam topen=$opening
-
 * 2 mV inside each edge of the slice's quarter (gclk1), held and slewing both ways, then
-* 2 mV inside each edge of quarter 2 (gclk2), held. A held input needs one correction run
-* and a slewing one two, to put the held value on the goal within 0.1 mV.
+* 2 mV inside each edge of quarter 2 (gclk2), held. The bench measures in the first clock
+* cycle, after a static input from the start. Each case moves a shift of its input until the
+* held value, read just before hold rises, lies within 0.1 mV of its goal in a whole run. A
+* run whose held value may still be more than 2 mV off only aims, and stops 0.2 ns after
+* hold rises. A held case starts at no shift, and a slewing one at the shift that the last
+* case of its slope needed (the opposite of the rising slope's for the first falling case).
+* A case still off its goal after five runs counts as a group clock that never rose.
+* The first run, held 2 mV above boundary 8, also gives the switch opening and hold.
+* State between runs is kept in variables, because each transient starts a new plot.
+set first = 1
+set learned_up = 0
+set learned_down = 0
+set settled = 0
+set aim = 3.6n
 foreach case 1 2 3 4
   if $case eq 1
     set edge = "$edge8"
@@ -172,41 +170,80 @@ foreach case 1 2 3 4
   foreach rate $rates
     alterparam target=$goal
     alterparam slope=$rate
-    alterparam shift=0
-    reset
-    tran 20p $aim
-    set shift = "0"
     if $rate eq 0
-      set passes = ( 1 )
-      set last = 1
+      set shift = 0
+      set whole = 1
     else
-      set passes = ( 1 2 )
-      set last = 2
+      if $rate > 0
+        set shift = "$learned_up"
+      else
+        set shift = "$learned_down"
+      end
+      set whole = 0
     end
-    foreach pass $passes
-      meas tran first_p find v(hp) at=$settled
-      meas tran first_n find v(hn) at=$settled
-      let move = $shift + $goal - (first_p - first_n)
-      set shift = "$&move"
+    set state = 0
+    set runs = 0
+    repeat 5
       alterparam shift=$shift
       reset
-      if $pass eq $last
+      if $whole eq 1
         tran 20p 3.6n
       else
         tran 20p $aim
       end
+      let runs_vector = $runs + 1
+      set runs = "$&runs_vector"
+      if $first eq 1
+        meas tran t_open when v(track)=$&vhalf fall=1
+        meas tran t_hold when v(hold)=$&vhalf rise=1 td=0.5n
+        set opening = "$&t_open"
+        alterparam topen=$opening
+        let settled_vector = t_hold - 20p
+        set settled = "$&settled_vector"
+        let aim_vector = t_hold + 0.2n
+        set aim = "$&aim_vector"
+        set first = 0
+      end
+      meas tran held_p find v(hp) at=$settled
+      meas tran held_n find v(hn) at=$settled
+      let miss = $goal - (held_p - held_n)
+      if $whole eq 1
+        if abs(miss) <= 0.1m
+          set state = 1
+          break
+        end
+      end
+      let shift_vector = $shift + miss
+      set shift = "$&shift_vector"
+      if abs(miss) <= 2m
+        set whole = 1
+      else
+        set whole = 0
+      end
     end
-    meas tran held_p find v(hp) at=$settled
-    meas tran held_n find v(hn) at=$settled
+    if $rate > 0
+      set learned_up = "$shift"
+      if $case eq 1
+        let down_vector = -1 * ($shift)
+        set learned_down = "$&down_vector"
+      end
+    end
+    if $rate lt 0
+      set learned_down = "$shift"
+    end
     let overdrive_mv = 1000 * abs(held_p - held_n - $edge)
-    meas tran gmax max v($clock) from=1n to=3.6n
-    if gmax > vhalf
-      meas tran delay trig v(hold) val=$&vhalf rise=1 td=0.5n targ v($clock) val=$&vhalf rise=1 td=0.5n
-      let delay_ns = delay * 1e9
+    let delay_ns = 3
+    if $state eq 1
+      meas tran gmax max v($clock) from=1n to=3.6n
+      if gmax > vhalf
+        meas tran delay trig v(hold) val=$&vhalf rise=1 td=0.5n targ v($clock) val=$&vhalf rise=1 td=0.5n
+        let delay_ns = delay * 1e9
+      end
     else
-      let delay_ns = 3
+      echo "detector: case $case at slope $rate stayed off its goal after five runs"
     end
-    print overdrive_mv delay_ns
+    let runs = $runs
+    print runs overdrive_mv delay_ns
   end
 end
 .endc

@@ -30,7 +30,7 @@ A DC sweep of the 32 group preamps on the ladder finds each preamp's zero crossi
 
 ## detector
 
-The clock buffer, track-and-hold, ladder, bias, the whole detector (the drawn slice, boundary 24 and the gates of groups 0, 2 and 3), eight latches on the slice's group clock (gclk1) and eight on gclk2, and the 32 group preamps as the track-and-hold's load. DC sweeps find the transitions of boundaries 8, 16 and 24 from their preamps' balance. The input is then placed 2 mV inside each edge of the slice's quarter, held and slewing at the sine's peak slope into the sampling instant from either side, and 2 mV inside each edge of quarter 2, held. One correction run (two for a slewing input) puts the held value, read just before hold rises, on its goal within 0.1 mV. The runs that only aim the held value stop 0.2 ns after hold rises; only the last run of each case goes on to the group clock. The DC sweeps step 0.5 mV and interpolate the balance point. The bench measures in the first clock cycle, after a static input from the start. delay_ns is the time from the rising edge of hold to the rising edge of the group clock, and a group clock that never rises counts as 3 ns. The same deck runs in the slice's own configuration, which supplies the leaf cells around the slice from their netlists.
+The clock buffer, track-and-hold, ladder, bias, the whole detector (the drawn slice, boundary 24 and the gates of groups 0, 2 and 3), eight latches on the slice's group clock (gclk1) and eight on gclk2, and the 32 group preamps as the track-and-hold's load. DC sweeps find the transitions of boundaries 8, 16 and 24 from their preamps' balance. The input is then placed 2 mV inside each edge of the slice's quarter, held and slewing at the sine's peak slope into the sampling instant from either side, and 2 mV inside each edge of quarter 2, held. The bench measures in the first clock cycle, after a static input from the start. Each case moves a shift of its input until the held value, read just before hold rises, lies within 0.1 mV of its goal in a whole run; the runs that may still be more than 2 mV off only aim, and stop 0.2 ns after hold rises. A held case starts at no shift and a slewing one at the shift that the last case of its slope needed, and the bench prints how many runs each case took. A case still off its goal after five runs counts as a group clock that never rose. The first run, held 2 mV above boundary 8, also gives the switch opening and the hold edge. The DC sweeps step 0.5 mV and interpolate the balance point. delay_ns is the time from the rising edge of hold to the rising edge of the group clock, and a group clock that never rises counts as 3 ns. The same deck runs in the slice's own configuration, which supplies the leaf cells around the slice from their netlists.
 
 ## power
 
