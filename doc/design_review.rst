@@ -181,5 +181,5 @@ Review of the revised plan
    * - E2
      - The CPU budget was nearly spent before the flow, layout and slow corners.
      - medium
-     - Transitions ramp at 1 mV a step; power as two processes of 52 cycles; each bench timed at typical and slow_cold.
+     - Transitions ramp at 1 mV a step; power as two processes of 36 cycles (32 samples; the 48-sample record gave the same ratio within 0.14 points); each bench timed at typical and slow_cold.
      - doc/cpu.md. Power takes 9.3 and 9.4 CPU minutes for its two processes. The whole CI took 181.8 and 202.9 CPU minutes in two runs, so the 15% spare (170) is missed, before the model and flow benches are added.

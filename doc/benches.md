@@ -34,7 +34,7 @@ The clock buffer, track-and-hold, ladder, bias, the whole detector (the drawn sl
 
 ## power
 
-The whole converter with the logic as its synthesised kit cells on transistors, the trim words at code 4 and a 48-sample full-scale sine, once with GATE_EN high and once low, as two ngspice processes. The power of each supply and reference is its voltage times its average current over the record. The bench prints power_mw and each supply's share with gating, defeated_power_mw, bank_ratio_pct (VDDL with gating over VDDL with every group clocked, leakage included in both) and saving_pct.
+The whole converter with the logic as its synthesised kit cells on transistors, the trim words at code 4 and a 32-sample full-scale sine after 4 cycles of lead, once with GATE_EN high and once low, as two ngspice processes. The record was 48 samples; one run at typical (`signoff sim`, 2026-12-23, schematic with the extracted slice) that averaged both the first 32 and all 48 samples gave a bank ratio of 37.00% against 37.14% and a total power of 10.588 mW against 10.581 mW, because with gating one group is clocked in every cycle whatever the input, so 32 samples were kept. The power of each supply and reference is its voltage times its average current over the record. The bench prints power_mw and each supply's share with gating, defeated_power_mw, bank_ratio_pct (VDDL with gating over VDDL with every group clocked, leakage included in both) and saving_pct.
 
 ## startup
 
