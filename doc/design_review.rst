@@ -133,8 +133,8 @@ These findings came from reading the first converter's netlists and running its 
    * - D5
      - CI took 61 minutes on 8 cores, one convert run 34 minutes.
      - high
-     - ``option klu``, ``option xtrtol=7`` and ``option noopiter`` in convert and power, trim by stepping the word at a fixed input, transitions ramp of 35 steps of 1 mV, untrimmed ramp at typical only, power as two processes.
-     - doc/cpu.md. Two clean-clone runs of .ci/run took 181.8 and 202.9 CPU minutes on 8 cores (43.8 and 39.9 minutes wall); the longest ngspice run is a convert record at about 12 minutes. The 20-minute limit on a run is met; the 200 CPU-minute limit is not shown met, and the 15% spare is missed.
+     - ``option klu``, ``option xtrtol=7`` and ``option noopiter`` in convert and power, trim by stepping the word at a fixed input, transitions ramp of 35 steps of 1 mV, untrimmed ramp at typical only, power as two processes of 36 cycles. A trim or guard that several runs would simulate alike is simulated once and shared (``bench::shared``, tests in tests/test_bench.tcl); the untrimmed ramp runs the detector without the groups; the detector deck aims each case from the shift its slope last needed and stops at the first whole run within 0.1 mV of its goal.
+     - doc/cpu.md. A clean-clone run of .ci/run held to two cores took 210.4 CPU minutes and 115.6 minutes wall before these last changes, and 167.3 CPU minutes and 92.2 minutes wall after them (commit 4b1ec71): within 200 CPU minutes with 15% spare (2.7 minutes to go) and within 120 minutes on two cores. The longest ngspice run is the convert ramp record at fast, 10.0 minutes.
    * - D6
      - The conversion rows run on the nominal die only.
      - medium
@@ -182,4 +182,4 @@ Review of the revised plan
      - The CPU budget was nearly spent before the flow, layout and slow corners.
      - medium
      - Transitions ramp at 1 mV a step; power as two processes of 36 cycles (32 samples; the 48-sample record gave the same ratio within 0.14 points); each bench timed at typical and slow_cold.
-     - doc/cpu.md. Power takes 9.3 and 9.4 CPU minutes for its two processes. The whole CI took 181.8 and 202.9 CPU minutes in two runs, so the 15% spare (170) is missed, before the model and flow benches are added.
+     - doc/cpu.md. Power takes 7.6 and 7.4 CPU minutes for its two processes (two-core CI run at 4b1ec71). The whole CI took 167.3 CPU minutes there, within the 170 that leave 15% spare by 2.7 minutes, before the model and flow benches are added, so those must bring their own savings.

@@ -17,7 +17,7 @@ The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors. Le
 
 ## Results
 
-All figures below come from one clean-clone CI run of 2026-12-23 (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the timing table, which comes from the timing deck run with `signoff sim` at the same commit. Every converter bench simulates the netlist extracted from the drawn detector slice (boundaries 8 and 16 and the range gate of group 1) and the schematic of every other block; the source column says which part a figure reads. Offsets are after trim unless the row says before trim. The trim is picked at 1.2 V and 27 C on each die.
+All figures below come from one clean-clone CI run of 2026-12-23 on two cores (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the timing table, which comes from the timing deck run with `signoff sim` at commit e405d86. The circuits, the layout script and the timing deck are the same at both commits; only the benches' cost changed between them. Every converter bench simulates the netlist extracted from the drawn detector slice (boundaries 8 and 16 and the range gate of group 1) and the schematic of every other block; the source column says which part a figure reads. Offsets are after trim unless the row says before trim. The trim is picked at 1.2 V and 27 C on each die.
 
 | Row | Limit | typical | slow | slow_cold | fast | Source | Result |
 |---|---|---|---|---|---|---|---|
@@ -29,9 +29,9 @@ All figures below come from one clean-clone CI run of 2026-12-23 (`signoff run s
 | Group preamp offset, rms over 32, mean of 8 samples | 2.5 mV | 2.13 mV | | | | schematic | met |
 | Hold edge to group clock at 2 mV overdrive, held and slewing (detector_delay) | 1.5 ns | 0.76 to 0.86 | 1.27 to 1.43 | 1.15 to 1.30 | 0.50 to 0.60 | extracted slice; the same in both configurations | met |
 | Bias start-up, tail current error 1 us after a 10 us supply ramp | ±1% | 0% | 0% | 0% | 0% | schematic | met |
-| Comparator bank power with gating, share of ungated | 40% | 37.1% | | | | extracted slice, schematic rest, logic on kit-cell transistors | met |
-| Total power at 250 MS/s and 1.2 V | 11 mW | 10.58 mW | | | | as above | met |
-| Total power, stretch | 5.5 mW | 10.58 mW | | | | as above | missed (stretch) |
+| Comparator bank power with gating, share of ungated | 40% | 37.0% | | | | extracted slice, schematic rest, logic on kit-cell transistors | met |
+| Total power at 250 MS/s and 1.2 V | 11 mW | 10.59 mW | | | | as above | met |
+| Total power, stretch | 5.5 mW | 10.59 mW | | | | as above | missed (stretch) |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | | | RTL in Icarus | met |
 | Model SNDR and model agreement | 28.5 dB, 0.2 LSB | not built | | | | | in signoff/pending |
 | Logic flow violations and slack | 0 | not built | | | | | in signoff/pending |
@@ -40,11 +40,11 @@ The drawn slice, signed off alone by signoff/detector_slice.toml, is DRC clean, 
 
 ![Detector slice layout](doc/detector_slice.png)
 
-With gating the converter draws 10.58 mW at typical: VDDA 7.37 mW, VDDC 0.94 mW, VDDL 1.62 mW, VDDD 0.57 mW with the logic as kit cells on transistors, REFP 0.09 mW and REFN -0.01 mW. With every group clocked it draws 13.42 mW.
+With gating the converter draws 10.59 mW at typical, averaged over a 32-sample full-scale sine: VDDA 7.37 mW, VDDC 0.94 mW, VDDL 1.61 mW, VDDD 0.58 mW with the logic as kit cells on transistors, REFP 0.09 mW and REFN -0.01 mW. With every group clocked it draws 13.43 mW.
 
 ![Code against input](doc/ramp_typical.png)
 
-The plot is the 128-sample ramp at typical, from `make demo` in a clean clone on 2026-12-23 at the same commit (extracted slice, schematic rest), drawn by `scripts/demo.tcl` from the convert bench's record.
+The plot is the 128-sample ramp at typical, from `make demo` in a clean clone on 2026-12-23 at commit e405d86, whose circuits are those of this run (extracted slice, schematic rest), drawn by `scripts/demo.tcl` from the convert bench's record.
 
 ### Timing
 
@@ -73,7 +73,7 @@ Timing deck, `signoff sim signoff/aurgate.toml timing --corner ...` on 2026-12-2
 - The held value's signal-dependent error is 3.0 mV at fast (3.1 and 5.1 mV at the fast, high-passives crossing) against the 1 mV design target; it is met at typical and slow_cold and 1.7 mV at slow.
 - Comparator sigma is 1.36 to 2.86 mV over the 16 dice against a 2.5 mV design target; DNL is inside ±0.7 LSB on every die.
 - The group latches and the strobe replica are not drawn; they carry the wire loads extracted from the drawn latch.
-- The whole CI took 181.8 and 202.9 CPU minutes in two clean-clone runs on 8 cores (doc/cpu.md), so it is not shown within the 200 CPU-minute limit or the 170 that leave 15% spare.
+- The whole CI took 167.3 CPU minutes and 92.2 minutes wall in a clean-clone run held to two cores (doc/cpu.md), within the 200 CPU-minute limit and the 170 that leave 15% spare, but with only 2.7 minutes to go; the same benches' CPU time moved by 20 to 33% between runs on this machine.
 
 ## Using the macro
 

@@ -1,6 +1,6 @@
 # Simulation cost
 
-Every ngspice run uses one thread. The netlist and solver-setting sections below come from `signoff sim` runs of the schematic netlists before the faster latch, the hold capacitor, the retuned trim and the drawn slice; the cost of each run and the budget come from the clean-clone CI run of 2026-12-23, with the detector slice extracted from its layout. Each bench prints the cost of its own transients beside its figures, as NAME_cpu_s (ngspice's transient analysis time, operating point included), NAME_points and NAME_cycles. The CPU minutes of a whole run are the user time of `signoff sim` and its children, so they also hold the parsing of the kit, the guard and the measures. Four to six other single-thread simulations shared the 8-core machine while these were taken.
+Every ngspice run uses one thread. The netlist and solver-setting sections below come from `signoff sim` runs of the schematic netlists before the faster latch, the hold capacitor, the retuned trim and the drawn slice; the cost of each run and the budget come from the clean-clone CI runs of 2026-12-23, with the detector slice extracted from its layout. Each bench prints the cost of its own transients beside its figures, as NAME_cpu_s (ngspice's transient analysis time, operating point included), NAME_points and NAME_cycles. The CPU minutes of a whole run are the user time of `signoff sim` and its children, so they also hold the parsing of the kit, the guard and the measures.
 
 ## Netlists
 
@@ -14,7 +14,7 @@ In the convert bench the logic runs in d_cosim and adds no devices.
 
 ## Solver settings
 
-Each setting was timed on a short transient of the bench's own deck at typical, with each solver.
+Each setting was timed, while four to six other single-thread simulations shared the 8-core machine, on a short transient of the bench's own deck at typical, with each solver.
 
 | Bench | Settings used | Short transient | Sparse 1.3 | KLU |
 |---|---|---|---|---|
@@ -28,45 +28,56 @@ The first plain iteration of every operating point fails on these netlists with 
 
 ## Cost of each run
 
-From the clean-clone CI run of 2026-12-23 (.ci/run with an empty HOME), with the extracted slice. Six to eight other single-thread simulations (`make convert-dice`, `make crossings` and single bench timings) shared the 8-core machine during most of it, so the seconds are higher than on an idle machine. Seconds a cycle are those of ngspice's transient, operating point included, as each bench prints them (NAME_cpu_s, NAME_points, NAME_cycles). The convert bench runs its trim, its record and a short guard as three ngspice processes; the guard is not timed.
+From the last clean-clone CI run of 2026-12-23 (.ci/run at commit 4b1ec71 with an empty HOME, held to two cores of the 8-core machine with `taskset -c 0,1`, so that the sign-off ran two simulations at a time as on a 2-core machine; nothing else ran on those two cores). The detector slice is extracted from its layout. Seconds a cycle are those of ngspice's transient, operating point included, as each bench prints them (NAME_cpu_s, NAME_points, NAME_cycles). A shared trim or guard (doc/benches.md, Bench trim) is simulated by the first run that needs it; the runs that take its log print trim_shared = 1 and no cost.
 
 | Run | Corner | Cycles | Time points | Seconds a cycle | CPU minutes |
 |---|---|---|---|---|---|
-| convert, trim by word stepping at 1.2 V and 27 C | typical | 32 | 3,995 | 6.0 | 3.2 (mean of two) |
-| convert, 128-sample ramp record | typical | 133 | 16,473 | 5.2 | 11.6 |
-| convert, 64-sample sine and 12 falling cases | typical | 81 | 10,700 | 5.6 | 7.6 |
-| convert, trim | slow_cold | 32 | 4,000 | 6.2 | 3.3 (mean of two) |
-| convert, ramp record | slow_cold | 133 | 15,097 | 4.7 | 10.4 |
-| convert, sine and falling cases | slow_cold | 81 | 9,817 | 5.1 | 6.9 |
-| convert, ramp record | slow | 133 | 15,185 | 4.9 | 10.8 |
-| convert, ramp record | fast | 133 | 18,748 | 5.5 | 12.1, the longest single ngspice run |
-| convert, all 8 runs | all | | | | 101.0 |
-| transitions, trim by word stepping | typical | 12 | 1,425 | 4.9 | 1.0 |
-| transitions, untrimmed ramp of the boundaries (typical only) | typical | 38 | 4,537 | 4.4 | 2.8 |
-| transitions, measurement ramp | typical | 38 | 4,534 | 3.8 | 2.4 |
-| transitions, trim | slow_cold | 12 | 1,405 | 3.7 | 0.7 |
-| transitions, measurement ramp | slow_cold | 38 | 4,171 | 4.0 | 2.6 |
-| transitions, all 16 runs (4 corners of 4 samples) | all | | | | 63.9 |
-| power, gated | typical | 52 | 6,159 | 10.7 | 9.3 |
-| power, every group clocked | typical | 52 | 6,205 | 10.8 | 9.4 |
-| detector, whole run (12 transients) | typical | | | | 2.6 (user time of `signoff sim`, alone on the machine) |
-| detector, whole run | slow_cold | | | | 2.9 (the same) |
-| startup, whole run | typical and slow_cold | | | | 0.1 each (the same) |
+| convert, trim by word stepping at 1.2 V and 27 C, once for typical, once for slow and slow_cold, once for fast | typical | 32 | 3,995 | 3.3 | 1.8 |
+| convert, trim | slow (shared with slow_cold) | 32 | 4,000 | 3.7 | 2.0 |
+| convert, trim | fast | 32 | 4,169 | 4.9 | 2.6 |
+| convert, 128-sample ramp record | typical | 133 | 16,473 | 3.6 | 7.9 |
+| convert, 64-sample sine and 12 falling cases | typical | 81 | 10,700 | 3.8 | 5.1 |
+| convert, ramp record | slow_cold | 133 | 15,097 | 3.6 | 7.9 |
+| convert, sine and falling cases | slow_cold | 81 | 9,817 | 3.6 | 4.9 |
+| convert, ramp record | fast | 133 | 18,748 | 4.5 | 10.0, the longest single ngspice run |
+| convert, all 8 runs (3 trims, 8 records) | all | | | | 60.7 |
+| transitions, trim by word stepping, all 35 comparators | typical | 12 | 1,429 | 3.7 | 0.7 |
+| transitions, untrimmed ramp of the boundaries, detector without the groups (typical only) | typical | 38 | 4,635 | 1.1 | 0.7 |
+| transitions, measurement ramp | typical | 38 | 4,551 | 4.0 | 2.5 |
+| transitions, trim | slow (shared with slow_cold) | 12 | 1,406 | 3.6 | 0.7 |
+| transitions, measurement ramp | slow_cold | 38 | 4,099 | 3.4 | 2.1 |
+| transitions, measurement ramp | fast | 38 | 5,028 | 4.1 | 2.6 |
+| transitions, all 16 runs (4 corners of 4 samples, 12 trims) | all | | | | 49.7 |
+| power, gated, 32 samples after 4 cycles of lead | typical | 36 | 4,273 | 12.7 | 7.6 |
+| power, every group clocked | typical | 36 | 4,301 | 12.3 | 7.4 |
+| detector, whole deck (3 DC sweeps, 8 cases in 14 to 17 transients) | typical | | | | 1.6 (wall time of the run, one thread) |
+| detector, whole deck | slow | | | | 2.2 (the same) |
+| detector, whole deck | slow_cold | | | | 2.2 (the same) |
+| startup, whole run | slow | | | | 0.1 (user time of `signoff sim`, alone on the machine) |
+| preamp, whole run of one sample | typical | | | | 0.15 (the same) |
 
-The power bench runs its two processes side by side, so its wall time is about half its CPU time.
+The power bench runs its two processes side by side, so its wall time is about half its CPU time. The CPU time of a run moves with the machine: the convert records of this run took 20 to 33% longer a cycle than the same records, with the same time points, in the run before it (below), on the same machine and with the same two cores busy.
 
 ## Whole CI
 
-Two clean-clone runs of .ci/run with an empty HOME were timed with `/usr/bin/time -v` around them (user and system time, children included) on the 8-core machine, both at the same circuit:
+Clean-clone runs of .ci/run with an empty HOME, timed with `/usr/bin/time -v` around them (user and system time, children included):
 
-| Run | CPU minutes | Wall time | Load |
-|---|---|---|---|
-| First, 2026-12-23 | 181.8 (10,873 s user, 34 s system) | 43.8 min | six to eight other simulations shared the machine |
-| Second, 2026-12-23, the commit with these documents' figures | 202.9 (12,138 s user, 39 s system) | 39.9 min | nothing else ran; the sign-off ran up to 8 simulations at once |
+| Run | Commit | Cores | CPU minutes | Wall time |
+|---|---|---|---|---|
+| First, 2026-12-23 | e405d86 | 8, machine shared with six to eight other simulations | 181.8 | 43.8 min |
+| Second, 2026-12-23 | e405d86 | 8, nothing else running | 202.9 | 39.9 min |
+| Third, 2026-12-23 | 2fc1a50 (the circuits and benches of e405d86) | 2 (`taskset -c 0,1`) | 210.4 (12,588 s user, 39 s system) | 115.6 min |
+| Fourth, 2026-12-23, the run of every figure in the README | 4b1ec71 | 2 (`taskset -c 0,1`) | 167.3 (10,004 s user, 33 s system) | 92.2 min |
 
-In the second run the benches' own figures give convert 65.7, transitions 60.0 and power 21.3 ngspice minutes. The other 56 minutes are the detector deck (12 runs of about 2.7 minutes: four corners in each configuration and four for the planted range-gate fault), the convert guards, the tests, the build, the layout and its checks, startup and preamp. The CPU time of a simulation grows when all cores are busy, as the two runs show for convert (101.0 and 65.7 minutes with different loads), so a 2-core machine running two simulations at once may take less; this was not measured.
+The third run showed that on two cores the CI took 115.6 minutes, close to the 120 minutes after which a run never lands: the converter's sign-off took 88 minutes, the planted range-gate fault 14 minutes (the sign-off runs a fault on one thread, so its four detector runs follow one another), and the slice's DRC 3.6 minutes. Between the third and the fourth run the benches changed, and no circuit did:
 
-The whole CI is therefore not shown within the 200 CPU-minute limit, and it is over the 170 minutes that would leave 15% spare. Every ngspice run stays within 20 minutes (the longest is a convert ramp record at about 12 minutes). The levers left are the detector deck, which runs twelve transients in each of its 12 runs, the convert trim, which runs the same 32 cycles in the ramp and the sine run of each corner (about 25 CPU minutes in all), and the transitions bench's untrimmed ramp at typical (11 minutes).
+- The convert trim is simulated once for each process and passive corner (3 times instead of 8) and its guard once for each corner (4 instead of 8), shared between the runs through `bench::shared`. The trim deck leaves out the record's sources, which are off during the trim but set time steps.
+- The transitions trim of slow_cold is taken from slow (12 trims instead of 16), and the untrimmed ramp of the boundaries at typical runs the detector without the four groups. On the four samples it gave the same 12 untrimmed offsets as the whole netlist in the third run, to the 1 mV step (3.5, 2.5, 0.5; 3.5, 2.5, 1.5; 0.5, 2.5, 4.5; 0.5, -1.5, 1.5 mV), in 41 s instead of 117 to 137 s.
+- The detector deck steps its DC sweeps by 0.5 mV, starts a slewing case at the shift its slope last needed, stops a run that only aims the held value 0.2 ns after hold, and ends a case at the first whole run within 0.1 mV of the goal: 14 to 17 transients a run instead of 21, and 97 to 133 s a run instead of 198 to 233 s. detector_delay reads the same 1.43 ns at slow.
+- The power record is 32 samples instead of 48 (doc/benches.md, power).
+- The logic-cells test steps 20 ps instead of 5 ps.
+
+In the fourth run the converter's sign-off took 76 minutes, the planted range-gate fault 7 minutes and the slice's DRC 1.8 minutes. Its 167.3 CPU minutes are within the 200 CPU-minute limit and within the 170 minutes that leave 15% of it spare, with 2.7 minutes to go; its 92.2 minutes on two cores are within the 120-minute limit. Every ngspice run is within 20 minutes; the longest is the convert ramp record at fast, 10.0 minutes. The spare is small, and the machine's own spread (20 to 33% on the convert records between the third and fourth runs) is larger than it, so a slower machine may take more than 170 minutes.
 
 ## Solver settings and the codes
 
