@@ -123,19 +123,8 @@ proc bench::deck_key {text {temperature ""} {unused {}}} {
             lappend named $token
         }
     }
-    set scratch [file join [folder] key.[pid].tmp]
-    set handle [open $scratch w]
-    puts -nonewline $handle [join $kept \n]
-    close $handle
-    set sums [exec sha256sum $scratch {*}[lsort -unique $named]]
-    # Drop the scratch file's own name, so that the key does not depend on where it was written
-    set sums [regsub {^(\S+)\s+\S+} $sums {\1}]
-    set handle [open $scratch w]
-    puts -nonewline $handle $sums
-    close $handle
-    set key [lindex [exec sha256sum $scratch] 0]
-    file delete $scratch
-    return $key
+    set sums [expr {[llength $named] ? [exec sha256sum {*}[lsort -unique $named]] : ""}]
+    return [lindex [exec sha256sum << "[join $kept \n]\n$sums"] 0]
 }
 
 namespace eval bench {
@@ -159,7 +148,7 @@ proc bench::shared {key name script} {
     file mkdir $share_folder
     set kept [file join $share_folder $key.log]
     set lock [file join $share_folder $key.lock]
-    for {set poll 0} {$poll <= $share_polls} {incr poll} {
+    for {set poll 0} {$poll < $share_polls} {incr poll} {
         if {[file exists $kept]} {
             set handle [open $kept]
             set output [read $handle]
