@@ -17,7 +17,7 @@ The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors. Le
 
 ## Results
 
-All figures below come from one clean-clone CI run of 2026-12-23 on two cores (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the timing table, which comes from the timing deck run with `signoff sim` at commit e405d86. The circuits, the layout script and the timing deck are the same at both commits; only the benches' cost changed between them. Every converter bench simulates the netlist extracted from the drawn detector slice (boundaries 8 and 16 and the range gate of group 1) and the schematic of every other block; the source column says which part a figure reads. Offsets are after trim unless the row says before trim. The trim is picked at 1.2 V and 27 C on each die.
+All figures below come from one clean-clone CI run of 2026-12-23 on two cores, at commit 4b1ec71 (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the timing table, which comes from the timing deck run with `signoff sim` at commit e405d86. The circuits, the layout script and the timing deck are the same at both commits; only the benches' cost changed between them. Every converter bench simulates the netlist extracted from the drawn detector slice (boundaries 8 and 16 and the range gate of group 1) and the schematic of every other block; the source column says which part a figure reads. Offsets are after trim unless the row says before trim. The trim is picked at 1.2 V and 27 C on each die.
 
 | Row | Limit | typical | slow | slow_cold | fast | Source | Result |
 |---|---|---|---|---|---|---|---|
