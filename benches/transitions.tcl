@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 source [file join [file dirname [info script]] .. scripts converter.tcl]
+source [file join [file dirname [info script]] .. scripts comparators.tcl]
 
 set period 4e-9
 set lsb 0.01875
@@ -14,17 +15,9 @@ set tail 1
 set ramp_steps 35
 set ramp_spacing 1e-3
 
-# Thirty-five comparators, each on its own input
-set comparators {}
-for {set k 1} {$k <= 32} {incr k} {
-    lappend comparators g$k
-}
-lappend comparators b8 b16 b24
-
-proc threshold {name} {
-    global lsb
-    return [expr {([string range $name 1 end] - 16) * $lsb}]
-}
+set comparators $comparators::names
+interp alias {} threshold {} comparators::threshold
+interp alias {} rail {} comparators::rail
 
 # Measurement ramp, centred on every threshold at once
 set ramp {}
@@ -38,92 +31,13 @@ set schedule [trim::parallel_schedule $lead]
 set trim_cycles [expr {[trim::schedule_end $schedule] + $tail}]
 
 proc staircase_source {} {
-    global lead tail period ramp
-    set values [concat [lrepeat $lead [lindex $ramp 0]] $ramp [lrepeat $tail [lindex $ramp end]]]
-    set points {}
-    foreach {t v} [bench::staircase $values $period 50e-12] {
-        lappend points $t "{kramp*[format %.6g [expr {$v / 2}]]}"
-    }
-    return "pwl([join $points])"
-}
-
-proc rail {name} {
-    if {[string index $name 0] eq "b"} {
-        return bp[string range $name 1 end]
-    }
-    return $name
-}
-
-# Inputs through the track-and-hold's source impedance into a share of its hold capacitance
-set inputs {}
-foreach name $comparators {
-    set half [format %.6g [expr {[threshold $name] / 2}]]
-    append inputs "vthp_$name thp_$name ramp_p $half\nrp_$name thp_$name hp_$name 100\ncp_$name hp_$name 0 8f\n"
-    append inputs "vthn_$name ramp_n thn_$name $half\nrn_$name thn_$name hn_$name 100\ncn_$name hn_$name 0 8f\n"
-}
-
-set taps {}
-for {set k 1} {$k <= 31} {incr k} {
-    lappend taps t$k
-}
-proc tap {k} {
-    if {$k == 0} {return refn}
-    if {$k == 32} {return refp}
-    return t$k
-}
-set groups ""
-for {set q 0} {$q < 4} {incr q} {
-    set hp {}; set hn {}; set tp {}; set tn {}; set g {}
-    for {set k [expr {8 * $q + 1}]} {$k <= 8 * $q + 8} {incr k} {
-        lappend hp hp_g$k; lappend hn hn_g$k; lappend tp [tap $k]; lappend tn [tap [expr {32 - $k}]]; lappend g g$k
-    }
-    append groups "xgroup$q $hp $hn $tp $tn pbias gclk$q $g vdda vddl 0 group\n"
+    global lead tail ramp
+    return [comparators::staircase_source [concat [lrepeat $lead [lindex $ramp 0]] $ramp [lrepeat $tail [lindex $ramp end]]]]
 }
 
 # Keep Sparse 1.3, because on this netlist KLU took 2.8 times as long (6 cycles at typical, 50 s
 # against 18 s), although it saves about a quarter on the whole converter
-set deck "* Aurgate comparator transitions
-[bench::includes]
-.param vsup=1.2 ktrim=0 kramp=0
-[trim::parameters]
-
-* supplies
-vdda vdda 0 {vsup}
-vddc vddc 0 {vsup}
-vddl vddl 0 {vsup}
-
-* references through 2 ohm
-vrefp refp_s 0 0.35
-rrefp refp_s refp 2
-vrefn refn_s 0 0.05
-rrefn refn_s refn 2
-
-* clock, with the track-and-hold as the clock buffer's load
-vclk clk_s 0 pulse({vsup} 0 1n 50p 50p 2.95n $period)
-rclk clk_s clk 50
-xclock clk track trackb hold capture vddc 0 clock_buffer
-xth cm cm track trackb th_p th_n vdda 0 track_hold
-
-* common ramps around 0.2 V, then each comparator's own threshold
-vcm cm 0 0.2
-vtrimp trim_p cm {ktrim*[format %.6g [expr {[trim::hold_offset] / 2}]]}
-vrampp ramp0_p trim_p [staircase_source]
-vguardp ramp_p ramp0_p {kguard/2}
-vtrimn cm trim_n {ktrim*[format %.6g [expr {[trim::hold_offset] / 2}]]}
-vrampn trim_n ramp0_n [staircase_source]
-vguardn ramp0_n ramp_n {kguard/2}
-$inputs
-* pins, with every group clocked
-[trim::pin_sources $schedule $trim_cycles]
-vgate gate_en 0 0
-
-xladder refp refn $taps tra trb ts 0 ref_ladder
-xbias vdda 0 pbias bias
-xdetector hp_b8 hn_b8 hp_b16 hn_b16 hp_b24 hn_b24 t8 t16 t24 pbias [trim::pins] tra trb
-+ hold gate_en bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 vdda vddl 0 detector
-$groups
-.end
-"
+set deck [comparators::deck "Aurgate comparator transitions" [staircase_source] [trim::pin_sources $schedule $trim_cycles]]
 
 # A reset reloads the deck's temperature and drops option temp, so the temperature follows it
 proc transient_commands {settings temperature cycles} {
@@ -234,7 +148,7 @@ if {!$shared} {
 # the boundaries in each cycle, and the ramp then costs a fraction of the whole netlist's.
 if {$corner eq "typical"} {
     bench::say "untrimmed ramp of the boundaries at 1.2 V and 27 C, the detector without the groups"
-    set alone [bench::open_session untrimmed [string map [list $groups ""] $deck]]
+    set alone [bench::open_session untrimmed [string map [list [comparators::groups] ""] $deck]]
     bench::send $alone "save v(bp8) v(bp16) v(bp24)"
     set untrimmed [dict create 8 $trim::untrimmed 16 $trim::untrimmed 24 $trim::untrimmed]
     set usage [transient $alone [list vsup=1.2 ktrim=0 kramp=1 {*}[trim::word_settings $untrimmed]] 1.2 27 $ramp_cycles]

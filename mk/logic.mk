@@ -1,6 +1,7 @@
 # Aurgate logic: Icarus builds, tests and the d_cosim model
 
 LOGIC_RTL := rtl/aurgate_bubble_corrector.sv rtl/aurgate_encoder.sv rtl/aurgate_logic.sv
+LOGIC_MODEL := model/aurgate_model.sv
 LOGIC_BENCHES := aurgate_logic_tb aurgate_logic_reset_tb
 LOGIC_VVP := $(LOGIC_BENCHES:%=build/logic/%.vvp) build/logic/aurgate_logic_cosim.vvp
 
@@ -8,10 +9,12 @@ LOGIC_VVP := $(LOGIC_BENCHES:%=build/logic/%.vvp) build/logic/aurgate_logic_cosi
 
 logic: $(LOGIC_VVP)
 
-# The file with the timescale goes first, and the RTL inherits it
-build/logic/%_tb.vvp: tests/logic/%_tb.sv $(LOGIC_RTL)
+# The model's package goes ahead of the testbench that imports it, and the
+# RTL inherits the testbench's timescale. The root is named because the
+# model file holds a module of its own.
+build/logic/%_tb.vvp: tests/logic/%_tb.sv $(LOGIC_RTL) $(LOGIC_MODEL)
 	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $< $(LOGIC_RTL)
+	iverilog -g2012 -s $*_tb -o $@ $(LOGIC_MODEL) $< $(LOGIC_RTL)
 
 build/logic/aurgate_logic_cosim.vvp: rtl/aurgate_logic_cosim.sv $(LOGIC_RTL)
 	@mkdir -p build/logic

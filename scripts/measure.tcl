@@ -360,6 +360,69 @@ proc measure::sigma {values} {
     return [expr {sqrt($sum / ([llength $values] - 1))}]
 }
 
+# Straight line through points by least squares, as offset and gain
+proc measure::fit_line {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        fail "fit has [llength $xs] x values and [llength $ys] y values"
+    }
+    if {[llength $xs] < 2} {
+        fail "a line needs two points or more"
+    }
+    set xs [numbers $xs "x values"]
+    set ys [numbers $ys "y values"]
+    set mx [mean $xs]
+    set my [mean $ys]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+    }
+    if {$sxx == 0} {
+        fail "every x value is the same"
+    }
+    set gain [expr {$sxy / $sxx}]
+    return [list [expr {$my - $gain * $mx}] $gain]
+}
+
+# Latch regeneration law t = t1 - tau ln(overdrive / 1 mV) through decision times, as t1 and tau.
+# A decision that does not slow down as the overdrive falls is no regeneration and fails.
+proc measure::regeneration {overdrives delays} {
+    foreach overdrive [numbers $overdrives "overdrives"] {
+        if {$overdrive <= 0} {
+            fail "overdrive $overdrive is not positive"
+        }
+    }
+    lassign [fit_line [lmap overdrive $overdrives {expr {log($overdrive / 1e-3)}}] $delays] at_1mv slope
+    if {$slope >= 0} {
+        fail "the decision time does not fall as the overdrive grows"
+    }
+    return [list $at_1mv [expr {-$slope}]]
+}
+
+# Aperture delay from held values of two input ramps of opposite slope, crossing zero at the
+# reference instant: each is held at slope times the delay, scaled by the held gain
+proc measure::aperture {rising falling slope gain} {
+    lassign [numbers [list $rising $falling $slope $gain] "aperture inputs"] rising falling slope gain
+    if {$slope <= 0} {
+        fail "the ramp slope must be positive, not $slope"
+    }
+    return [expr {($rising - $falling) / (2 * $slope * (1 + $gain))}]
+}
+
+# Preamp lag from the same two ramps: the held difference that the preamp output, divided by its
+# gain, has not yet followed when the latch fires, as a time at the ramp's slope
+proc measure::lag {held_rising held_falling out_rising out_falling gain slope} {
+    lassign [numbers [list $held_rising $held_falling $out_rising $out_falling $gain $slope] "lag inputs"] \
+        held_rising held_falling out_rising out_falling gain slope
+    if {$gain == 0 || $slope <= 0} {
+        fail "the lag needs a nonzero gain and a positive slope, not $gain and $slope"
+    }
+    set held [expr {$held_rising - $held_falling}]
+    set followed [expr {($out_rising - $out_falling) / $gain}]
+    return [expr {($held - $followed) / (2 * $slope)}]
+}
+
 # Boundary trim
 
 # A higher code raises the threshold by one step. Ties round away from zero,

@@ -368,4 +368,29 @@ check_near "log value beside a failed measure" {measure::value_of [log_text meas
 check_error "log two different values" {measure::value_of [log_text measure_twice.log] offset_mv}
 check_error "log nan value" {measure::value_of [log_text measure_nan.log] gain}
 
+
+# Line fit, regeneration law, aperture and lag of the model bench
+check_near "line through exact points" {measure::fit_line {-0.15 0 0.15} {-0.0057 0 0.0057}} {0 0.038} 1e-12
+check_near "line with a falling gain" {measure::fit_line {-0.15 0 0.15} {0.0052 0.0004 -0.0044}} {0.0004 -0.032} 1e-12
+check_near "line through unequal points in either order" {measure::fit_line {2 0 1} {7 1 4}} {1 3} 1e-12
+check_error "line through one point" {measure::fit_line {1} {2}}
+check_error "line with unequal lists" {measure::fit_line {1 2 3} {2 4}}
+check_error "line at one x" {measure::fit_line {1 1} {2 3}}
+check_error "line with text" {measure::fit_line {1 x} {2 3}}
+set overdrives {0.5e-3 1e-3 2e-3 4e-3 8e-3}
+set delays [lmap od $overdrives {expr {1.0e-9 - 50e-12 * log($od / 1e-3)}}]
+check_near "regeneration law from exact points" {measure::regeneration $overdrives $delays} {1.0e-9 50e-12} 1e-18
+check_near "regeneration law from reversed points" {measure::regeneration [lreverse $overdrives] [lreverse $delays]} {1.0e-9 50e-12} 1e-18
+check_error "regeneration that speeds up at small overdrive" {measure::regeneration $overdrives [lreverse $delays]}
+check_error "regeneration at zero overdrive" {measure::regeneration {0 1e-3} {1e-9 0.9e-9}}
+check_near "aperture of 290 ps at 0.05 V/ns" {measure::aperture 0.0145 -0.0145 0.05e9 0} 290e-12 1e-18
+check_near "aperture with 4% held gain" {measure::aperture 0.01508 -0.01508 0.05e9 0.04} 290e-12 1e-18
+check_near "aperture of -100 ps, swapped ramps" {measure::aperture -0.005 0.005 0.05e9 0} -100e-12 1e-18
+check_error "aperture at zero slope" {measure::aperture 0.01 -0.01 0 0}
+check_near "lag of 20 ps at gain 2" {measure::lag 0.002 -0.002 0.002 -0.002 2 0.05e9} 20e-12 1e-18
+check_near "no lag where the output follows" {measure::lag 0.002 -0.002 0.004 -0.004 2 0.05e9} 0 1e-18
+check_near "negative lag where the output leads" {measure::lag 0.002 -0.002 0.006 -0.006 2 0.05e9} -20e-12 1e-18
+check_error "lag at zero gain" {measure::lag 0.002 -0.002 0.002 -0.002 0 0.05e9}
+check_error "lag with a missing value" {measure::lag 0.002 -0.002 0.002 -0.002 2}
+
 finish

@@ -40,37 +40,14 @@ module aurgate_logic_tb;
     logic [2:0] pending_b;
     string      pending_label;
 
-    // Model the encoder
-    // Both undecided tests come first, then the group is the count of
-    // boundaries above and the selected eight go through a three-bit vote.
+    // Take the expected code from the model's encoder
     function automatic logic [5:0] reference(
         input logic [31:0] group_bits,
         input logic [2:0]  strobe_p, strobe_n, capture_p, capture_n
     );
-        int lowest, group, ones, code;
-        logic [9:0] window;
-        logic overrange;
-
-        lowest = -1;
-        for (int b = 2; b >= 0; b--) begin
-            if (!(strobe_p[b] || strobe_n[b]) || !(capture_p[b] || capture_n[b]))
-                lowest = b;
-        end
-        if (lowest >= 0)
-            return {1'b0, 5'(8 * (lowest + 1))};
-
-        group = int'(capture_p[0]) + int'(capture_p[1]) + int'(capture_p[2]);
-        window = {1'b0, group_bits[8 * group +: 8], 1'b1};
-        ones = 0;
-        for (int k = 1; k <= 8; k++) begin
-            if (int'(window[k - 1]) + int'(window[k]) + int'(window[k + 1]) >= 2)
-                ones++;
-        end
-        overrange = (group == 3) && (int'(window[7]) + int'(window[8]) + int'(window[9]) >= 2);
-        code = 8 * group + ones;
-        if (code > 31 || overrange)
-            code = 31;
-        return {overrange, 5'(code)};
+        aurgate_model_pkg::conversion result;
+        result = aurgate_model_pkg::encode(5, 8, group_bits, strobe_p, strobe_n, capture_p, capture_n);
+        return {result.overrange, result.code[4:0]};
     endfunction
 
     function automatic int pick(input int choices);

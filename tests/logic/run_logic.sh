@@ -10,10 +10,12 @@ sources="rtl/aurgate_bubble_corrector.sv rtl/aurgate_encoder.sv rtl/aurgate_logi
 status=0
 
 # Compile and run one testbench, keeping its log
+# The model's package goes ahead of the testbench that imports it, and the
+# testbench is named as the root because the model file holds a module of its own.
 run_bench() {
     local name=$1
     echo "compiling $name"
-    if ! iverilog -g2012 -o "$out/$name.vvp" "tests/logic/$name.sv" $sources > "$out/$name.build.log" 2>&1; then
+    if ! iverilog -g2012 -s "$name" -o "$out/$name.vvp" model/aurgate_model.sv "tests/logic/$name.sv" $sources > "$out/$name.build.log" 2>&1; then
         cat "$out/$name.build.log"
         echo "$name did not compile"
         return 1

@@ -1,0 +1,135 @@
+# Comparator bank netlist, every comparator on its own input
+
+namespace eval comparators {
+    variable period 4e-9
+    variable lsb 0.01875
+    variable names {}
+    for {set k 1} {$k <= 32} {incr k} {
+        lappend names g$k
+    }
+    lappend names b8 b16 b24
+}
+
+proc comparators::threshold {name} {
+    variable lsb
+    return [expr {([string range $name 1 end] - 16) * $lsb}]
+}
+
+proc comparators::rail {name} {
+    if {[string index $name 0] eq "b"} {
+        return bp[string range $name 1 end]
+    }
+    return $name
+}
+
+proc comparators::tap {k} {
+    if {$k == 0} {return refn}
+    if {$k == 32} {return refp}
+    return t$k
+}
+
+# Preamp output nodes of each comparator, for the DC sweep and .noise
+proc comparators::preamp_outputs {name} {
+    switch -- $name {
+        b8 {return {xdetector.xslice.opl xdetector.xslice.onl}}
+        b16 {return {xdetector.xslice.oph xdetector.xslice.onh}}
+        b24 {return {xdetector.op24 xdetector.on24}}
+    }
+    set k [string range $name 1 end]
+    set group [expr {($k - 1) / 8}]
+    set index [expr {($k - 1) % 8 + 1}]
+    return [list xgroup$group.op$index xgroup$group.on$index]
+}
+
+# Common staircase of per-cycle values around zero, scaled by kramp
+proc comparators::staircase_source {values} {
+    variable period
+    set points {}
+    foreach {t v} [bench::staircase $values $period 50e-12] {
+        lappend points $t "{kramp*[format %.6g [expr {$v / 2}]]}"
+    }
+    return "pwl([join $points])"
+}
+
+# Inputs through the track-and-hold's source impedance into a share of its hold capacitance
+proc comparators::inputs {} {
+    variable names
+    set text ""
+    foreach name $names {
+        set half [format %.6g [expr {[threshold $name] / 2}]]
+        append text "vthp_$name thp_$name ramp_p $half\nrp_$name thp_$name hp_$name 100\ncp_$name hp_$name 0 8f\n"
+        append text "vthn_$name ramp_n thn_$name $half\nrn_$name thn_$name hn_$name 100\ncn_$name hn_$name 0 8f\n"
+    }
+    return $text
+}
+
+proc comparators::groups {} {
+    set text ""
+    for {set q 0} {$q < 4} {incr q} {
+        set hp {}; set hn {}; set tp {}; set tn {}; set g {}
+        for {set k [expr {8 * $q + 1}]} {$k <= 8 * $q + 8} {incr k} {
+            lappend hp hp_g$k; lappend hn hn_g$k; lappend tp [tap $k]; lappend tn [tap [expr {32 - $k}]]; lappend g g$k
+        }
+        append text "xgroup$q $hp $hn $tp $tn pbias gclk$q $g vdda vddl 0 group\n"
+    }
+    return $text
+}
+
+# Whole deck. The guard adds kguard to every input; with sweep set it follows the node sweep
+# instead, so that a DC sweep of vsweep moves every differential input at a fixed common mode.
+proc comparators::deck {title staircase pins {sweep 0} {extra ""}} {
+    variable period
+    set taps {}
+    for {set k 1} {$k <= 31} {incr k} {
+        lappend taps t$k
+    }
+    if {$sweep} {
+        set guard_p "eguardp ramp_p ramp0_p sweep 0 0.5"
+        set guard_n "eguardn ramp0_n ramp_n sweep 0 0.5\nvsweep sweep 0 dc 0 ac 1"
+    } else {
+        set guard_p "vguardp ramp_p ramp0_p {kguard/2}"
+        set guard_n "vguardn ramp0_n ramp_n {kguard/2}"
+    }
+    return "* $title
+[bench::includes]
+.param vsup=1.2 ktrim=0 kramp=0
+[trim::parameters]
+
+* supplies
+vdda vdda 0 {vsup}
+vddc vddc 0 {vsup}
+vddl vddl 0 {vsup}
+
+* references through 2 ohm
+vrefp refp_s 0 0.35
+rrefp refp_s refp 2
+vrefn refn_s 0 0.05
+rrefn refn_s refn 2
+
+* clock, with the track-and-hold as the clock buffer's load
+vclk clk_s 0 pulse({vsup} 0 1n 50p 50p 2.95n $period)
+rclk clk_s clk 50
+xclock clk track trackb hold capture vddc 0 clock_buffer
+xth cm cm track trackb th_p th_n vdda 0 track_hold
+
+* common ramps around 0.2 V, then each comparator's own threshold
+vcm cm 0 0.2
+vtrimp trim_p cm {ktrim*[format %.6g [expr {[trim::hold_offset] / 2}]]}
+vrampp ramp0_p trim_p $staircase
+$guard_p
+vtrimn cm trim_n {ktrim*[format %.6g [expr {[trim::hold_offset] / 2}]]}
+vrampn trim_n ramp0_n $staircase
+$guard_n
+[inputs]
+* pins, with every group clocked
+$pins
+vgate gate_en 0 0
+
+xladder refp refn $taps tra trb ts 0 ref_ladder
+xbias vdda 0 pbias bias
+xdetector hp_b8 hn_b8 hp_b16 hn_b16 hp_b24 hn_b24 t8 t16 t24 pbias [trim::pins] tra trb
++ hold gate_en bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 vdda vddl 0 detector
+[groups]
+$extra.end
+"
+}
