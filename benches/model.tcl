@@ -36,7 +36,6 @@ set hold_levels {-0.15 0 0.15}
 set hold_slope 0.05e9
 set edge_time [expr {$period + 1.025e-9}]
 set aperture_guess 0.25e-9
-set group_latch 1.2e-9
 
 proc hold_deck {name waveforms} {
     global vdd period
@@ -79,22 +78,31 @@ save v(xcore.hp) v(xcore.hn) v(xcore.track) v(xcore.hold) v(xcore.xdetector.xsli
 tran 20p [expr {2 * $period + 0.6e-9}]
 meas tran t_open when v(xcore.track)=[expr {$vdd / 2}] fall=2
 meas tran t_hold when v(xcore.hold)=[expr {$vdd / 2}] rise=1 td=[expr {$period + 0.5e-9}]
+let t_early = t_open + 100p
 let t_boundary = t_hold - 20p
 let t_group = t_open + 1.2n
+meas tran early_p find v(xcore.hp) at=$&t_early
+meas tran early_n find v(xcore.hn) at=$&t_early
+meas tran early_gp find v(xcore.xgroup1.op8) at=$&t_early
+meas tran early_gn find v(xcore.xgroup1.on8) at=$&t_early
+meas tran late_gp find v(xcore.xgroup1.op8) at=$&t_boundary
+meas tran late_gn find v(xcore.xgroup1.on8) at=$&t_boundary
 meas tran boundary_p find v(xcore.hp) at=$&t_boundary
 meas tran boundary_n find v(xcore.hn) at=$&t_boundary
 meas tran group_p find v(xcore.hp) at=$&t_group
 meas tran group_n find v(xcore.hn) at=$&t_group
 meas tran boundary_op find v(xcore.xdetector.xslice.oph) at=$&t_boundary
 meas tran boundary_on find v(xcore.xdetector.xslice.onh) at=$&t_boundary
-meas tran group_op find v(xcore.xgroup1.op8) at=$&t_group
-meas tran group_on find v(xcore.xgroup1.on8) at=$&t_group
 let held_boundary = boundary_p - boundary_n
 let held_group = group_p - group_n
 let out_boundary = boundary_op - boundary_on
-let out_group = group_op - group_on
+let held_early = early_p - early_n
+let out_group_early = early_gp - early_gn
+let out_group_late = late_gp - late_gn
 let latch_boundary = t_boundary - t_open
-print held_boundary held_group out_boundary out_group t_open t_hold latch_boundary
+let early_latch = t_early - t_open
+print held_boundary held_group out_boundary held_early out_group_early out_group_late
+print t_open t_hold latch_boundary early_latch
 rusage trantime
 .endc
 .end
@@ -130,7 +138,8 @@ proc hold_runs {} {
     foreach {name text} $decks {
         set log [bench::run $name $text]
         set values [dict create]
-        foreach key {held_boundary held_group out_boundary out_group t_open t_hold latch_boundary} {
+        foreach key {held_boundary held_group out_boundary held_early out_group_early out_group_late
+                t_open t_hold latch_boundary early_latch} {
             dict set values $key [measure::value_of $log $key]
         }
         if {![regexp {Transient analysis time = ([0-9.eE+-]+)} $log -> seconds]} {
@@ -166,9 +175,9 @@ foreach kind {boundary group} {
     bench::figure hold_${kind}_offset_mv [expr {$offset * 1e3}]
     bench::figure hold_${kind}_gain_pct [expr {$gain * 100}]
 }
-set latch_time(boundary) [dict get $rising latch_boundary]
-set latch_time(group) $group_latch
-bench::figure boundary_latch_ps [expr {$latch_time(boundary) * 1e12}]
+set boundary_latch [dict get $rising latch_boundary]
+set early_latch [dict get $rising early_latch]
+bench::figure boundary_latch_ps [expr {$boundary_latch * 1e12}]
 
 # Comparator bank session
 
@@ -283,13 +292,6 @@ bench::figure noise_boundary_uv [expr {$noise_boundary * 1e6}]
 bench::figure preamp_gain_g12 [dict get $gains g12]
 bench::figure preamp_gain_b16 [dict get $gains b16]
 
-# Preamp lag at threshold 16, from the two ramps of the held-value runs and the gains above
-foreach {kind name} {boundary b16 group g16} {
-    set lag_time($kind) [measure::lag [dict get $rising held_$kind] [dict get $falling held_$kind] \
-        [dict get $rising out_$kind] [dict get $falling out_$kind] [dict get $gains $name] $hold_slope]
-    bench::figure lag_${kind}_ps [expr {$lag_time($kind) * 1e12}]
-}
-
 # One ramp at the corner, each comparator centred on its static threshold to the 0.5 mV grid
 bench::say "ramping all 35 comparators at $vdd V, $temp C"
 set centres [dict create]
@@ -386,6 +388,37 @@ bench::figure regeneration_ps [expr {$regeneration * 1e12}]
 set decision_table [lmap overdrive {0.1e-3 0.2e-3 0.5e-3 1e-3 2e-3 5e-3 10e-3 20e-3} {
     list $overdrive [expr {$decision_1mv - $regeneration * log($overdrive / 1e-3)}]
 }]
+
+# Preamp lag at threshold 16, from the two ramps of the held-value runs and the gains of the sweep.
+# The boundary preamp's lag is read when its latch fires. The group latches fire after a boundary
+# decision, later than any time at which this core's ungated groups have not fired yet, so the group
+# preamp's lag is read at the two times before and carried on to the group clock along its own decay.
+proc lag_at {kind time name} {
+    global rising falling gains hold_slope
+    set held [expr {$time eq "early" ? "held_early" : "held_boundary"}]
+    set out [expr {$kind eq "boundary" ? "out_boundary" : "out_group_$time"}]
+    return [measure::lag [dict get $rising $held] [dict get $falling $held] \
+        [dict get $rising $out] [dict get $falling $out] [dict get $gains $name] $hold_slope]
+}
+set lag_time(boundary) [lag_at boundary late b16]
+set group_early [lag_at group early g16]
+set group_late [lag_at group late g16]
+set group_latch [expr {$boundary_latch + 20e-12 + $decision_1mv}]
+if {$group_early > $group_late && $group_late > 0} {
+    set group_tau [expr {($boundary_latch - $early_latch) / log($group_early / $group_late)}]
+    set lag_time(group) [expr {$group_late * exp(-($group_latch - $boundary_latch) / $group_tau)}]
+    bench::figure group_lag_tau_ps [expr {$group_tau * 1e12}]
+} else {
+    bench::say "the group preamp's lag does not decay between [format %.0f [expr {$early_latch * 1e12}]] and [format %.0f [expr {$boundary_latch * 1e12}]] ps ([format %.1f [expr {$group_early * 1e12}]] and [format %.1f [expr {$group_late * 1e12}]] ps), so the later one is kept"
+    set lag_time(group) $group_late
+}
+bench::figure group_latch_ps [expr {$group_latch * 1e12}]
+foreach kind {boundary group} {
+    bench::figure lag_${kind}_ps [expr {$lag_time($kind) * 1e12}]
+    if {$lag_time($kind) < 0} {
+        bench::say "the $kind preamp leads the held input by [format %.1f [expr {-$lag_time($kind) * 1e12}]] ps, which the model takes as no lag"
+    }
+}
 
 # Model parameters
 set params [file join $folder model_params.txt]
