@@ -1,17 +1,19 @@
 # Aurgate logic as kit cells on transistors
 
-CELLS_RTL := rtl/aurgate_bubble_corrector.sv rtl/aurgate_encoder.sv rtl/aurgate_logic.sv
+CELLS_FLOW_RESULTS := build/flow/results/ihp-sg13g2/aurgate_logic/base
 
 .PHONY: logic-cells test-logic-cells
 
-logic-cells: build/logic/aurgate_logic_cells.spice
+# The flow's final checks come along, so that the flow bench finds them built
+logic-cells: build/logic/aurgate_logic_cells.spice flow
 
-build/logic/aurgate_logic_mapped.v: scripts/synth_logic.tcl $(CELLS_RTL)
+# Write the routed block of the flow with the kit's CDL
+build/logic/aurgate_logic_cells.spice: flow/write_cells.tcl $(CELLS_FLOW_RESULTS)/6_final.odb
 	@mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -l build/logic/synth_cells.log -c scripts/synth_logic.tcl
-
-build/logic/aurgate_logic_cells.spice: scripts/netlist_to_spice.tcl build/logic/aurgate_logic_mapped.v
-	tclsh scripts/netlist_to_spice.tcl build/logic/aurgate_logic_mapped.v $@
+	FLOW_RESULTS=$(CELLS_FLOW_RESULTS) CELLS_SPICE=$@ \
+	    openroad -exit -no_init -threads 1 flow/write_cells.tcl > build/logic/write_cells.log 2>&1 || \
+	    { cat build/logic/write_cells.log; exit 1; }
+	@grep -E '^(cells|wrote) ' build/logic/write_cells.log
 
 # The RTL runs beside the cells in d_cosim as the reference
 test-logic-cells: build/logic/aurgate_logic_cells.spice build/logic/aurgate_logic_cosim.vvp

@@ -45,7 +45,7 @@ proc join_continuations {text} {
     return [split $text \n]
 }
 
-# Count the cells and the MOS devices they expand to
+# Count the MOS devices of each kit cell
 set devices_in [dict create]
 set current {}
 foreach line [join_continuations [read_text $kit_library]] {
@@ -60,34 +60,56 @@ foreach line [join_continuations [read_text $kit_library]] {
         }
     }
 }
-set cell_count 0
-set device_count 0
-set subckt_count 0
-set inside 0
+
+# Read which cells each subcircuit of the netlist holds
+set cells_in [dict create]
+set current {}
 foreach line [join_continuations [read_text $cells_spice]] {
     set words [regexp -all -inline {\S+} $line]
     set first [string tolower [lindex $words 0]]
     if {$first eq ".subckt"} {
-        incr subckt_count
-        set inside 1
-    } elseif {$first eq ".ends"} {
-        set inside 0
-    } elseif {$inside && [string match x* $first]} {
-        set cell [lindex $words end]
-        if {![dict exists $devices_in $cell]} {
-            abort "instance $first uses $cell, which is not a kit cell"
+        set current [lindex $words 1]
+        if {[dict exists $cells_in $current]} {
+            abort "subcircuit $current is defined twice in $cells_spice"
         }
+        dict set cells_in $current {}
+    } elseif {$first eq ".ends"} {
+        set current {}
+    } elseif {$current ne {} && [string match x* $first]} {
         if {[lsearch -glob $words m=*] >= 0} {
             abort "instance $first has a multiplier"
         }
-        incr cell_count
-        incr device_count [dict get $devices_in $cell]
-    } elseif {$inside && $first ne {} && ![string match "\\**" $first]} {
+        dict lappend cells_in $current [lindex $words end]
+    } elseif {$current ne {} && $first ne {} && ![string match "\\**" $first]} {
         abort "unexpected line in $cells_spice: $line"
     }
 }
-if {$subckt_count != 1 || $cell_count == 0} {
-    abort "$cells_spice must hold exactly one subcircuit with cells"
+if {![dict exists $cells_in aurgate_logic_cells]} {
+    abort "$cells_spice holds no subcircuit aurgate_logic_cells"
+}
+
+# Walk down from the top subcircuit to the kit cells
+proc count_cells {name depth} {
+    global cells_in devices_in cell_count device_count cells_spice
+    if {$depth > 4} {
+        abort "subcircuit $name is nested too deeply"
+    }
+    foreach cell [dict get $cells_in $name] {
+        if {[dict exists $cells_in $cell]} {
+            count_cells $cell [expr {$depth + 1}]
+        } elseif {[dict exists $devices_in $cell]} {
+            incr cell_count
+            incr device_count [dict get $devices_in $cell]
+        } else {
+            abort "$name uses $cell, which is neither a kit cell nor a subcircuit of $cells_spice"
+        }
+    }
+}
+set cell_count 0
+set device_count 0
+count_cells aurgate_logic_cells 0
+if {$cell_count == 0} {
+    abort "$cells_spice holds no kit cells"
 }
 puts "netlist: $cell_count kit cells, $device_count MOS devices"
 
