@@ -19,7 +19,7 @@ First review
      - On a 61 MHz full-scale sine a boundary preamp of 150 to 350 ps, clocked 0.10 ns after hold, lags the held input by 9 to 24 mV, so a falling sample 0.7 to 1.5 LSB below a boundary selects the upper group and reads 1 to 2 LSB high.
      - high
      - Boundary preamps of their own with a time constant of 120 ps or less at slow (95 ps small-signal and 111 ps for a step at slow, preamp_tran deck), clocked when hold rises 0.28 ns after the switches open at typical and 0.41 ns at slow (clock_buffer_edges deck).
-     - ``convert`` with sine = 1 at every corner (row conversion). The ``detector`` bench holds the input 2 mV past each transition and also slews it into the sampling instant at the sine's peak slope from both sides. Twelve falling cases, 0.5 to 1.5 LSB below each boundary, are appended to the sine record at every corner; they read within 1 LSB at every corner (figure falling_code_error_lsb, CI run of 2026-12-23).
+     - ``convert`` with sine = 1 at every corner (row conversion). The ``detector`` bench holds the input 2 mV past each transition and also slews it into the sampling instant at the sine's peak slope from both sides. Twelve falling cases, 0.5 to 1.5 LSB below each boundary, are appended to the sine record at every corner; they read within 1 LSB at every corner (figure falling_code_error_lsb, CI run of 2026-12-23). The model carries the lag term: the ``model`` bench measures the boundary preamp's lag when its latch fires (15 to 21 ps at slow, three dice, ``signoff sim`` of the model bench) and the group preamp's at the group clock (4 to 5 ps), and the model subtracts lag times the input's slope from the held value.
    * - R2
      - The group preamp cannot reach 150 ps at 100 uA with the input area that a 2.0 mV offset needs.
      - medium
@@ -44,12 +44,12 @@ First review
      - Trim by ramping every word and model runs on the whole converter would take about 2,100 CPU-minutes.
      - high
      - Trim by one untrimmed transition, a computed code and one confirming transition. ``transitions`` ramps all 35 comparators at once on separate inputs. Every bench is budgeted in cycles.
-     - doc/cpu.md gives seconds per cycle and the cycles of each bench. The model bench is not built yet.
+     - doc/cpu.md gives seconds per cycle and the cycles of each bench. The ``model`` bench takes its thresholds and transistor transitions from the transitions netlist (18 cycles of ramp, DC sweeps and .noise) and five short transients of the core, about 3 CPU minutes a die, instead of runs of the whole converter.
    * - R7
      - The planted ladder fault at twice a segment's width costs the model only 0.6 dB.
      - high
      - The fault is the centre segment at a quarter of its width.
-     - Not built yet: the fault belongs to the model bench (pending keys ``model_bench`` and ``ladder_fault``).
+     - The ``ladder_centre`` fault (tests/faults/ladder_centre.patch, segment 16 drawn at a quarter of its width) fails sndr through the model: 24.2 to 25.0 dB on the three dice at slow against the 28.5 dB limit, where the clean netlist reads 31.1 to 31.3 dB (``signoff sim`` of the model bench on a patched copy and on the clean tree).
    * - R8
      - A comparator sigma of 2.87 mV gives a 13% chance that a seed breaks the DNL limit, 18% at slow.
      - medium
@@ -89,7 +89,7 @@ These cases came from a second reading of the plan, without simulation.
      - Only D and OVR leave the macro, so a tester cannot see a boundary comparator whose transition lies above the repeated group comparator's, and cannot trim it.
      - high
      - The logic registers the captured boundary decisions onto three pins, B8, B16 and B24, with the latency of D.
-     - ``convert`` picks and confirms the trim from the B pins only. The production trim target is not built yet (pending key ``trim_table``).
+     - ``convert`` picks and confirms the trim from the B pins only, and so does ``make trim``, the production trim, which ramps every word of every boundary and reads only the B pins (doc/benches.md, Production trim; its table at typical is in doc/datasheet.md).
    * - C3
      - The detector delay limit binds the extracted slice, but the only locked table is of kind models, which judges the schematic.
      - medium

@@ -7,10 +7,14 @@ cd $root
 set suites {
     "measurement library"   {tclsh tests/test_measure.tcl}
     "bench helpers"         {tclsh tests/test_bench.tcl}
+    "spectrum"              {tclsh tests/test_spectrum.tcl}
+    "model and runner"      {tclsh tests/test_model.tcl}
+    "production trim"       {tclsh tests/test_production_trim.tcl}
     "logic synthesis"       {make -s synth-logic}
     "logic benches"         {bash tests/logic/run_logic.sh build/logic}
     "logic in d_cosim"      {bash tests/logic/run_cosim_smoke.sh}
     "logic on kit cells"    {make -s test-logic-cells}
+    "logic flow reports"    {tclsh tests/test_flow.tcl}
     "install step"          {tclsh tests/test_setup.tcl}
     "result tables"         {tclsh tests/test_tables.tcl}
 }

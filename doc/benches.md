@@ -44,6 +44,123 @@ The bias cell, a replica group preamp whose supply runs through an ammeter, and 
 
 The Icarus testbench of the logic with its reference model, and the reset test, which fails on any unknown output after reset.
 
+## Logic flow
+
+`make flow` takes the logic in `rtl/` through the stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2) with the kit's sg13g2_stdcell cells. The design configuration, the constraints and the small Tcl hooks of the flow are in `flow/`. The run is built in `build/flow/` and starts afresh whenever one of those files or the RTL changes. Yosys reads the SystemVerilog through its slang front end and maps for area, because the power bench simulates every cell on transistors. The flow runs on one thread and stops after its final report, so it writes no GDS.
+
+Timing is repaired at the slow and fast corners of the kit's Liberty (1.08 V and 125 C, 1.32 V and -40 C) with a hold margin of 0.05 ns. Liberty limits every output to a fanout of 8, which binds the clock tree too, so the tree is built from clusters of 8 with a buffer distance of 100 um. The routing tracks of Metal1 to Metal5 lie on the cells' own pitches (0.48 um in x, 0.42 um in y), and global routing reduces those layers by 30%. Fillers without decaps are placed before detailed routing. The routed block holds 317 cells (56 of them flip-flops) with 5,042 um² of cell area, 43% of its core, in a die of 145.75 um square that leaves room for the power ring.
+
+### Constraints
+
+`flow/aurgate_logic.sdc` times the logic against its two clocks at 250 MHz. The budgets come from the converter's timing, counted from the opening of the T/H switches. Hold rises at 0.25 ns, the group latches decide by 2.2 ns, the strobe follows at 1.8 ns and the capture edge at 3.0 ns, and the latches reset 0.4 ns or more after the capture edge. A boundary with 1 LSB of overdrive decides with 20% of the 1.55 ns from hold to strobe to spare, which is 0.31 ns before the strobe.
+
+| Port | Clock | Latest arrival (-max) | Earliest change (-min) |
+|---|---|---|---|
+| capture | capture, 4 ns, rising at 0 ns | | |
+| strobe | strobe, 4 ns, rising 1.2 ns before capture | | |
+| g[31:0], bp[2:0], bn[2:0] | capture | 3.2 ns | 0.4 ns |
+| bp[2:0], bn[2:0] | strobe | 3.69 ns | 1.6 ns |
+| D[4:0], OVR, B[2:0] | capture | 1.0 ns (output delay) | 0 ns (output delay) |
+| RST_N | none | 1.0 ns to every register, recovery included | not checked |
+
+Each budget of a boundary rail holds only for the registers of its own clock, so the crossed pairs are false paths. The strobe registers' outputs cross to the capture registers in the 1.2 ns between the two edges, and that crossing is timed. RST_N is asynchronous, but its release must reach every register within a quarter period, or the first strobe after reset can be lost. The data inputs are driven by sg13g2_inv_1, the clocks have 50 ps edges and each output carries 10 fF. Setup and hold are derated by 5% (`set_timing_derate -early 0.95` and `-late 1.05`).
+
+### Figures
+
+After the flow, `flow/final_checks.tcl` reads the final database with the parasitics that the flow extracted (one RC corner), applies the SDC again, checks the antennas and writes the worst slack of every path group at each corner to `build/flow/final_timing.rpt`, with the worst paths in `final_paths.rpt`. The bench `flow` runs `make -s flow`, which does nothing while the build is current, and then reads the reports with `scripts/flow_report.tcl`. It fails when a report, a section or a count is missing, or when it cannot read a line.
+
+| Figure | Meaning |
+|---|---|
+| violations | Routing violations left by the detailed router plus nets that break the antenna rule. The router's last count in `5_2_route.log` must equal the violations listed in `5_route_drc.rpt`, and the antenna count is that of the final check |
+| setup_slack_ns | Worst setup, recovery or reset-release slack at the slow and fast corners |
+| hold_slack_ns | Worst hold slack at the slow and fast corners |
+
+The run of `signoff sim signoff/aurgate.toml flow --corner typical` on the routed layout gave violations = 0, setup_slack_ns = 0.1252 and hold_slack_ns = 0.1148. The worst slack of each path group was:
+
+| Corner | Check | capture | strobe | RST_N release |
+|---|---|---|---|---|
+| slow | setup | 0.470 ns | 0.237 ns | 0.125 ns |
+| slow | hold | 0.115 ns | 1.451 ns | |
+| fast | setup | 0.795 ns | 0.300 ns | 0.652 ns |
+| fast | hold | 0.133 ns | 1.526 ns | |
+
+### Netlist on transistors
+
+`make logic-cells` writes the routed block with OpenROAD's `write_cdl` and the kit's CDL to `build/logic/aurgate_logic_cells.spice`, without the fillers, which hold no devices. The file holds the block as the subcircuit aurgate_logic with the flow's port names, and a wrapper aurgate_logic_cells with the macro's node names (g1 to g32, bp8 to bn24, rst_n, d0 to d4, ovr, b8 to b24, vddd and vss), which `spice/aurgate.spice` instantiates. The power bench and `make test-logic-cells` therefore simulate the port buffers, the repair buffers and the clock trees as the flow left them, though without the parasitics of the wires. The test compares this netlist on transistors with the RTL in d_cosim.
+
+## Model
+
+The real-number model in `model/aurgate_model.sv` converts one sample at a time through the same comparators as the circuit. Icarus builds it for a resolution N and a group size G, which are 5 and 8 for Aurgate (32 group comparators, boundaries at 8, 16 and 24). A 6-bit version runs from the same source with a parameter file of 64 thresholds.
+
+Each sample is taken at the falling clock edge plus the aperture time, and the boundary latches see
+
+    v_boundary = vin + offset_boundary + gain_boundary * vin - slope * tau_boundary * exp(-t_boundary / tau_boundary)
+
+where slope is dvin/dt at the sampling instant. The group latches see the same expression with the group figures. The offset and gain are the track-and-hold error at each kind of latch's clock time, droop included, and the last term is the preamp still settling from the track phase.
+
+Boundary comparator k has the threshold V0 + (word - WORD0) * STEP for its trim word. Every decision adds its own Gaussian term of rms noise_v, drawn from the run's seed. A boundary's decision time is read from the decision table at its overdrive |v_boundary - threshold|. The table is interpolated in log(overdrive), extrapolated below its smallest entry from its two smallest entries, and held at its largest entry's time above it. A boundary that decides after strobe_s is undecided at the strobe, and one that decides after 2.75 ns is undecided at capture as well. Capture is 3.0 ns after the switches open and the hold edge 0.25 ns after them, which gives the 2.75 ns. A latch with no overdrive never decides.
+
+The count of boundaries decided high selects the group, and only that group's comparators decide. The encoder is the logic's rule written for any N and G:
+
+1. The lowest boundary undecided at the strobe or at capture gives its own code.
+2. The selected group takes a three-bit majority vote with a 1 below it and a 0 above it.
+3. The code is G times the group plus the ones of the vote.
+4. The top comparator of the top group sets the overrange flag, which forces code 2^N - 1.
+
+The encoder is also a function, `aurgate_model_pkg::encode`, and the logic testbench takes its expected codes from it.
+
+### Parameter file
+
+A parameter file holds one record a line, and `#` starts a comment. Every key is given exactly once, except those marked as lines, and the runner stops with a message that names the file and line when a key is missing, unknown or repeated, when a record has the wrong number of values, or when a value is not a number.
+
+| Key | Values | Meaning |
+|---|---|---|
+| resolution | N | Bits, 2 to 7 |
+| group_size | G | Comparators a group, which must split the range into two groups or more |
+| lsb_v | V | One LSB, used in the run's report of threshold spread |
+| threshold | K V | Lines, K = 1 to 2^N. Static threshold of group comparator K (differential, own offset included), ideally (K - 2^(N-1)) LSB. K = 2^N is the overrange comparator |
+| boundary | K V0 WORD0 STEP_V | Lines, one for each multiple K of G below 2^N. Threshold at trim word WORD0 and its change a code |
+| trim | K WORD | Lines, the word (0 to 7) applied to boundary K |
+| hold_boundary, hold_group | OFFSET_V GAIN | Held error at the boundary and the group latch times |
+| lag_boundary, lag_group | TAU_S T_LATCH_S | Preamp output time constant and latch clock time after hold. The model bench measures the lag itself and gives it as TAU_S with T_LATCH_S = 0 |
+| aperture_s | A | Sampling instant after the falling clock edge |
+| strobe_s | S | Strobe edge after the hold edge |
+| decision | OD_V T_S | Lines, two or more. Boundary latch decision time from the hold edge at that overdrive |
+| noise_v | SIGMA | Comparator input-referred noise, rms |
+
+### Running the model
+
+You run the model through `scripts/model.tcl`, which benches can source (procedures `model::ramp`, `model::sine` and `model::sndr`) or which you can call from the shell:
+
+    tclsh scripts/model.tcl ramp FOLDER PARAMETERS INPUTS
+    tclsh scripts/model.tcl sine FOLDER PARAMETERS SAMPLES CYCLES AMPLITUDE SEED
+
+The runner compiles the model into FOLDER once for each N and G, and again when the source is newer than the build.
+
+In ramp mode each comparator sees its own held input, with no noise, hold error or lag, as in the transistor transitions bench. The inputs file holds one line a comparator, `NAME V1 ... Vn` with NAME g1 to g32, b8, b16 or b24. A group comparator gives 1 above its threshold, and a boundary gives 1 when it has decided high by capture. The decisions are returned and written to `ramp_decisions.txt`, and the caller takes the transitions with `measure::transition`.
+
+In sine mode the whole model converts the coherent sine vin = AMPLITUDE * sin(2 pi CYCLES n / SAMPLES + pi / SAMPLES), one sample every 4 ns, with noise. The half-step phase keeps every sample off zero and off the peaks. The codes are returned and written to `sine_codes.txt` with their overrange flags. `model::sndr` (from `scripts/spectrum.tcl`) gives the SNDR of a coherent record without a window. It counts the signal bin as signal and every other bin except DC as noise and distortion, and it needs a record whose length is a power of two.
+
+The tests in `tests/test_model.tcl` run these records through the model on 999 cycles in 4096 samples at 0.3 V amplitude, and hold each figure within 0.5 dB.
+
+| Record (model) | SNDR |
+|---|---|
+| Ideal 5-bit quantiser | 31.64 dB |
+| Centre ladder segment at a quarter of its width, no mismatch | 25.21 dB |
+| Ideal 6-bit quantiser | 37.70 dB |
+
+### model bench
+
+The model bench (`benches/model.tcl`) runs at the slow corner on three dice. It measures the model's parameters on transistors, then compares the model with the transistors and runs the sine.
+
+1. The whole analog core (spice/aurgate_core.spice) runs five short transients on the die's own T/H, clock buffer and preamps: static inputs at -0.15, 0 and +0.15 V, and two input ramps of 0.05 V/ns, rising and falling, that cross zero near the sampling instant. The static runs give the held error at the boundary latch time (20 ps before hold rises) and at the group latch time (1.2 ns after the switches open) as an offset and a gain. The ramps give the aperture (`measure::aperture`) and the lag of the boundary and group preamps at threshold 16, read on their outputs and referred to the input by the preamp gains from step 3 (`measure::lag`). The boundary preamp's lag is read when its latch fires. In this core every group is clocked and its latch fires soon after hold, so the group preamp's lag is read 100 ps after the switches open and again 20 ps before hold, and carried along the decay between those two readings to the group clock of the gated converter (hold plus the boundary decision time at 1 mV from step 5). The model takes each lag as TAU_S with T_LATCH_S = 0, and a lead as no lag.
+2. The transitions netlist of the transitions bench (`scripts/comparators.tcl`), with the core's strobe replica beside it, runs in one ngspice session. Its inputs follow a swept source that moves every differential input at a fixed common mode. A DC sweep of 1 mV steps over ±50 mV at 1.2 V and 27 C, with every word at code 0 and then at code 7, gives each boundary's static threshold and trim step. The word nearest zero offset is picked from those, as the production trim would.
+3. At the corner, with those words, a DC sweep gives the static threshold of all 35 comparators (the zero crossing of each preamp's output) and each preamp's gain at its own threshold.
+4. `.noise` on comparators g12 and b16 at their thresholds, with Sparse 1.3 (the session never uses KLU), integrates the preamp's output noise from 100 kHz to 100 GHz and refers it to the input by the gain. The larger of the two is the model's noise_v. The latch's own noise is not in it, because `.noise` sees only the preamps in their operating point, and it is an estimate.
+5. One transient ramps every comparator at once, 15 steps of 1 mV centred on its own static threshold rounded to 0.5 mV, and gives the transistor transitions by the rail at each capture edge, as in the transitions bench. On the same transient the bench reads the strobe replica's edge after hold, and the time from hold to the rail that rose for every boundary decision, which is fitted with the regeneration law t = t1 - tau ln(overdrive / 1 mV) (`measure::regeneration`) over the overdrive from the static threshold. The model's decision table holds that law at 0.1 to 20 mV.
+
+The parameter file `model_params.txt` in the run folder takes its thresholds from steps 2 and 3 and the block figures from steps 1, 4 and 5, never from the transitions of step 5. The model then runs the same ramp (ramp mode), and transition_rms_lsb is the rms of the model's minus the transistors' transitions over the 35 comparators in LSB. Last, the model converts 4096 samples of a 999-cycle full-scale sine (0.3 V) with the die's seed, and sndr_db is its SNDR, which includes the comparator noise estimate. The bench also prints every block figure with its unit, and writes `decision_points.txt` and `sine_codes.txt` for the datasheet's plots.
+
 ## Design decks
 
 These run by hand with `signoff sim` and no row reads them.
@@ -58,3 +175,33 @@ These run by hand with `signoff sim` and no row reads them.
 | preamp_tran | Gain and time constant of the group and boundary preamps, each loaded by a latch in reset |
 | track_hold_step, track_hold_static | The held value after a 0.4 V step and for a static input |
 | preamp_boundary_offset | The untrimmed boundary preamp offset over 48 preamps |
+
+## Production trim
+
+`make trim` runs the tester's trim sequence on the whole converter at typical, 1.2 V and 27 C, and writes the trim table to `build/trim/trim_table.txt`. The target runs the command bench `production_trim` through `signoff sim` and then reads the tester logs that the bench leaves in `build/trim/run/spec/production_trim/typical/` with `scripts/production_trim.tcl`. No row reads the bench, and it does not run in CI. The converter runs with the logic in d_cosim, as in convert, and the sequence uses only the macro pins (the input, the trim words and B8, B16 and B24).
+
+For every boundary and every trim word, the input ramps up as a staircase of one level a clock cycle while the other two words stay at code 4. The ramp of word c is centred on the ideal threshold (-150, 0 or +150 mV) moved by (c - 3.5) steps of 2.46 mV, where that word puts the transition of a comparator without offset, and runs 10 mV either side in steps of 1 mV. Any offset that the words can bring within half a step (9.8 mV) therefore leaves every word's transition inside its own ramp, and the transition is known to 0.5 mV. The tester reads the input and the boundary's B pin 2 ns into every cycle, and B then holds the decision on the sample taken two cycles earlier. A run ramps four words of one boundary in 88 cycles, with two lead and two tail cycles, and the six runs are separate ngspice processes, three at a time.
+
+Each run leaves a tester log, `tester_boundary8_words0to3.txt` and so on, which holds these lines:
+
+| Line | Content |
+|---|---|
+| `boundary 8` | The boundary, 8, 16 or 24 |
+| `latency 2` | Cycles from a sample to the B read that holds its decision |
+| `cycle word input_mv B8` | Column names, with the boundary's B pin |
+| `14 4 -146.812 1` | One line a cycle from cycle 0: the word being ramped (`-` in the lead and tail cycles), the input at the pins in mV and the B read |
+| `end` | Last line |
+
+The parser pairs the input of each ramp cycle with the B read two cycles later. A word's transition lies midway between the last level read low and the level after it, and the word whose transition is nearest the ideal threshold is picked (the lower word if two are equally near). The table gives for each boundary the ideal threshold, the untrimmed word (4, offset-binary zero), the transition at that word (before_mv), the picked word and its transition (after_mv), all in mV of differential input.
+
+The parser fails and writes no table when a log stops without its end line or before the B read of its last samples, holds a line that it cannot read, or ramps the input downwards. It also fails when B is already high at the bottom of a ramp or still low at its top, which means that the offset lies beyond the ramps, and when a word of a boundary has no ramp or has ramps in two logs. Any old table is removed first.
+
+The first run of `make trim` (schematic netlists with the detector slice extracted from its layout, the nominal die without mismatch) gave this table:
+
+| Boundary | Ideal threshold (mV) | Transition at word 4 (mV) | Picked word | Transition after trim (mV) |
+|---|---|---|---|---|
+| 8 | -150.00 | -149.31 | 4 | -149.31 |
+| 16 | 0.00 | 0.73 | 4 | 0.73 |
+| 24 | 150.00 | 151.75 | 3 | 148.33 |
+
+Between neighbouring words the transitions moved by 2.43 to 2.49 mV, except from word 2 to word 5 of boundary 24 (1.51, 3.42 and 1.50 mV). The offset of that boundary lies almost exactly on a ramp level, so each of those readings lands 0.5 mV to one side or the other. Its words 3 and 4 read -1.67 and +1.75 mV from the threshold and are nearly equally good, and the ramp step decides between them.

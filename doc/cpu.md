@@ -8,7 +8,7 @@ Every ngspice run uses one thread. The netlist and solver-setting sections below
 |---|---|---|
 | Analog core (clock buffer, track-and-hold, ladder, bias, 35 preamps, 35 latches, 4 range gates) | 1,131 | 107 kit devices and the estimated wire loads |
 | Transitions netlist (the same blocks, every comparator on its own input) | 1,131 | the same |
-| Logic as sg13g2_stdcell cells (power bench only) | 2,476 in 147 cells | none |
+| Logic as sg13g2_stdcell cells, the flow's routed netlist (power bench only) | 2,924 in 317 cells | none |
 
 In the convert bench the logic runs in d_cosim and adds no devices.
 
@@ -93,3 +93,34 @@ The convert bench with the ramp was run at typical with and without the solver s
 | CPU minutes of the whole run | 9.6 | 21.3 |
 
 The settings are therefore not exact to the code. Samples 100 and 115 are 2.8 mV and 5.2 mV below the ideal thresholds of codes 25 and 29, where the converter's own transitions lie because it reads high near the top of its range. If the settings move every transition by the same small amount, about 31 times that amount over the 4.84 mV ramp step of samples change code, so two changed codes stand for a shift of about 0.3 mV (0.02 LSB). The transitions bench showed the same kind of shift between KLU and Sparse 1.3 on sample 1 at typical, where the untrimmed boundaries 16 and 24 read 4.5 and 12.5 mV with KLU and 3.5 and 11.5 mV with Sparse 1.3, one step of the 1 mV ramp apart.
+
+## Production trim
+
+From the first run of `make trim` (doc/benches.md, Production trim), three ngspice processes at a time on the shared 8-core machine. Each run simulates 88 cycles with `option klu`, `option xtrtol=7` and `option noopiter`, as convert does. The transient time is ngspice's own, and the process CPU and wall time are those of the whole ngspice process.
+
+| Run | Time points | Transient seconds | Seconds a cycle | Process CPU minutes | Wall minutes |
+|---|---|---|---|---|---|
+| Boundary 8, words 0 to 3 | 10,692 | 375.2 | 4.3 | 6.3 | 6.3 |
+| Boundary 16, words 0 to 3 | 10,890 | 356.3 | 4.0 | 6.0 | 6.0 |
+| Boundary 24, words 0 to 3 | 10,784 | 364.8 | 4.1 | 6.1 | 6.2 |
+| Boundary 8, words 4 to 7 | 10,780 | 328.5 | 3.7 | 5.5 | 5.5 |
+| Boundary 16, words 4 to 7 | 10,904 | 335.5 | 3.8 | 5.7 | 5.7 |
+| Boundary 24, words 4 to 7 | 10,744 | 317.7 | 3.6 | 5.4 | 5.4 |
+
+The six runs took 35.0 CPU minutes, and the whole target, with the build checks and the parser, 35.1 CPU minutes and 11.9 minutes of wall time.
+
+## Logic flow
+
+The flow runs on one thread. These runs were timed with `/usr/bin/time` (user and system time, children included) on the shared 8-core machine with an empty HOME.
+
+| Run | CPU seconds | Wall time |
+|---|---|---|
+| `make flow` from an empty `build/flow`, the stock flow and the final checks | 61.9 | 61.1 s |
+| `make logic-cells` after the flow (`write_cdl`) | 0.1 | 0.1 s |
+| flow bench, `signoff sim signoff/aurgate.toml flow --corner typical` with the flow built | 1.2 | 0.5 s |
+
+Global and detailed routing take half of the flow's time (8.7 and 22.3 CPU seconds in that run), most of it in the router's pin access on the kit's cells.
+
+The flow's netlist is larger than the Yosys netlist that the power bench simulated before, with 317 cells and 2,924 MOS devices against 147 cells and 2,476, because it holds the port buffers, the clock trees, the reset buffer tree and the repair buffers. `make test-logic-cells` took 437 s of ngspice time on it against 267 s on the Yosys netlist, both at typical on the shared machine. The power bench on the flow's netlist (`signoff sim signoff/aurgate.toml power --corner typical`) took 1,073 CPU seconds and 9.0 minutes of wall time. Its transients took 516 s for 4,430 time points with gating and 524 s for 4,467 points with every group clocked, 14.3 and 14.6 s a cycle, against 12.7 and 12.3 s a cycle in the fourth CI run.
+
+With the flow itself, the whole CI should grow by about 6 CPU minutes from its 167.3, which is past the 170 minutes that leave 15% of the limit spare. No whole CI run has been made with the flow.

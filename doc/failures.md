@@ -102,3 +102,10 @@ With KLU, the first plain iteration of every operating point is reported as a si
 ## Error lines in the benches' logs went unread
 
 The benches' list of simulator failures held the pattern `^\s*(Error|ERROR|Fatal)\b`, but in Tcl's regular expressions `\b` is a backspace, not a word boundary, so a line such as `Error: no such vector` never matched it; other patterns caught a singular matrix, a failed measure or a file that would not open, and the tests covered only those. The pattern now ends in `\y`, Tcl's word boundary, and tests cover an error line in the log, one on stderr, and a word that only begins with Error.
+
+## Model bench
+
+- The first comparator noise figure was 15.8 mV rms, thirty times too high. The bench took the square root of `onoise_total` as if ngspice gave it in V², but ngspice gives the integrated noise in volts rms (a 1 kohm resistor into 1 pF reads 64 uV, the kT/C value). The bench now divides `onoise_total` by the preamp gain as it is, which gives about 0.5 mV at slow.
+- The first group lag read -10 to +33 ps from one die to the next. It was read on the group preamp's outputs 1.2 ns after the switches opened, but in the core with every group clocked the group latch had fired about 0.2 ns after hold and its kickback had moved those outputs differently for a rising and a falling input. The group preamp's lag is now read at two times before its latch fires and carried on to the group clock along its own decay, which gives a time constant of 280 to 295 ps at slow (the preamp_tran deck gives 288 ps for a step) and 4 to 5 ps of lag at the group clock. The ramps also cross zero near the sampling instant, so that the held value stays within a few mV, where the preamps are linear.
+- With the planted ladder fault the outer thresholds move by up to 26 mV, beyond the first ±20 mV DC sweep, and the bench stopped on a failed measure instead of reporting a low SNDR. The sweep now covers ±50 mV, and the fault reads 24.2 to 25.0 dB on the three dice.
+- Boundary decision times against overdrive from the static threshold scatter by up to 0.5 ns at a given overdrive, because each boundary's dynamic threshold sits up to 2 mV from its static one. The model takes the regeneration law fitted through all points rather than a table interpolated between them.
