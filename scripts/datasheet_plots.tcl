@@ -1,7 +1,7 @@
 # Datasheet plots from a sign-off run
 
 package require math::fourier
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] tables.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {[llength $argv] < 1 || [llength $argv] > 2} {
@@ -18,16 +18,6 @@ set lsb 0.01875
 proc say {message} {
     puts "datasheet: $message"
     flush stdout
-}
-
-proc read_file {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc write_file {path text} {
@@ -62,7 +52,7 @@ if {[info exists env(HOME)] && $env(HOME) eq ""} {
 
 # Draw code against input on the ramp at typical
 set codes [file join [one_folder $run/spec/convert/typical_sine_0*] codes.txt]
-read_file $codes
+tables::read_file $codes
 plot ramp_typical "set xlabel 'Differential input at the sampling instant (V)'
 set ylabel 'Output code'
 set key top left
@@ -71,7 +61,7 @@ plot '$codes' using 2:4 with steps lw 1 lc rgb '#999999' title 'ideal', \\
 
 # Draw the model's output spectrum at slow, sample 1
 set sine [file join [one_folder $run/spec/model/slow_sample_1] sine_codes.txt]
-set values [lmap line [split [string trim [read_file $sine]] \n] {lindex $line 0}]
+set values [lmap line [split [string trim [tables::read_file $sine]] \n] {lindex $line 0}]
 if {[llength $values] != 4096} {
     error "$sine holds [llength $values] codes, not 4096"
 }
@@ -102,7 +92,7 @@ plot '[file join $work spectrum.dat]' using 1:(-100):(0):(\$2 + 100) with vector
 set series {}
 set plots {}
 foreach folder [lsort [glob -nocomplain -type d $run/spec/transitions/typical_sample_*]] {
-    set log [read_file [file join $folder command.log]]
+    set log [tables::read_file [file join $folder command.log]]
     if {![regexp {group comparator offsets in mV, thresholds 1 to 32: ([-0-9. ]+)} $log -> offsets]} {
         error "[file join $folder command.log] holds no group comparator offsets"
     }
@@ -144,7 +134,7 @@ set plots {}
 foreach folder [lsort [glob -nocomplain -type d $run/spec/model/slow_sample_*]] {
     set sample [lindex [split [file tail $folder] _] end]
     set points {}
-    foreach line [split [read_file [file join $folder decision_points.txt]] \n] {
+    foreach line [split [tables::read_file [file join $folder decision_points.txt]] \n] {
         if {[regexp {^\s*#} $line] || [string trim $line] eq ""} {
             continue
         }
@@ -152,7 +142,7 @@ foreach folder [lsort [glob -nocomplain -type d $run/spec/model/slow_sample_*]] 
         lappend points "[expr {$overdrive * 1e3}] [expr {$delay * 1e9}]"
     }
     set law {}
-    foreach {_ overdrive delay} [regexp -all -inline -line {^decision (\S+) (\S+)$} [read_file [file join $folder model_params.txt]]] {
+    foreach {_ overdrive delay} [regexp -all -inline -line {^decision (\S+) (\S+)$} [tables::read_file [file join $folder model_params.txt]]] {
         lappend law "[expr {$overdrive * 1e3}] [expr {$delay * 1e9}]"
     }
     if {[llength $points] < 2 || [llength $law] < 2} {

@@ -55,6 +55,20 @@ proc model::read_text {path what} {
     return $text
 }
 
+# Line number and fields of each line that holds more than a comment
+proc model::records {text} {
+    set result {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {[llength $fields] > 0} {
+            lappend result $line_number $fields
+        }
+    }
+    return $result
+}
+
 # Parameter file
 
 proc model::read_parameters {path} {
@@ -70,13 +84,7 @@ proc model::read_parameters {path} {
     }
 
     # Read every record, numbers only
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
-        if {[llength $fields] == 0} {
-            continue
-        }
+    foreach {line_number fields} [records $text] {
         set values [lassign $fields key]
         set where "$path line $line_number"
         if {[dict exists $single_keys $key]} {
@@ -292,13 +300,7 @@ proc model::read_inputs {path params} {
     set text [read_text $path "input"]
     set inputs [dict create]
     set steps {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
-        if {[llength $fields] == 0} {
-            continue
-        }
+    foreach {line_number fields} [records $text] {
         set values [lassign $fields name]
         if {$name ni $names} {
             fail "$path line $line_number: no comparator named \"$name\""

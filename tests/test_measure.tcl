@@ -2,60 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
-
-# Harness
-
-proc report {ok name detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-    flush stdout
-}
-
-proc check {name script expected} {
-    if {[catch {uplevel 1 $script} result]} {
-        report 0 $name "error: $result"
-    } else {
-        report [expr {$result eq $expected}] $name "got \"$result\", expected \"$expected\""
-    }
-}
-
-proc check_near {name script expected tolerance} {
-    if {[catch {uplevel 1 $script} result]} {
-        report 0 $name "error: $result"
-    } elseif {[llength $result] != [llength $expected]} {
-        report 0 $name "got [llength $result] values, expected [llength $expected]"
-    } else {
-        set ok 1
-        foreach value $result reference $expected {
-            if {![string is double -strict $value] || abs($value - $reference) > $tolerance} {
-                set ok 0
-            }
-        }
-        report $ok $name "got \"$result\", expected \"$expected\" within $tolerance"
-    }
-}
-
-proc check_error {name script} {
-    if {[catch {uplevel 1 $script} result]} {
-        report 1 $name ""
-    } else {
-        report 0 $name "no error raised, returned \"$result\""
-    }
-}
-
-proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
+source [file join $root tests harness.tcl]
 
 if {[catch {source [file join $root scripts measure.tcl]} message]} {
     report 0 "load scripts/measure.tcl" $message

@@ -3,63 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests model]
-set passed 0
-set failed 0
-
-# Harness
-
-proc report {ok name detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-    flush stdout
-}
-
-proc check {name script expected} {
-    if {[catch {uplevel 1 $script} result]} {
-        report 0 $name "error: $result"
-    } else {
-        report [expr {$result eq $expected}] $name "got \"$result\", expected \"$expected\""
-    }
-}
-
-proc check_near {name script expected tolerance} {
-    if {[catch {uplevel 1 $script} result]} {
-        report 0 $name "error: $result"
-    } elseif {![string is double -strict $result]} {
-        report 0 $name "got \"$result\", not a number"
-    } else {
-        report [expr {abs($result - $expected) <= $tolerance}] $name \
-            "got $result, expected $expected within $tolerance"
-    }
-}
-
-proc check_true {name script detail} {
-    if {[catch {uplevel 1 [list expr $script]} result]} {
-        report 0 $name "error: $result"
-    } else {
-        report [expr {$result ? 1 : 0}] $name $detail
-    }
-}
-
-proc check_error {name script {pattern *}} {
-    if {[catch {uplevel 1 $script} result]} {
-        report [string match $pattern $result] $name "raised \"$result\", expected \"$pattern\""
-    } else {
-        report 0 $name "no error raised, returned \"$result\""
-    }
-}
-
-proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
+source [file join $root tests harness.tcl]
 
 proc line_count {path} {
     set channel [open $path r]

@@ -4,51 +4,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set script [file join $root scripts production_trim.tcl]
 source $script
+source [file join $root tests harness.tcl]
 
-set passed 0
-set failed 0
-
-# Harness
-
-proc report {ok name detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-    flush stdout
-}
-
-proc check {name script expected} {
-    if {[catch {uplevel 1 $script} result]} {
-        report 0 $name "error: $result"
-    } else {
-        report [expr {$result eq $expected}] $name "got \"$result\", expected \"$expected\""
-    }
-}
-
-proc check_near {name script expected {tolerance 1e-6}} {
-    if {[catch {uplevel 1 $script} result]} {
-        report 0 $name "error: $result"
-        return
-    }
-    if {[llength $result] != [llength $expected]} {
-        report 0 $name "got \"$result\", expected \"$expected\""
-        return
-    }
-    set ok 1
-    foreach value $result reference $expected {
-        if {![string is double -strict $value] || abs($value - $reference) > $tolerance} {
-            set ok 0
-        }
-    }
-    report $ok $name "got \"$result\", expected \"$expected\" within $tolerance"
-}
-
-# Passes when the script fails with a message matching pattern
+# Pass when the script fails with a message matching the regular expression
 proc check_error {name script pattern} {
     if {![catch {uplevel 1 $script} result]} {
         report 0 $name "no error, returned \"$result\""
@@ -80,12 +38,6 @@ set good {b8_words0to3 b8_words4to7 b16 b24}
 set scratch [file join $root build tests production_trim]
 file delete -force $scratch
 file mkdir $scratch
-
-proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
 
 # Read known transitions
 if {[catch {production_trim::collect [logs {*}$good]} transitions]} {

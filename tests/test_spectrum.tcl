@@ -1,47 +1,7 @@
 # Spectrum measurement tests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set passed 0
-set failed 0
-
-# Harness
-
-proc report {ok name detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-    flush stdout
-}
-
-proc check_near {name script expected tolerance} {
-    if {[catch {uplevel 1 $script} result]} {
-        report 0 $name "error: $result"
-    } elseif {![string is double -strict $result]} {
-        report 0 $name "got \"$result\", not a number"
-    } else {
-        report [expr {abs($result - $expected) <= $tolerance}] $name \
-            "got $result, expected $expected within $tolerance"
-    }
-}
-
-proc check_error {name script} {
-    if {[catch {uplevel 1 $script} result]} {
-        report 1 $name ""
-    } else {
-        report 0 $name "no error raised, returned \"$result\""
-    }
-}
-
-proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
+source [file join $root tests harness.tcl]
 
 if {[catch {source [file join $root scripts spectrum.tcl]} message]} {
     report 0 "load scripts/spectrum.tcl" $message
