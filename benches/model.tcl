@@ -18,7 +18,7 @@ set tail 1
 set ramp_steps 15
 set ramp_spacing 1e-3
 set sweep_span 50e-3
-set sweep_step 1e-3
+set sweep_step 2e-3
 set sine_samples 4096
 set sine_cycles 999
 set sine_amplitude 0.3

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] .. scripts converter.tcl]
 set period 4e-9
 set vdd [bench::setting vdd]
 set lead 4
-set samples 32
+set samples 24
 set frequency [expr {999.0 / 4096.0 / $period}]
 set sine "sin(0 0.15 $frequency [expr {$lead * $period}])"
 set start [expr {$lead * $period}]

@@ -29,7 +29,7 @@ First review
      - A NAND output latch reads both outputs high in reset, and a boundary undecided at capture selects a stale group, up to 8 LSB off.
      - medium
      - No output latch. The logic captures the raw dual-rail outputs, which stay valid until hold falls 0.50 ns or more after capture at every corner (clock_buffer_edges deck). A boundary undecided at capture gives that boundary's code.
-     - Logic bench cases with both rails of a boundary low and stale data in another group (row logic_bench). ``convert`` at fast (row conversion). Hold slack of the flow is not built yet (pending rows flow).
+     - Logic bench cases with both rails of a boundary low and stale data in another group (row logic_bench). ``convert`` at fast (row conversion). The flow's constraints hold the comparator rails valid until the latch reset 0.4 ns after capture, and the routed logic meets hold with 0.115 ns to spare at slow and 0.133 ns at fast with a 5% derate (``flow`` bench, row hold_slack).
    * - R4
      - At 6.1 LSB/ns a fixed 0.25 ns aperture delay is 1.5 LSB, and a 50 ohm reference source moves threshold 31 by 1.5 LSB.
      - medium

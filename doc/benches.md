@@ -34,7 +34,7 @@ The clock buffer, track-and-hold, ladder, bias, the whole detector (the drawn sl
 
 ## power
 
-The whole converter with the logic as its synthesised kit cells on transistors, the trim words at code 4 and a 32-sample full-scale sine after 4 cycles of lead, once with GATE_EN high and once low, as two ngspice processes. The record was 48 samples; one run at typical (`signoff sim`, 2026-12-23, schematic with the extracted slice) that averaged both the first 32 and all 48 samples gave a bank ratio of 37.00% against 37.14% and a total power of 10.588 mW against 10.581 mW, because with gating one group is clocked in every cycle whatever the input, so 32 samples were kept. The power of each supply and reference is its voltage times its average current over the record. The bench prints power_mw and each supply's share with gating, defeated_power_mw, bank_ratio_pct (VDDL with gating over VDDL with every group clocked, leakage included in both) and saving_pct.
+The whole converter with the logic as the flow's routed netlist of kit cells on transistors, the trim words at code 4 and a 24-sample full-scale sine after 4 cycles of lead, once with GATE_EN high and once low, as two ngspice processes. With gating one group is clocked in every cycle whatever the input, so a short record gives the average. The record was 48 samples and then 32; one run at typical that averaged both the first 32 and all 48 samples gave a bank ratio of 37.00% against 37.14% and a total power of 10.588 mW against 10.581 mW (Yosys netlist of the logic), and on the routed netlist the 32-sample record of the CI run of 2026-12-23 at 924c554 gave 36.94% and 10.800 mW against 37.06% and 10.826 mW with 24 samples (`signoff sim`), so 24 samples were kept. The power of each supply and reference is its voltage times its average current over the record. The bench prints power_mw and each supply's share with gating, defeated_power_mw, bank_ratio_pct (VDDL with gating over VDDL with every group clocked, leakage included in both) and saving_pct.
 
 ## startup
 
@@ -154,7 +154,7 @@ The tests in `tests/test_model.tcl` run these records through the model on 999 c
 The model bench (`benches/model.tcl`) runs at the slow corner on three dice. It measures the model's parameters on transistors, then compares the model with the transistors and runs the sine.
 
 1. The whole analog core (spice/aurgate_core.spice) runs five short transients on the die's own T/H, clock buffer and preamps: static inputs at -0.15, 0 and +0.15 V, and two input ramps of 0.05 V/ns, rising and falling, that cross zero near the sampling instant. The static runs give the held error at the boundary latch time (20 ps before hold rises) and at the group latch time (1.2 ns after the switches open) as an offset and a gain. The ramps give the aperture (`measure::aperture`) and the lag of the boundary and group preamps at threshold 16, read on their outputs and referred to the input by the preamp gains from step 3 (`measure::lag`). The boundary preamp's lag is read when its latch fires. In this core every group is clocked and its latch fires soon after hold, so the group preamp's lag is read 100 ps after the switches open and again 20 ps before hold, and carried along the decay between those two readings to the group clock of the gated converter (hold plus the boundary decision time at 1 mV from step 5). The model takes each lag as TAU_S with T_LATCH_S = 0, and a lead as no lag.
-2. The transitions netlist of the transitions bench (`scripts/comparators.tcl`), with the core's strobe replica beside it, runs in one ngspice session. Its inputs follow a swept source that moves every differential input at a fixed common mode. A DC sweep of 1 mV steps over ±50 mV at 1.2 V and 27 C, with every word at code 0 and then at code 7, gives each boundary's static threshold and trim step. The word nearest zero offset is picked from those, as the production trim would.
+2. The transitions netlist of the transitions bench (`scripts/comparators.tcl`), with the core's strobe replica beside it, runs in one ngspice session. Its inputs follow a swept source that moves every differential input at a fixed common mode. A DC sweep of 2 mV steps over ±50 mV at 1.2 V and 27 C, with every word at code 0 and then at code 7, gives each boundary's static threshold and trim step. The word nearest zero offset is picked from those, as the production trim would.
 3. At the corner, with those words, a DC sweep gives the static threshold of all 35 comparators (the zero crossing of each preamp's output) and each preamp's gain at its own threshold.
 4. `.noise` on comparators g12 and b16 at their thresholds, with Sparse 1.3 (the session never uses KLU), integrates the preamp's output noise from 100 kHz to 100 GHz and refers it to the input by the gain. The larger of the two is the model's noise_v. The latch's own noise is not in it, because `.noise` sees only the preamps in their operating point, and it is an estimate.
 5. One transient ramps every comparator at once, 15 steps of 1 mV centred on its own static threshold rounded to 0.5 mV, and gives the transistor transitions by the rail at each capture edge, as in the transitions bench. On the same transient the bench reads the strobe replica's edge after hold, and the time from hold to the rail that rose for every boundary decision, which is fitted with the regeneration law t = t1 - tau ln(overdrive / 1 mV) (`measure::regeneration`) over the overdrive from the static threshold. The model's decision table holds that law at 0.1 to 20 mV.

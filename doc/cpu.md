@@ -123,4 +123,29 @@ Global and detailed routing take half of the flow's time (8.7 and 22.3 CPU secon
 
 The flow's netlist is larger than the Yosys netlist that the power bench simulated before, with 317 cells and 2,924 MOS devices against 147 cells and 2,476, because it holds the port buffers, the clock trees, the reset buffer tree and the repair buffers. `make test-logic-cells` took 437 s of ngspice time on it against 267 s on the Yosys netlist, both at typical on the shared machine. The power bench on the flow's netlist (`signoff sim signoff/aurgate.toml power --corner typical`) took 1,073 CPU seconds and 9.0 minutes of wall time. Its transients took 516 s for 4,430 time points with gating and 524 s for 4,467 points with every group clocked, 14.3 and 14.6 s a cycle, against 12.7 and 12.3 s a cycle in the fourth CI run.
 
-With the flow itself, the whole CI should grow by about 6 CPU minutes from its 167.3, which is past the 170 minutes that leave 15% of the limit spare. No whole CI run has been made with the flow.
+## Model bench
+
+From the clean-clone CI run at 924c554 (six cores, `taskset -c 2-7`), where every run read the DC sweeps at 1 mV steps. Each run is one die at slow, one thread, and its wall time is that of its run folder.
+
+| Part of one run | Cycles or points | CPU seconds |
+|---|---|---|
+| Five held-value transients of the whole analog core, two cycles each | 10 cycles | 67 to 69 |
+| Transitions netlist: three DC sweeps of 101 points, two .noise analyses, the operating points | | about 70 |
+| Transitions netlist: the ramp of 15 steps | 18 cycles, about 2,000 points, 3.6 s a cycle | 64 to 67 |
+| The model in Icarus, ramp and 4096-sample sine | | about 2 |
+| Whole run | | 202 to 207 (wall) |
+
+The planted ladder fault reruns the bench on its three dice. The DC sweeps now step 2 mV, which gave the same thresholds, gains, noise, lags and rows to four digits on the three dice (`signoff sim`) and takes about 25 s less a run. The held-value runs measure the second hold phase, because the first one after the operating point reads different figures (doc/failures.md).
+
+## Whole CI with the model, the flow and the flow's netlist
+
+The clean-clone CI at 924c554 on six cores took 185.9 CPU minutes (11,108 s user, 49 s system) and 49.9 minutes of wall time, against 158.8 CPU minutes for the run before the model and the flow on eight cores. Its parts that grew:
+
+| Part | CPU minutes at 924c554 | Before |
+|---|---|---|
+| model, 3 runs, and the ladder fault, 3 more | about 20.5 | none |
+| power, two runs of 36 cycles on the flow's netlist | 19.4 | 15.0 |
+| logic-cells test in `make test`, on the flow's netlist | 7.3 | 4.5 |
+| the flow, in `make test` | 1.0 | none |
+
+To win some of it back the power record is now 24 samples (doc/benches.md, power), which took 14.1 CPU minutes in `signoff sim`, and the model bench's DC sweeps step 2 mV. A 50 ps step in the logic-cells test in place of 20 ps saved only 17 s of its 437 s, so it was left at 20 ps.

@@ -109,3 +109,4 @@ The benches' list of simulator failures held the pattern `^\s*(Error|ERROR|Fatal
 - The first group lag read -10 to +33 ps from one die to the next. It was read on the group preamp's outputs 1.2 ns after the switches opened, but in the core with every group clocked the group latch had fired about 0.2 ns after hold and its kickback had moved those outputs differently for a rising and a falling input. The group preamp's lag is now read at two times before its latch fires and carried on to the group clock along its own decay, which gives a time constant of 280 to 295 ps at slow (the preamp_tran deck gives 288 ps for a step) and 4 to 5 ps of lag at the group clock. The ramps also cross zero near the sampling instant, so that the held value stays within a few mV, where the preamps are linear.
 - With the planted ladder fault the outer thresholds move by up to 26 mV, beyond the first ±20 mV DC sweep, and the bench stopped on a failed measure instead of reporting a low SNDR. The sweep now covers ±50 mV, and the fault reads 24.2 to 25.0 dB on the three dice.
 - Boundary decision times against overdrive from the static threshold scatter by up to 0.5 ns at a given overdrive, because each boundary's dynamic threshold sits up to 2 mV from its static one. The model takes the regeneration law fitted through all points rather than a table interpolated between them.
+- To save CPU, the five held-value runs were cut to the first hold phase after the operating point. On the same three dice at slow they then read an aperture of 242 ps instead of 287 to 292 ps, a held gain at the boundary latch time of -1.1% instead of +3.8%, and a group preamp decay of 410 ps instead of 280 to 295 ps, so the first hold phase does not stand for the ones that follow a conversion. The runs measure the second hold phase again.

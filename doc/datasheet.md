@@ -1,0 +1,164 @@
+# Aurgate datasheet
+
+Aurgate is a 5-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of an impulse-radio UWB receiver. It converts a 0.6 Vpp differential input with 35 latched comparators, but clocks only 11 of them in a conversion. Three boundary comparators at codes 8, 16 and 24 decide which quarter of the range holds the held sample, and range gates clock only the group of eight comparators that covers that quarter. The logic corrects bubbles, encodes the selected group and registers the code with a latency of two clock cycles.
+
+The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors at 1.2 V. The detector slice (boundaries 8 and 16 with their preamps, trim pairs and the range gate of group 1) is drawn; every other analog block is a schematic with estimated wire loads, and the logic is placed and routed by the kit's stock OpenROAD flow.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| INP, INN | in | Differential input, 0.6 Vpp full scale around 0.2 V (0.05 to 0.35 V on each side) |
+| REFP, REFN | in | Ladder references, 0.35 V and 0.05 V, through 2 ohm or less |
+| CLK | in | 250 MHz sample clock, high for 1 ns (track) and low for 3 ns (hold) |
+| T8_2..T8_0, T16_2..T16_0, T24_2..T24_0 | in | Boundary comparator trim words (TRIM8, TRIM16, TRIM24), offset binary, bit 2 first |
+| GATE_EN | in | 1 clocks the selected group only, 0 clocks every group |
+| RST_N | in | Logic reset, active low, asynchronous |
+| D[4:0], OVR | out | Output code and overrange flag, two capture edges after the sample |
+| B8, B16, B24 | out | Captured boundary decisions, with the latency of D, for production trim |
+| VDDA, VDDC, VDDL, VDDD, VSS | supply | Preamps and bias, clock buffer and strobe, comparator bank, logic, common ground |
+
+Every supply is 1.08 to 1.32 V, and the macro works from 0 to 85 C.
+
+## Transfer function
+
+One LSB is 18.75 mV differential. The ideal code is floor(vdiff / LSB) + 16, clamped to 0 to 31, and OVR is set above the top threshold, where D reads 31. The input common mode must equal the ladder midpoint within 20 mV.
+
+## Timing
+
+The sample is taken when the track-and-hold switches open after the falling edge of CLK. The hold signal then clocks the boundary latches, the range gates clock one group, a strobe from a replica of the boundary path registers the boundary decisions in the logic, and the rising edge of CLK captures the group's decisions. A boundary still undecided at the strobe gives its own code (8, 16 or 24), which is within 1 LSB of the input because every boundary with 1 LSB of overdrive decides before the strobe.
+
+The times below are from the switches opening, on the timing deck (`signoff sim signoff/aurgate.toml timing --corner ...`, extracted slice and schematic rest). The boundary decision is that of boundary 16 at 1 LSB overdrive, the group decision that of a group comparator at 0.1 LSB.
+
+| Event | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| hold rises | 0.29 ns | 0.43 ns | 0.36 ns | 0.22 ns |
+| boundary decision at 1 LSB | 0.83 ns | 1.35 ns | 1.21 ns | 0.57 ns |
+| strobe | 0.98 ns | 1.56 ns | 1.49 ns | 0.68 ns |
+| group clock | 0.97 ns | 1.57 ns | 1.43 ns | 0.67 ns |
+| group decision at 0.1 LSB | 1.58 ns | 2.66 ns | 2.37 ns | 1.06 ns |
+| capture | 2.89 ns | 2.84 ns | 2.84 ns | 2.92 ns |
+| reset (hold falls) | 3.48 ns | 3.73 ns | 3.61 ns | 3.36 ns |
+
+The logic's constraints (flow/aurgate_logic.sdc) take the comparator rails as valid from 0.8 ns before capture until the latch reset 0.4 ns after it, and the boundary rails as valid at the strobe with 20% of the hold-to-strobe time to spare. The routed logic meets them at the slow and fast Liberty corners with a 5% derate, with 0.125 ns of setup and 0.115 ns of hold slack to spare.
+
+## Trim
+
+Each boundary comparator has a 3-bit trim word that steers an auxiliary pair in its preamp. A code moves the threshold by (code - 3.5) steps of about 2.46 mV, higher codes raising it. There is no exact zero: code 4 raises the threshold by half a step and code 3 lowers it by half a step. The range is ±8.55 to ±8.68 mV and the step 2.44 to 2.48 mV at the four corners (trim_range deck).
+
+Trim at 1.2 V and 27 C from the pins alone. For each boundary and each word, ramp the input slowly across the boundary's threshold (-150 mV, 0 mV or +150 mV), read the boundary's B pin two cycles after each sample, and take the transition midway between the last level read low and the next. Then apply the word whose transition is nearest the ideal threshold. `make trim` runs this sequence in ngspice on the whole converter with the logic in d_cosim: 1 mV steps over ±10 mV around where each word should put the transition, and writes build/trim/trim_table.txt. Its run of 2026-12-23, on the nominal die (no mismatch) at typical, gave this table:
+
+| Boundary | Ideal threshold | Transition at word 4, before trim | Picked word | Transition after trim |
+|---|---|---|---|---|
+| 8 | -150.00 mV | -149.31 mV | 4 | -149.31 mV |
+| 16 | 0.00 mV | 0.73 mV | 4 | 0.73 mV |
+| 24 | 150.00 mV | 151.75 mV | 3 | 148.33 mV |
+
+The benches that need trimmed comparators use a quicker trim on their own die: the input is held half a step above each threshold while the word steps through its eight codes, and the highest code whose B output is still high is picked.
+
+## Results
+
+Every figure below comes from one clean-clone CI run of 2026-12-23 at commit 924c554 (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the trim table and the timing above. Every converter bench simulates the netlist extracted from the drawn detector slice and the schematic of every other block, so the source column says which part a figure reads. Offsets are after trim unless the row says before trim, and the trim is picked at 1.2 V and 27 C on each die. Mismatch rows run on fixed seeds.
+
+| Row | Limit | typical | slow | slow_cold | fast | Source | Result |
+|---|---|---|---|---|---|---|---|
+| Worst code error, 128-sample ramp and 61 MHz sine with 12 falling cases (conversion, conversion_typical) | 1 LSB | 1 | 1 | 1 | 1 | extracted slice, schematic rest, logic in d_cosim | met |
+| Fitted aperture delay of the convert bench, ramp and sine | none | 0 to 0.11 ns | 0.14 to 0.24 ns | 0.28 to 0.66 ns | 0 to 0.04 ns | as above | reported |
+| DNL after trim, 4 dice (dnl) | ±0.7 LSB | -0.64 to +0.59 | -0.64 to +0.59 | -0.59 to +0.54 | -0.64 to +0.65 | extracted slice, schematic rest | met |
+| Missing codes after trim, 4 dice (missing_codes) | 0 | 0 | 0 | 0 | 0 | as above | met |
+| Boundary offset after trim, 4 dice (boundary_offset) | ±4 mV | -1.5 to +1.5 mV | -1.5 to +1.5 mV | -1.5 to +0.5 mV | -1.5 to +0.5 mV | boundaries 8 and 16 extracted, 24 schematic | met |
+| Boundary offset before trim, rms of three, mean of 4 dice (boundary_offset_untrimmed, stretch) | none | 2.34 mV | | | | as above | reported |
+| Comparator sigma, 32 group comparators, after trim | 2.5 mV design target | 1.54 to 2.82 mV | 1.73 to 2.79 mV | 1.80 to 2.80 mV | 1.36 to 2.86 mV | schematic | target missed on 6 of 16 dice |
+| Group preamp offset, rms over 32, mean of 8 dice (preamp_offset) | 2.5 mV | 2.13 mV | | | | schematic | met |
+| Hold edge to group clock at 2 mV overdrive, held and slewing (detector_delay) | 1.5 ns | 0.76 to 0.86 ns | 1.27 to 1.43 ns | 1.15 to 1.30 ns | 0.50 to 0.59 ns | extracted slice, in both configurations | met |
+| Bias start-up, tail current error 1 us after a 10 us supply ramp (bias_startup) | ±1% | 0% | 0% | 0% | 0% | schematic | met |
+| Comparator bank power with gating, share of ungated (bank_power_ratio) | 40% | 36.9% | | | | extracted slice, schematic rest, routed logic on transistors | met |
+| Total power at 250 MS/s and 1.2 V (total_power) | 11 mW | 10.80 mW | | | | as above | met |
+| Total power, stretch (total_power_stretch) | 5.5 mW | 10.80 mW | | | | as above | missed |
+| Model SNDR, 999-cycle full-scale sine in 4096 samples, 3 dice (sndr) | 28.5 dB | | 31.06 to 31.30 dB | | | model, parameters from extracted slice and schematic rest | met |
+| Model SNDR, stretch (sndr_stretch) | 30 dB | | 31.06 to 31.30 dB | | | as above | met |
+| Model against transistor transitions on the same ramp, rms over 35, 3 dice (model_agreement) | 0.2 LSB | | 0.111 to 0.122 LSB | | | model and extracted slice, schematic rest | met |
+| Logic bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 and 0 | 0 and 0 | | | | RTL and model in Icarus | met |
+| Routing and antenna violations (flow_violations) | 0 | 0 | | | | routed logic | met |
+| Setup slack at the slow and fast Liberty corners, 5% derate (setup_slack) | 0 ns | 0.125 ns | | | | routed logic | met |
+| Hold slack at the slow and fast Liberty corners, 5% derate (hold_slack) | 0 ns | 0.115 ns | | | | routed logic | met |
+
+The flow's rows sit under typical because the flow sets its own slow and fast corners. Its worst setup slack (0.125 ns) is on the reset release at slow, and its worst hold slack (0.115 ns) on the capture registers at slow. The drawn slice is also signed off alone by signoff/detector_slice.toml, which checks DRC and LVS and runs the detector deck on its extracted netlist at every corner.
+
+The model bench's block figures at slow, over its three dice, are these.
+
+| Block figure | slow |
+|---|---|
+| Aperture, clock's falling edge to the sampling instant | 287 to 292 ps |
+| Held error gain at the boundary latch time | +3.8 to +4.8% |
+| Held error gain at the group latch time | -3.2 to -2.5% |
+| Boundary preamp lag when its latch fires | 16 to 21 ps |
+| Group preamp lag at the group clock | 3.8 to 5.2 ps |
+| Hold edge to strobe | 1118 to 1205 ps |
+| Hold edge to boundary decision at 1 mV, fitted | 1080 to 1117 ps |
+| Group preamp gain at its threshold (g12) | 2.06 |
+| Comparator input-referred noise, estimate from .noise | 0.51 mV rms |
+
+The model rows run the real-number model with parameters that the model bench measures on transistors at slow on each die (doc/benches.md, Model). Its SNDR includes a comparator noise estimate from `.noise` of about 0.5 mV rms, which leaves out the latch's own noise. The same bench with the centre ladder segment drawn at a quarter of its width (the planted ladder fault) reads 24.2 to 25.0 dB.
+
+## Power
+
+Power is the sum of V·I over the four supplies and both references, averaged over a 32-sample full-scale sine at 250 MS/s, 1.2 V and typical, with the logic as the flow's routed netlist of kit cells on transistors (power bench).
+
+| Supply | Gated (GATE_EN = 1) | Every group clocked (GATE_EN = 0) |
+|---|---|---|
+| VDDA, preamps and bias | 7.37 mW | |
+| VDDC, clock buffer and strobe | 0.87 mW | |
+| VDDL, comparator bank | 1.61 mW | |
+| VDDD, logic | 0.87 mW | |
+| REFP | 0.09 mW | |
+| REFN | -0.01 mW | |
+| Total | 10.80 mW | 13.70 mW |
+
+With gating the comparator bank (VDDL) draws 36.9% of the dynamic power it draws with every group clocked, and the whole macro 21.2% less. The power bench prints each supply for the gated run only, so the column with every group clocked gives the total.
+
+## Plots
+
+![Code against input on the 128-sample ramp at typical](ramp_typical.png)
+
+Code against input on the 128-sample ramp at typical (convert bench, whole converter, extracted slice and schematic rest).
+
+![Model output spectrum](model_spectrum.png)
+
+The model's output spectrum at slow on sample 1, a 999-cycle sine in 4096 samples at 0.3 V amplitude (model bench).
+
+![DNL against code](dnl_typical.png)
+
+DNL against code at typical on the four samples of the transitions bench, after trim (extracted slice and schematic rest).
+
+![Boundary decision time against overdrive](decision_slow.png)
+
+Time from the hold edge to the boundary rail that rose, against the overdrive from each boundary's static threshold, at slow on the three dice of the model bench, with the regeneration law that the model takes from them (lines). The points scatter because each boundary's dynamic threshold lies up to about 2 mV from its static one. The group clock follows the rail through one range gate; the detector_delay row above gives hold edge to group clock at 2 mV overdrive.
+
+The plots are drawn by `tclsh scripts/datasheet_plots.tcl build/signoff/aurgate` from the CI run named above.
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| Detector slice | 4715.6 um² (51.0 by 92.5 um), 561 fF of extracted wiring capacitance | layout/detector_slice.tcl in Magic |
+| Logic | 4293 um² of cells in a 145.75 by 145.75 um block at 37% utilisation | the stock OpenROAD flow |
+
+The other analog blocks are not drawn, so the macro's area is not known yet.
+
+![Detector slice layout](detector_slice.png)
+
+## Not met
+
+These are the figures that miss a design target or a stretch row, or that were not run. No locked row is missed.
+
+- Total power is 10.80 mW at typical against the 5.5 mW stretch row. The 35 preamps on VDDA take most of it, and halving it would need a new preamp and bias design, which was not tried.
+- The held value's signal-dependent error is 3.0 mV at fast (3.1 and 5.1 mV at the fast crossing with high passives) against a 1 mV design target. It is met at typical and slow_cold and reads 1.7 mV at slow (track_hold_error deck). The conversion rows are met at every corner.
+- Comparator sigma is 1.36 to 2.86 mV over the 16 dice of the transitions bench against a 2.5 mV design target, and the group preamp gain at its threshold reads 2.06 at slow in the model bench against a 2.5 target. DNL is within ±0.7 LSB on every die.
+- Hold edge to group clock at 2 mV is 1.43 ns at slow on the extracted slice, within the 1.5 ns row but above the 1.2 ns design target.
+- At the crossing of fast transistors, 1.32 V and 0 C with the high passives, one slewing case of the detector deck (2 mV below boundary 16, input falling at 115 mV/ns) clocks the wrong group, because hold comes after less than two time constants of the boundary preamp. The locked corners pass. It is not mended (doc/crossings.md).
+- The solver settings that the convert bench uses to fit the CPU budget (`option klu`, `option xtrtol=7`) change 2 of 128 ramp codes at typical against ngspice's defaults, a shift of about 0.3 mV (doc/cpu.md).
+- The comparator noise in the model's SNDR is an estimate from `.noise` of the preamps in their operating point. The latches' own noise is not in it, because ngspice has no periodic noise analysis.
+- The production trim table above is of the nominal die only. The benches trim every die they simulate with the quicker word-stepping trim.
+- Only the detector slice is drawn. The group latches and the strobe replica carry the wire loads extracted from the drawn latch, and the other blocks carry estimates, so the macro's area is not known.
+- The whole CI takes 186 CPU minutes in the run above (six cores), within the 200-minute limit but not within the 170 minutes that leave 15% spare (doc/cpu.md).
