@@ -156,8 +156,16 @@ foreach folder [lsort [glob -nocomplain -type d $run/spec/model/slow_sample_*]] 
 if {[llength $plots] == 0} {
     error "no model runs at slow under $run/spec/model"
 }
-plot decision_slow "set xlabel 'Overdrive from the static threshold (mV)'
-set ylabel 'Hold edge to boundary rail (ns)'
+
+# Add the detector bench's hold edge to group clock at 2 mV past each boundary's own transition
+set delays [regexp -all -inline -line {^delay_ns = (\S+)$} [tables::read_file [file join $run spec detector slow run.log]]]
+if {[llength $delays] == 0} {
+    error "the detector run at slow holds no delay_ns"
+}
+write_file [file join $work detector_slow.dat] [join [lmap {_ delay} $delays {string cat "2 " $delay}] \n]\n
+lappend plots "'[file join $work detector_slow.dat]' using 1:2 with points pt 4 ps 1.2 lc rgb '#000000' title 'hold edge to group clock, detector bench'"
+plot decision_slow "set xlabel 'Overdrive (mV)'
+set ylabel 'Delay from the hold edge (ns)'
 set logscale x
 set xrange \[0.1:20\]
 set key top right

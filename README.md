@@ -24,8 +24,8 @@ Every locked row of the specification is met in the last clean-clone CI run (doc
 | Worst code error, ramp and 61 MHz sine, every corner | 1 LSB | 1 LSB |
 | DNL after trim, every corner, 4 dice | ±0.7 LSB | -0.64 to +0.65 LSB |
 | Hold edge to group clock at 2 mV, extracted slice | 1.5 ns | 1.43 ns worst, at slow |
-| Comparator bank power with gating, share of ungated | 40% | 36.9% |
-| Total power at 250 MS/s, 1.2 V, typical | 11 mW | 10.80 mW |
+| Comparator bank power with gating, share of ungated | 40% | 37.1% |
+| Total power at 250 MS/s, 1.2 V, typical | 11 mW | 10.83 mW |
 | Model SNDR, 999/4096 sine, slow, 3 dice | 28.5 dB | 31.06 to 31.30 dB |
 | Model against transistor transitions, rms | 0.2 LSB | 0.111 to 0.122 LSB |
 | Logic flow violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 0.125 ns, 0.115 ns |

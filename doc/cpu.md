@@ -67,7 +67,10 @@ Clean-clone runs of .ci/run with an empty HOME, timed with `/usr/bin/time -v` ar
 | First, 2026-12-23 | e405d86 | 8, machine shared with six to eight other simulations | 181.8 | 43.8 min |
 | Second, 2026-12-23 | e405d86 | 8, nothing else running | 202.9 | 39.9 min |
 | Third, 2026-12-23 | 2fc1a50 (the circuits and benches of e405d86) | 2 (`taskset -c 0,1`) | 210.4 (12,588 s user, 39 s system) | 115.6 min |
-| Fourth, 2026-12-23, the run of every figure in the README | 4b1ec71 | 2 (`taskset -c 0,1`) | 167.3 (10,004 s user, 33 s system) | 92.2 min |
+| Fourth, 2026-12-23 | 4b1ec71 | 2 (`taskset -c 0,1`) | 167.3 (10,004 s user, 33 s system) | 92.2 min |
+| Fifth, 2026-12-23, with the model, the flow and the flow's netlist | 924c554 | 6 (`taskset -c 2-7`), beside the sixth | 185.9 (11,108 s user, 49 s system) | 49.9 min |
+| Sixth, 2026-12-23 | 924c554 | 2 (`taskset -c 0,1`), beside the fifth and then beside two more runs | 185.6 (11,091 s user, 47 s system) | 101.6 min |
+| Seventh, 2026-12-24, the run of the datasheet's figures (24-sample power record, 2 mV model sweeps) | 191a12a | 4 (`taskset -c 4-7`), beside the sixth and the eighth | 180.3 (10,769 s user, 46 s system) | 60.0 min |
 
 The third run showed that on two cores the CI took 115.6 minutes, close to the 120 minutes after which a run never lands: the converter's sign-off took 88 minutes, the planted range-gate fault 14 minutes (the sign-off runs a fault on one thread, so its four detector runs follow one another), and the slice's DRC 3.6 minutes. Between the third and the fourth run the benches changed, and no circuit did:
 
@@ -139,7 +142,7 @@ The planted ladder fault reruns the bench on its three dice. The DC sweeps now s
 
 ## Whole CI with the model, the flow and the flow's netlist
 
-The clean-clone CI at 924c554 on six cores took 185.9 CPU minutes (11,108 s user, 49 s system) and 49.9 minutes of wall time, against 158.8 CPU minutes for the run before the model and the flow on eight cores. Its parts that grew:
+The clean-clone CI at 924c554 took 185.9 CPU minutes and 49.9 minutes of wall time on six cores, and 185.6 CPU minutes and 101.6 minutes of wall time on two (Whole CI above), against 167.3 CPU minutes and 92.2 minutes on two cores before the model and the flow. On two cores the converter's sign-off took 78 minutes, its three planted faults 10 minutes and the slice's sign-off 4 minutes. Its parts that grew:
 
 | Part | CPU minutes at 924c554 | Before |
 |---|---|---|
@@ -148,4 +151,4 @@ The clean-clone CI at 924c554 on six cores took 185.9 CPU minutes (11,108 s user
 | logic-cells test in `make test`, on the flow's netlist | 7.3 | 4.5 |
 | the flow, in `make test` | 1.0 | none |
 
-To win some of it back the power record is now 24 samples (doc/benches.md, power), which took 14.1 CPU minutes in `signoff sim`, and the model bench's DC sweeps step 2 mV. A 50 ps step in the logic-cells test in place of 20 ps saved only 17 s of its 437 s, so it was left at 20 ps.
+To win some of it back the power record is now 24 samples (doc/benches.md, power), whose two runs took 15.5 CPU minutes of transient in the seventh run, and the model bench's DC sweeps step 2 mV. The seventh run, with both, took 180.3 CPU minutes. A 50 ps step in the logic-cells test in place of 20 ps saved only 17 s of its 437 s, so it was left at 20 ps.

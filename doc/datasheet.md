@@ -58,7 +58,7 @@ The benches that need trimmed comparators use a quicker trim on their own die: t
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of 2026-12-23 at commit 924c554 (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the trim table and the timing above. Every converter bench simulates the netlist extracted from the drawn detector slice and the schematic of every other block, so the source column says which part a figure reads. Offsets are after trim unless the row says before trim, and the trim is picked at 1.2 V and 27 C on each die. Mismatch rows run on fixed seeds.
+Every figure below comes from one clean-clone CI run of 2026-12-24 at commit 191a12a (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the trim table and the timing above. Every converter bench simulates the netlist extracted from the drawn detector slice and the schematic of every other block, so the source column says which part a figure reads. Offsets are after trim unless the row says before trim, and the trim is picked at 1.2 V and 27 C on each die. Mismatch rows run on fixed seeds.
 
 | Row | Limit | typical | slow | slow_cold | fast | Source | Result |
 |---|---|---|---|---|---|---|---|
@@ -72,9 +72,9 @@ Every figure below comes from one clean-clone CI run of 2026-12-23 at commit 924
 | Group preamp offset, rms over 32, mean of 8 dice (preamp_offset) | 2.5 mV | 2.13 mV | | | | schematic | met |
 | Hold edge to group clock at 2 mV overdrive, held and slewing (detector_delay) | 1.5 ns | 0.76 to 0.86 ns | 1.27 to 1.43 ns | 1.15 to 1.30 ns | 0.50 to 0.59 ns | extracted slice, in both configurations | met |
 | Bias start-up, tail current error 1 us after a 10 us supply ramp (bias_startup) | ±1% | 0% | 0% | 0% | 0% | schematic | met |
-| Comparator bank power with gating, share of ungated (bank_power_ratio) | 40% | 36.9% | | | | extracted slice, schematic rest, routed logic on transistors | met |
-| Total power at 250 MS/s and 1.2 V (total_power) | 11 mW | 10.80 mW | | | | as above | met |
-| Total power, stretch (total_power_stretch) | 5.5 mW | 10.80 mW | | | | as above | missed |
+| Comparator bank power with gating, share of ungated (bank_power_ratio) | 40% | 37.1% | | | | extracted slice, schematic rest, routed logic on transistors | met |
+| Total power at 250 MS/s and 1.2 V (total_power) | 11 mW | 10.83 mW | | | | as above | met |
+| Total power, stretch (total_power_stretch) | 5.5 mW | 10.83 mW | | | | as above | missed |
 | Model SNDR, 999-cycle full-scale sine in 4096 samples, 3 dice (sndr) | 28.5 dB | | 31.06 to 31.30 dB | | | model, parameters from extracted slice and schematic rest | met |
 | Model SNDR, stretch (sndr_stretch) | 30 dB | | 31.06 to 31.30 dB | | | as above | met |
 | Model against transistor transitions on the same ramp, rms over 35, 3 dice (model_agreement) | 0.2 LSB | | 0.111 to 0.122 LSB | | | model and extracted slice, schematic rest | met |
@@ -103,19 +103,19 @@ The model rows run the real-number model with parameters that the model bench me
 
 ## Power
 
-Power is the sum of V·I over the four supplies and both references, averaged over a 32-sample full-scale sine at 250 MS/s, 1.2 V and typical, with the logic as the flow's routed netlist of kit cells on transistors (power bench).
+Power is the sum of V·I over the four supplies and both references, averaged over a 24-sample full-scale sine at 250 MS/s, 1.2 V and typical, with the logic as the flow's routed netlist of kit cells on transistors (power bench).
 
 | Supply | Gated (GATE_EN = 1) | Every group clocked (GATE_EN = 0) |
 |---|---|---|
 | VDDA, preamps and bias | 7.37 mW | |
 | VDDC, clock buffer and strobe | 0.87 mW | |
-| VDDL, comparator bank | 1.61 mW | |
-| VDDD, logic | 0.87 mW | |
+| VDDL, comparator bank | 1.62 mW | |
+| VDDD, logic | 0.89 mW | |
 | REFP | 0.09 mW | |
 | REFN | -0.01 mW | |
-| Total | 10.80 mW | 13.70 mW |
+| Total | 10.83 mW | 13.72 mW |
 
-With gating the comparator bank (VDDL) draws 36.9% of the dynamic power it draws with every group clocked, and the whole macro 21.2% less. The power bench prints each supply for the gated run only, so the column with every group clocked gives the total.
+With gating the comparator bank (VDDL) draws 37.1% of the dynamic power it draws with every group clocked, and the whole macro 21.1% less. The power bench prints each supply for the gated run only, so the column with every group clocked gives the total.
 
 ## Plots
 
@@ -131,9 +131,9 @@ The model's output spectrum at slow on sample 1, a 999-cycle sine in 4096 sample
 
 DNL against code at typical on the four samples of the transitions bench, after trim (extracted slice and schematic rest).
 
-![Boundary decision time against overdrive](decision_slow.png)
+![Detector delay against overdrive](decision_slow.png)
 
-Time from the hold edge to the boundary rail that rose, against the overdrive from each boundary's static threshold, at slow on the three dice of the model bench, with the regeneration law that the model takes from them (lines). The points scatter because each boundary's dynamic threshold lies up to about 2 mV from its static one. The group clock follows the rail through one range gate; the detector_delay row above gives hold edge to group clock at 2 mV overdrive.
+Delays from the hold edge at slow. The dots are the times to the boundary rail that rose, for every boundary decision on the model bench's ramp, against the overdrive from that boundary's static threshold, on its three dice, and the lines are the regeneration law fitted through them, which the model takes. The dots scatter because each boundary's dynamic threshold lies up to about 2 mV from its static one. The squares are the detector bench's hold edge to group clock (the detector_delay row) at 2 mV past each boundary's own transition, held and slewing, which adds the range gate and the slewing input.
 
 The plots are drawn by `tclsh scripts/datasheet_plots.tcl build/signoff/aurgate` from the CI run named above.
 
@@ -152,7 +152,7 @@ The other analog blocks are not drawn, so the macro's area is not known yet.
 
 These are the figures that miss a design target or a stretch row, or that were not run. No locked row is missed.
 
-- Total power is 10.80 mW at typical against the 5.5 mW stretch row. The 35 preamps on VDDA take most of it, and halving it would need a new preamp and bias design, which was not tried.
+- Total power is 10.83 mW at typical against the 5.5 mW stretch row. The 35 preamps on VDDA take most of it, and halving it would need a new preamp and bias design, which was not tried.
 - The held value's signal-dependent error is 3.0 mV at fast (3.1 and 5.1 mV at the fast crossing with high passives) against a 1 mV design target. It is met at typical and slow_cold and reads 1.7 mV at slow (track_hold_error deck). The conversion rows are met at every corner.
 - Comparator sigma is 1.36 to 2.86 mV over the 16 dice of the transitions bench against a 2.5 mV design target, and the group preamp gain at its threshold reads 2.06 at slow in the model bench against a 2.5 target. DNL is within ±0.7 LSB on every die.
 - Hold edge to group clock at 2 mV is 1.43 ns at slow on the extracted slice, within the 1.5 ns row but above the 1.2 ns design target.
@@ -161,4 +161,4 @@ These are the figures that miss a design target or a stretch row, or that were n
 - The comparator noise in the model's SNDR is an estimate from `.noise` of the preamps in their operating point. The latches' own noise is not in it, because ngspice has no periodic noise analysis.
 - The production trim table above is of the nominal die only. The benches trim every die they simulate with the quicker word-stepping trim.
 - Only the detector slice is drawn. The group latches and the strobe replica carry the wire loads extracted from the drawn latch, and the other blocks carry estimates, so the macro's area is not known.
-- The whole CI takes 186 CPU minutes in the run above (six cores), within the 200-minute limit but not within the 170 minutes that leave 15% spare (doc/cpu.md).
+- The whole CI took 180.3 CPU minutes in the run above (four cores), within the 200-minute limit but not within the 170 minutes that leave 15% spare (doc/cpu.md).
