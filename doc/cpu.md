@@ -71,6 +71,7 @@ Clean-clone runs of .ci/run with an empty HOME, timed with `/usr/bin/time -v` ar
 | Fifth, 2026-12-23, with the model, the flow and the flow's netlist | 924c554 | 6 (`taskset -c 2-7`), beside the sixth | 185.9 (11,108 s user, 49 s system) | 49.9 min |
 | Sixth, 2026-12-23 | 924c554 | 2 (`taskset -c 0,1`), beside the fifth and then beside two more runs | 185.6 (11,091 s user, 47 s system) | 101.6 min |
 | Seventh, 2026-12-24, the run of the datasheet's figures (24-sample power record, 2 mV model sweeps) | 191a12a | 4 (`taskset -c 4-7`), beside the sixth and the eighth | 180.3 (10,769 s user, 46 s system) | 60.0 min |
+| Eighth, 2026-12-24 | 191a12a | 2 (`taskset -c 2,3`), beside the sixth and the seventh | 169.8 (10,143 s user, 43 s system) | 93.0 min |
 
 The third run showed that on two cores the CI took 115.6 minutes, close to the 120 minutes after which a run never lands: the converter's sign-off took 88 minutes, the planted range-gate fault 14 minutes (the sign-off runs a fault on one thread, so its four detector runs follow one another), and the slice's DRC 3.6 minutes. Between the third and the fourth run the benches changed, and no circuit did:
 
@@ -151,4 +152,4 @@ The clean-clone CI at 924c554 took 185.9 CPU minutes and 49.9 minutes of wall ti
 | logic-cells test in `make test`, on the flow's netlist | 7.3 | 4.5 |
 | the flow, in `make test` | 1.0 | none |
 
-To win some of it back the power record is now 24 samples (doc/benches.md, power), whose two runs took 15.5 CPU minutes of transient in the seventh run, and the model bench's DC sweeps step 2 mV. The seventh run, with both, took 180.3 CPU minutes. A 50 ps step in the logic-cells test in place of 20 ps saved only 17 s of its 437 s, so it was left at 20 ps.
+To win some of it back the power record is now 24 samples (doc/benches.md, power), whose two runs took 15.5 CPU minutes of transient in the seventh run, and the model bench's DC sweeps step 2 mV. With both, the same commit took 180.3 CPU minutes on four cores and 169.8 CPU minutes and 93.0 minutes of wall time on two (seventh and eighth runs), within the 200-minute limit and, by 0.2 minutes, within the 170 that leave 15% spare. The machine's own spread between runs is larger than that spare (185.6 and 185.9 CPU minutes for 924c554, 180.3 and 169.8 for 191a12a), so a slower machine may take more than 170 minutes. A 50 ps step in the logic-cells test in place of 20 ps saved only 17 s of its 437 s, so it was left at 20 ps.

@@ -161,4 +161,4 @@ These are the figures that miss a design target or a stretch row, or that were n
 - The comparator noise in the model's SNDR is an estimate from `.noise` of the preamps in their operating point. The latches' own noise is not in it, because ngspice has no periodic noise analysis.
 - The production trim table above is of the nominal die only. The benches trim every die they simulate with the quicker word-stepping trim.
 - Only the detector slice is drawn. The group latches and the strobe replica carry the wire loads extracted from the drawn latch, and the other blocks carry estimates, so the macro's area is not known.
-- The whole CI took 180.3 CPU minutes in the run above (four cores), within the 200-minute limit but not within the 170 minutes that leave 15% spare (doc/cpu.md).
+- The whole CI took 180.3 CPU minutes in the run above (four cores) and 169.8 CPU minutes and 93.0 minutes of wall time on two cores at the same commit, within the 200-minute limit. The 15% spare below it is met on two cores by only 0.2 minutes and missed on four, and runs of the same commit differ by more than that (doc/cpu.md).
