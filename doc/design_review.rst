@@ -134,7 +134,7 @@ These findings came from reading the first converter's netlists and running its 
      - CI took 61 minutes on 8 cores, one convert run 34 minutes.
      - high
      - ``option klu``, ``option xtrtol=7`` and ``option noopiter`` in convert and power, trim by stepping the word at a fixed input, transitions ramp of 35 steps of 1 mV, untrimmed ramp at typical only, power as two processes of 36 cycles. A trim or guard that several runs would simulate alike is simulated once and shared (``bench::shared``, tests in tests/test_bench.tcl); the untrimmed ramp runs the detector without the groups; the detector deck aims each case from the shift its slope last needed and stops at the first whole run within 0.1 mV of its goal.
-     - doc/cpu.md. A clean-clone run of .ci/run held to two cores took 210.4 CPU minutes and 115.6 minutes wall before these last changes, and 167.3 CPU minutes and 92.2 minutes wall after them (commit 4b1ec71): within 200 CPU minutes with 15% spare (2.7 minutes to go) and within 120 minutes on two cores. The longest ngspice run is the convert ramp record at fast, 10.0 minutes.
+     - doc/cpu.md. A clean-clone run of .ci/run held to two cores took 210.4 CPU minutes and 115.6 minutes wall before these last changes, and 167.3 CPU minutes and 92.2 minutes wall after them (commit 4b1ec71). With the model bench, its fault, the flow and the flow's netlist added, a run held to two cores at 191a12a took 169.8 CPU minutes and 93.0 minutes wall: within 200 CPU minutes, within the 15% spare by 0.2 minutes, and within 120 minutes on two cores. The longest ngspice run is the convert ramp record at fast, 8.9 minutes in the four-core run at the same commit.
    * - D6
      - The conversion rows run on the nominal die only.
      - medium
@@ -182,4 +182,4 @@ Review of the revised plan
      - The CPU budget was nearly spent before the flow, layout and slow corners.
      - medium
      - Transitions ramp at 1 mV a step; power as two processes of 36 cycles (32 samples; the 48-sample record gave the same ratio within 0.14 points); each bench timed at typical and slow_cold.
-     - doc/cpu.md. Power takes 7.6 and 7.4 CPU minutes for its two processes (two-core CI run at 4b1ec71). The whole CI took 167.3 CPU minutes there, within the 170 that leave 15% spare by 2.7 minutes, before the model and flow benches are added, so those must bring their own savings.
+     - doc/cpu.md. Power takes 7.6 and 7.4 CPU minutes for its two processes (two-core CI run at 4b1ec71). The whole CI took 167.3 CPU minutes there before the model and flow benches. With them, the routed logic netlist made the power bench dearer, so its record went from 32 to 24 samples (15.5 CPU minutes at 191a12a), and the model bench's DC sweeps step 2 mV. The whole CI then took 169.8 CPU minutes on two cores and 180.3 on four at 191a12a, so the 15% spare is met only on the two-core run, by 0.2 minutes.
