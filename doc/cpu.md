@@ -72,6 +72,7 @@ Clean-clone runs of .ci/run with an empty HOME, timed with `/usr/bin/time -v` ar
 | Sixth, 2026-12-23 | 924c554 | 2 (`taskset -c 0,1`), beside the fifth and then beside two more runs | 185.6 (11,091 s user, 47 s system) | 101.6 min |
 | Seventh, 2026-12-24, the run of the datasheet's figures (24-sample power record, 2 mV model sweeps) | 191a12a | 4 (`taskset -c 4-7`), beside the sixth and the eighth | 180.3 (10,769 s user, 46 s system) | 60.0 min |
 | Eighth, 2026-12-24 | 191a12a | 2 (`taskset -c 2,3`), beside the sixth and the seventh | 169.8 (10,143 s user, 43 s system) | 93.0 min |
+| Ninth, 2026-12-24 | 0f9fee6 (191a12a with docs) | 8, nothing else running | 151.1 (9,026 s user, 40 s system) | 34.4 min |
 
 The third run showed that on two cores the CI took 115.6 minutes, close to the 120 minutes after which a run never lands: the converter's sign-off took 88 minutes, the planted range-gate fault 14 minutes (the sign-off runs a fault on one thread, so its four detector runs follow one another), and the slice's DRC 3.6 minutes. Between the third and the fourth run the benches changed, and no circuit did:
 
