@@ -103,7 +103,7 @@ let latch_boundary = t_boundary - t_open
 let early_latch = t_early - t_open
 print held_boundary held_group out_boundary held_early out_group_early out_group_late
 print t_open t_hold latch_boundary early_latch
-rusage trantime
+[converter::usage_commands]
 .endc
 .end
 "
@@ -142,10 +142,7 @@ proc hold_runs {} {
                 t_open t_hold latch_boundary early_latch} {
             dict set values $key [measure::value_of $log $key]
         }
-        if {![regexp {Transient analysis time = ([0-9.eE+-]+)} $log -> seconds]} {
-            error "$name printed no transient time"
-        }
-        dict set values cpu $seconds
+        dict set values cpu [lindex [converter::usage $log] 0]
         dict set results $name $values
     }
     return $results
@@ -186,23 +183,12 @@ set replica "* strobe replica, as in the core
 xstrobe ts t30 hold sp sn vddc 0 latch
 xstrobe_gate hold sp vddc vddc strobe vddc 0 range_gate
 "
-set ramp {}
-for {set i 0} {$i < $ramp_steps} {incr i} {
-    lappend ramp [expr {($i - ($ramp_steps - 1) / 2) * $ramp_spacing}]
-}
+set ramp [comparators::ramp $ramp_steps $ramp_spacing]
 set ramp_cycles [expr {$lead + $ramp_steps + $tail}]
-set staircase [comparators::staircase_source [concat [lrepeat $lead [lindex $ramp 0]] $ramp [lrepeat $tail [lindex $ramp end]]]]
-set deck [comparators::deck "Aurgate model parameters" $staircase [trim::pin_sources] 1 $replica]
+set deck [comparators::deck "Aurgate model parameters" [comparators::ramp_source $ramp $lead $tail] [trim::pin_sources] 1 $replica]
 
 proc setup_commands {supply temperature words {kramp 0}} {
-    set settings [concat [list vsup=$supply kramp=$kramp ktrim=0] [trim::word_settings $words]]
-    return "[join [lmap setting $settings {string cat "alterparam " $setting}] \n]\nreset\noption temp=$temperature"
-}
-
-proc check_temperature {output temperature} {
-    if {![regexp {TEMP = ([0-9.-]+)} $output -> used] || abs($used - $temperature) > 1e-6} {
-        error "the analysis ran at [expr {[info exists used] ? "$used C" : "an unknown temperature"}], not $temperature C"
-    }
+    return [comparators::setup_commands [concat [list vsup=$supply kramp=$kramp ktrim=0] [trim::word_settings $words]] $temperature]
 }
 
 # Static threshold of each comparator, the swept offset where its preamp output crosses zero
@@ -257,7 +243,7 @@ bench::say "static boundary thresholds at 1.2 V and 27 C, codes 0 and 7"
 foreach code {0 7} {
     bench::send $session [setup_commands 1.2 27 [dict create 8 $code 16 $code 24 $code]]
     lassign [sweep_thresholds $session $boundary_names] at($code) output
-    check_temperature $output 27
+    comparators::check_temperature $output 27
 }
 set words [dict create]
 foreach name $boundary_names {
@@ -276,7 +262,7 @@ foreach name $boundary_names {
 bench::say "static thresholds of all comparators at $vdd V, $temp C"
 bench::send $session [setup_commands $vdd $temp $words]
 lassign [sweep_thresholds $session $names] offsets output
-check_temperature $output $temp
+comparators::check_temperature $output $temp
 set gains [sweep_gains $session $names $offsets]
 foreach name $names {
     bench::figure static_offset_${name}_mv [expr {[dict get $offsets $name] * 1e3}]
@@ -305,30 +291,22 @@ foreach name $names {
 lappend commands "save [join [lmap name $names {string cat v( [comparators::rail $name] )}]] v(bn8) v(bn16) v(bn24) v(hold) v(strobe)"
 bench::send $session [join $commands \n]
 set output [bench::send $session "tran 20p [expr {$ramp_cycles * $period}] 0 50p\n[converter::usage_commands]"]
-check_temperature $output $temp
+comparators::check_temperature $output $temp
 lassign [converter::usage $output] ramp_cpu ramp_points
 
-# Decisions at the capture edge ending each ramp cycle
-set cycles {}
-for {set i 0} {$i < $ramp_steps} {incr i} {
-    lappend cycles [expr {$lead + $i}]
-}
-set commands {}
-foreach name [concat $names {bn8 bn16 bn24}] {
-    set node [expr {[string match bn* $name] ? $name : [comparators::rail $name]}]
-    foreach n $cycles {
-        lappend commands "meas tran ${name}_$n find v($node) at=[expr {$n * $period + 4.1e-9}]"
-    }
-}
+# Decisions at the capture edge ending each ramp cycle, with the low rails of the boundaries
+set cycles [comparators::ramp_cycles $ramp $lead]
+set rails [concat $names {bn8 bn16 bn24}]
+set commands [list [comparators::decision_commands $rails $cycles]]
 foreach n $cycles {
     lappend commands "meas tran hold_$n when v(hold)=[expr {$vdd / 2}] rise=1 td=[expr {$n * $period}]" \
         "meas tran strobe_$n when v(strobe)=[expr {$vdd / 2}] rise=1 td=[expr {$n * $period}]"
 }
 set output [bench::send $session [join $commands \n]]
+set decisions [comparators::read_decisions $output $rails $cycles $vdd]
 set transistor [dict create]
 foreach name $names {
-    set decisions [lmap n $cycles {expr {[measure::value_of $output ${name}_$n] > $vdd / 2 ? 1 : 0}}]
-    dict set transistor $name [expr {[comparators::threshold $name] + [dict get $centres $name] + [measure::transition $ramp $decisions]}]
+    dict set transistor $name [expr {[comparators::threshold $name] + [dict get $centres $name] + [measure::transition $ramp [dict get $decisions $name]]}]
 }
 set hold_times [dict create]
 foreach n $cycles {
@@ -343,9 +321,7 @@ set commands {}
 set pending {}
 foreach name $boundary_names {
     set boundary [string range $name 1 end]
-    foreach n $cycles value $ramp {
-        set high [expr {[measure::value_of $output ${name}_$n] > $vdd / 2}]
-        set low [expr {[measure::value_of $output bn${boundary}_$n] > $vdd / 2}]
+    foreach n $cycles value $ramp high [dict get $decisions $name] low [dict get $decisions bn$boundary] {
         if {!$high && !$low} {
             continue
         }

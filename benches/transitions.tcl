@@ -20,78 +20,39 @@ interp alias {} threshold {} comparators::threshold
 interp alias {} rail {} comparators::rail
 
 # Measurement ramp, centred on every threshold at once
-set ramp {}
-for {set i 0} {$i < $ramp_steps} {incr i} {
-    lappend ramp [expr {($i - ($ramp_steps - 1) / 2) * $ramp_spacing}]
-}
+set ramp [comparators::ramp $ramp_steps $ramp_spacing]
 set ramp_cycles [expr {$lead + $ramp_steps + $tail}]
 
 # Word stepping of the three boundaries together, each held half a step above its threshold
 set schedule [trim::parallel_schedule $lead]
 set trim_cycles [expr {[trim::schedule_end $schedule] + $tail}]
 
-proc staircase_source {} {
-    global lead tail ramp
-    return [comparators::staircase_source [concat [lrepeat $lead [lindex $ramp 0]] $ramp [lrepeat $tail [lindex $ramp end]]]]
-}
-
 # Keep Sparse 1.3, because on this netlist KLU took 2.8 times as long (6 cycles at typical, 50 s
 # against 18 s), although it saves about a quarter on the whole converter
-set deck [comparators::deck "Aurgate comparator transitions" [staircase_source] [trim::pin_sources $schedule $trim_cycles]]
+set deck [comparators::deck "Aurgate comparator transitions" [comparators::ramp_source $ramp $lead $tail] [trim::pin_sources $schedule $trim_cycles]]
 
-# A reset reloads the deck's temperature and drops option temp, so the temperature follows it
 proc transient_commands {settings temperature cycles} {
     global period
-    return [list "[join [lmap setting $settings {string cat "alterparam " $setting}] \n]\nreset\noption temp=$temperature" \
+    return [list [comparators::setup_commands $settings $temperature] \
         "tran 20p [expr {$cycles * $period}] 0 50p\n[converter::usage_commands]"]
-}
-
-proc check_temperature {output temperature} {
-    if {![regexp {TEMP = ([0-9.-]+)} $output -> used] || abs($used - $temperature) > 1e-6} {
-        error "the transient ran at [expr {[info exists used] ? "$used C" : "an unknown temperature"}], not $temperature C"
-    }
 }
 
 proc transient {session settings supply temperature cycles} {
     lassign [transient_commands $settings $temperature $cycles] setup run
     bench::send $session $setup
     set output [bench::send $session $run]
-    check_temperature $output $temperature
+    comparators::check_temperature $output $temperature
     return [converter::usage $output]
 }
 
-# Rail of each comparator at the capture edge ending a cycle, as 0 or 1
-proc decision_commands {names cycles} {
-    global period
-    set commands {}
-    foreach name $names {
-        foreach n $cycles {
-            lappend commands "meas tran ${name}_$n find v([rail $name]) at=[expr {$n * $period + 4.1e-9}]"
-        }
-    }
-    return [join $commands \n]
-}
-
-proc read_decisions {output names cycles supply} {
-    set result [dict create]
-    foreach name $names {
-        dict set result $name [lmap n $cycles {expr {[measure::value_of $output ${name}_$n] > $supply / 2 ? 1 : 0}}]
-    }
-    return $result
-}
-
 proc decisions {session names cycles supply} {
-    return [read_decisions [bench::send $session [decision_commands $names $cycles]] $names $cycles $supply]
+    return [comparators::read_decisions [bench::send $session [comparators::decision_commands $names $cycles]] $names $cycles $supply]
 }
 
 proc ramp_transitions {session names supply} {
     global lead ramp
-    set cycles {}
-    for {set i 0} {$i < [llength $ramp]} {incr i} {
-        lappend cycles [expr {$lead + $i}]
-    }
     set edges [dict create]
-    dict for {name list} [decisions $session $names $cycles $supply] {
+    dict for {name list} [decisions $session $names [comparators::ramp_cycles $ramp $lead] $supply] {
         dict set edges $name [expr {[threshold $name] + [measure::transition $ramp $list]}]
     }
     return $edges
@@ -121,17 +82,17 @@ foreach boundary {8 16 24} {
     }
     dict set word_cycles $boundary $cycles
 }
-set read_commands [join [lmap {boundary cycles} $word_cycles {decision_commands b$boundary $cycles}] \n]
+set read_commands [join [lmap {boundary cycles} $word_cycles {comparators::decision_commands b$boundary $cycles}] \n]
 set key [bench::deck_key "$deck\n[join $trim_commands \n]\n$read_commands" 27]
 lassign [bench::shared $key trim {
     bench::send $session [lindex $trim_commands 0]
     set output [bench::send $session [lindex $trim_commands 1]]
-    check_temperature $output 27
+    comparators::check_temperature $output 27
     append output [bench::send $session $read_commands]
 }] output shared
 set words [dict create]
 dict for {boundary cycles} $word_cycles {
-    dict set words $boundary [dict get [read_decisions $output b$boundary $cycles 1.2] b$boundary]
+    dict set words $boundary [dict get [comparators::read_decisions $output b$boundary $cycles 1.2] b$boundary]
 }
 set codes [trim::pick $words]
 dict for {boundary code} $codes {

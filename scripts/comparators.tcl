@@ -15,7 +15,11 @@ proc comparators::threshold {name} {
     return [expr {([string range $name 1 end] - 16) * $lsb}]
 }
 
+# Rail read for a comparator: bp for a boundary, which names its low rail bn itself
 proc comparators::rail {name} {
+    if {[string match bn* $name]} {
+        return $name
+    }
     if {[string index $name 0] eq "b"} {
         return bp[string range $name 1 end]
     }
@@ -49,6 +53,59 @@ proc comparators::staircase_source {values} {
         lappend points $t "{kramp*[format %.6g [expr {$v / 2}]]}"
     }
     return "pwl([join $points])"
+}
+
+# Ramp of evenly spaced steps centred on zero
+proc comparators::ramp {steps spacing} {
+    set values {}
+    for {set i 0} {$i < $steps} {incr i} {
+        lappend values [expr {($i - ($steps - 1) / 2) * $spacing}]
+    }
+    return $values
+}
+
+# Staircase of a ramp held at its first value for the lead cycles and at its last for the tail
+proc comparators::ramp_source {ramp lead tail} {
+    return [staircase_source [concat [lrepeat $lead [lindex $ramp 0]] $ramp [lrepeat $tail [lindex $ramp end]]]]
+}
+
+proc comparators::ramp_cycles {ramp lead} {
+    set cycles {}
+    for {set i 0} {$i < [llength $ramp]} {incr i} {
+        lappend cycles [expr {$lead + $i}]
+    }
+    return $cycles
+}
+
+# A reset reloads the deck's temperature and drops option temp, so the temperature follows it
+proc comparators::setup_commands {settings temperature} {
+    return "[join [lmap setting $settings {string cat "alterparam " $setting}] \n]\nreset\noption temp=$temperature"
+}
+
+proc comparators::check_temperature {output temperature} {
+    if {![regexp {TEMP = ([0-9.-]+)} $output -> used] || abs($used - $temperature) > 1e-6} {
+        error "the analysis ran at [expr {[info exists used] ? "$used C" : "an unknown temperature"}], not $temperature C"
+    }
+}
+
+# Rail of each comparator at the capture edge ending a cycle, as 0 or 1
+proc comparators::decision_commands {names cycles} {
+    variable period
+    set commands {}
+    foreach name $names {
+        foreach n $cycles {
+            lappend commands "meas tran ${name}_$n find v([rail $name]) at=[expr {$n * $period + 4.1e-9}]"
+        }
+    }
+    return [join $commands \n]
+}
+
+proc comparators::read_decisions {output names cycles supply} {
+    set result [dict create]
+    foreach name $names {
+        dict set result $name [lmap n $cycles {expr {[measure::value_of $output ${name}_$n] > $supply / 2 ? 1 : 0}}]
+    }
+    return $result
 }
 
 # Inputs through the track-and-hold's source impedance into a share of its hold capacitance
