@@ -40,8 +40,8 @@ proc guard_pair {output which} {
     return $values
 }
 
-# The trim deck leaves the record's sources out, so that the ramp and the sine runs of a corner
-# simulate the same trim, time steps included
+# The trim deck leaves the record's sources out, which are off during the trim but set time steps,
+# so that the ramp and the sine runs of a corner pick their codes on the same simulation
 proc deck {settings temperature codes control {with_record 1} {logic logic_cosim}} {
     global trim_source record schedule trim_cycles
     set waveforms [list $trim_source]
@@ -78,7 +78,8 @@ proc report_usage {name output cycles} {
 # One transient each, because d_cosim runs only the first analysis of an ngspice process
 # and can hang on a reset. Every run draws the same die from the header's seed.
 
-# Step each boundary's word at 1.2 V and 27 C, read at the B pins two capture edges later
+# Step each boundary's word at 1.2 V and 27 C, read at the B pins two capture edges later. The
+# whole core runs, because without the four groups the held input read smaller and the codes moved.
 bench::say "trim at 1.2 V and 27 C, stepping each word through its codes"
 set zero [dict create 8 0 16 0 24 0]
 set commands [list "tran 20p [expr {$trim_cycles * $period}] 0 50p" [converter::usage_commands]]
@@ -88,10 +89,8 @@ dict for {boundary first} $schedule {
         lappend commands "meas tran b${boundary}_c$code find v(bnd$boundary) at=[trim::read_time $n]"
     }
 }
-# The ramp and the sine runs of a corner, and corners that differ only in temperature, share the
-# trim, whose deck does not use the record's setting sine
-lassign [bench::run_shared trim [deck "vsup=1.2 ktrim=1 krec=0" ".temp 27" $zero \
-    [converter::control "v(bnd8) v(bnd16) v(bnd24)" [join $commands \n] [converter::solver 1]] 0] sine] output shared
+set output [bench::run trim [deck "vsup=1.2 ktrim=1 krec=0" ".temp 27" $zero \
+    [converter::control "v(bnd8) v(bnd16) v(bnd24)" [join $commands \n] [converter::solver 1]] 0]]
 set decisions [dict create]
 dict for {boundary first} $schedule {
     set list {}
@@ -105,10 +104,7 @@ dict for {boundary code} $codes {
     bench::say "boundary $boundary: decisions [join [dict get $decisions $boundary] {}] from code 0 up, code $code"
     bench::figure trim_code_b$boundary $code
 }
-bench::figure trim_shared $shared
-if {!$shared} {
-    report_usage trim $output $trim_cycles
-}
+report_usage trim $output $trim_cycles
 
 # Record at the corner
 bench::say "recording [expr {$sine ? {the sine and the falling cases} : {the ramp}}] at $vdd V, $temp C"
@@ -126,11 +122,11 @@ foreach n [dict get $record samples] {
 report_usage record $output $record_cycles
 
 # Guard without the logic: the trimmed die at 1.2 V and 27 C, at the corner, and back. It takes
-# operating points only, so it leaves the record out and the ramp and the sine runs share it.
+# operating points only, so it leaves the record out.
 set first [trim::guard_commands xcore.xdetector]
 set corner "alterparam vsup=$vdd\nreset\noption temp=$temp\nop"
-lassign [bench::run_shared guard [deck "vsup=1.2 ktrim=0 krec=0" ".temp 27" $codes \
-    [converter::control "all" "$first\n$corner\n[trim::guard_commands xcore.xdetector]"] 0 ""] sine] guard
+set guard [bench::run guard [deck "vsup=1.2 ktrim=0 krec=0" ".temp 27" $codes \
+    [converter::control "all" "$first\n$corner\n[trim::guard_commands xcore.xdetector]"] 0 ""]]
 trim::compare_guard [guard_pair $guard 0] [guard_pair $guard 1]
 
 # Ideal code at the fitted aperture delay

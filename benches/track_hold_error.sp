@@ -3,6 +3,7 @@
 .include ../spice/group.spice
 .include ../spice/detector_slice.spice
 .include ../spice/detector.spice
+.include ../spice/strobe.spice
 .include ../spice/aurgate_core.spice
 
 * supplies

@@ -69,40 +69,25 @@ set trim::waveforms {ktrim kramp}
 set session [bench::open_session transitions $deck]
 bench::send $session "save [join [lmap name $comparators {string cat v( [rail $name] )}]]"
 
-# Step the three words at 1.2 V and 27 C. Corners that differ only in temperature (slow and
-# slow_cold) trim the same die in the same way, so they share this transient.
+# Step the three words at 1.2 V and 27 C on the whole netlist, because without the four groups the
+# boundary thresholds moved by up to 0.1 mV, which changed a code on one die at typical
 bench::say "trim at 1.2 V and 27 C, stepping the three words through their codes"
 set zero [dict create 8 0 16 0 24 0]
-set trim_commands [transient_commands [list vsup=1.2 ktrim=1 kramp=0 {*}[trim::word_settings $zero]] 27 $trim_cycles]
-set word_cycles [dict create]
+set usage [transient $session [list vsup=1.2 ktrim=1 kramp=0 {*}[trim::word_settings $zero]] 1.2 27 $trim_cycles]
+set words [dict create]
 foreach boundary {8 16 24} {
     set cycles {}
     for {set code 0} {$code < $trim::codes} {incr code} {
         lappend cycles [trim::code_cycle $schedule $boundary $code]
     }
-    dict set word_cycles $boundary $cycles
-}
-set read_commands [join [lmap {boundary cycles} $word_cycles {comparators::decision_commands b$boundary $cycles}] \n]
-set key [bench::deck_key "$deck\n[join $trim_commands \n]\n$read_commands" 27]
-lassign [bench::shared $key trim {
-    bench::send $session [lindex $trim_commands 0]
-    set output [bench::send $session [lindex $trim_commands 1]]
-    comparators::check_temperature $output 27
-    append output [bench::send $session $read_commands]
-}] output shared
-set words [dict create]
-dict for {boundary cycles} $word_cycles {
-    dict set words $boundary [dict get [comparators::read_decisions $output b$boundary $cycles 1.2] b$boundary]
+    dict set words $boundary [dict get [decisions $session b$boundary $cycles 1.2] b$boundary]
 }
 set codes [trim::pick $words]
 dict for {boundary code} $codes {
     bench::say "boundary $boundary: decisions [join [dict get $words $boundary] {}] from code 0 up, code $code"
     bench::figure trim_code_b$boundary $code
 }
-bench::figure trim_shared $shared
-if {!$shared} {
-    report_usage trim [converter::usage $output] $trim_cycles
-}
+report_usage trim $usage $trim_cycles
 
 # Untrimmed offsets at the trim conditions, at typical only, where their row is read. This ramp
 # runs the detector without the four groups, in a process of its own: a group decides only after

@@ -133,7 +133,7 @@ These findings came from reading the first converter's netlists and running its 
    * - D5
      - CI took 61 minutes on 8 cores, one convert run 34 minutes.
      - high
-     - ``option klu``, ``option xtrtol=7`` and ``option noopiter`` in convert and power, trim by stepping the word at a fixed input, transitions ramp of 35 steps of 1 mV, untrimmed ramp at typical only, power as two processes of 36 cycles. A trim or guard that several runs would simulate alike is simulated once and shared (``bench::shared``, tests in tests/test_bench.tcl); the untrimmed ramp runs the detector without the groups; the detector deck aims each case from the shift its slope last needed and stops at the first whole run within 0.1 mV of its goal.
+     - ``option klu``, ``option xtrtol=7`` and ``option noopiter`` in convert and power, trim by stepping the word at a fixed input, transitions ramp of 35 steps of 1 mV, untrimmed ramp at typical only, power as two processes of 36 cycles. A trim or guard that several runs would simulate alike was simulated once and shared (``bench::shared``), until F5 below removed the sharing; the untrimmed ramp runs the detector without the groups; the detector deck aims each case from the shift its slope last needed and stops at the first whole run within 0.1 mV of its goal.
      - doc/cpu.md. A clean-clone run of .ci/run held to two cores took 210.4 CPU minutes and 115.6 minutes wall before these last changes, and 167.3 CPU minutes and 92.2 minutes wall after them (commit 4b1ec71). With the model bench, its fault, the flow and the flow's netlist added, a run held to two cores at 191a12a took 169.8 CPU minutes and 93.0 minutes wall: within 200 CPU minutes, within the 15% spare by 0.2 minutes, and within 120 minutes on two cores. The longest ngspice run is the convert ramp record at fast, 8.9 minutes in the four-core run at the same commit.
    * - D6
      - The conversion rows run on the nominal die only.
@@ -183,3 +183,86 @@ Review of the revised plan
      - medium
      - Transitions ramp at 1 mV a step; power as two processes of 36 cycles (32 samples; the 48-sample record gave the same ratio within 0.14 points); each bench timed at typical and slow_cold.
      - doc/cpu.md. Power takes 7.6 and 7.4 CPU minutes for its two processes (two-core CI run at 4b1ec71). The whole CI took 167.3 CPU minutes there before the model and flow benches. With them, the routed logic netlist made the power bench dearer, so its record went from 32 to 24 samples (15.5 CPU minutes at 191a12a), and the model bench's DC sweeps step 2 mV. The whole CI then took 169.8 CPU minutes on two cores and 180.3 on four at 191a12a, so the 15% spare is met only on the two-core run, by 0.2 minutes.
+
+Review of the finished converter
+--------------------------------
+
+These findings came from reading the converter that met every locked row, running its CI on a clean clone, running its timing deck at slow and running the strobe path on 30 mismatch dice at each corner. "Strobe bench" is ``signoff sim signoff/aurgate.toml strobe --corner CORNER`` and "timing deck" is ``signoff sim signoff/aurgate.toml timing --corner CORNER``, both of 2026-12-24 on the final netlists (extracted detector slice, schematic rest).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The strobe replica was a bare latch comparing ladder tap 30.5 with tap 30, 4.7 mV apart, against an offset sigma of about 2.4 mV at typical and nearer 5 mV at fast. On 3 of 30 dice at typical, 2 at slow, 2 at slow_cold and 7 at fast the latch decided sn, the strobe never rose, and every code read 8. No row saw it, because the conversion rows run the nominal die.
+     - high
+     - The replica compares REFP with tap 26 (56 mV), and three range gates after it set the delay (spice/strobe.spice). GATE_EN of the gates is tied high. The capture inverters are 0.5 um long, so a group comparator clocked at a late strobe still decides before capture at slow. The group preamp tails went from 69 to 58 uA (F3), which moved that decision 0.02 ns later.
+     - Strobe bench, 30 paths of their own mismatch in one run a corner, rows strobe_fired, strobe_early_spare, strobe_late_spare and strobe_replica_margin of signoff/aurgate.toml. See the datasheet's Timing section for the figures of each corner.
+   * - F2
+     - flow/aurgate_logic.sdc assumed hold at 0.25 ns, the group decisions at 2.2 ns and the strobe 1.2 ns ahead of capture. The timing deck at slow gave hold at 0.43 ns, the group decision at 2.66 ns and capture at 2.84 ns, so the rails had 0.18 ns before capture, not 0.8 ns.
+     - medium
+     - Every event time of the constraints comes from the timing deck after the strobe and capture changes, the setup side from slow and each hold-side time from the least of the four corners, and each value names its run. The logic went through the flow again.
+     - Flow bench: 0 violations, setup slack 0.0886 ns (reset release, slow Liberty corner), hold slack 0.0917 ns (rails against capture, slow Liberty corner).
+   * - F3
+     - The power bench simulated the logic netlist of write_cdl, which holds no wiring, while the SPEF holds about 0.75 pF over 352 nets. The total was 10.83 mW against 11 mW.
+     - medium
+     - flow/write_cells.tcl lumps each routed net's SPEF capacitance to VSS in the logic netlist (350 nets, 0.778 pF). The strobe path has its own supply line in the power table. With the wiring and the new strobe the total read 11.11 mW, so the group preamp tails went from 69 to 58 uA with 6.5 kohm loads, which keep the 0.38 V output common mode.
+     - Power bench at typical: 10.28 mW, 6.5% under 11 mW. A 48-sample record moved the total by 0.02 mW against the 24-sample one (netlist before the preamp change).
+   * - F4
+     - The detector deck times the detector_delay row from the hold clock at the slice, which holds no clock buffer. The plan counted from the switches opening, where the same path is about 1.86 ns at slow.
+     - low
+     - The row stays at the slice's hold input. The datasheet's timing table gives the path from the switches opening as well.
+     - Detector deck, which prints the switch opening and the hold edge of its first case.
+   * - F5
+     - scripts/bench.tcl kept trim and guard logs in build/shared_runs and handed them to other runs, and slow_cold took its transitions trim from slow, against the rule that benches share no results.
+     - medium
+     - bench::shared, the deck keys and build/shared_runs are gone. Every run simulates its own trim and guard. A trim on the core without its four groups moved the convert trim codes, so the convert trim keeps the whole core (doc/failures.md). The CPU came from the strobe bench's alter-based sweeps and from a shorter record for the power run with every group clocked.
+     - The whole CI, doc/cpu.md.
+   * - F6
+     - The transmission gates' PMOS halves were 4 um beside the 160 um NMOS and never conduct over the input range. The held value's signal-dependent error was 3.0 mV at fast against the 1 mV design target.
+     - low
+     - track_hold.sch says what the PMOS is for. 80 um PMOS halves cut the error at fast to 0.64 mV but raised slow to 3.25 mV, so 24 um with 12 um dummies was kept (doc/failures.md).
+     - track_hold_error deck: worst 2.01 mV (slow), 1.96 mV at fast. The 1 mV target stays missed, and the conversion rows are met at every corner.
+
+Review of the repairs planned for the finished converter
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - A strobe row that checks one side reads a replica whose offset nearly cancels its input, or a strobe that never fires, as the best die, and a group clocked at a late strobe may not decide before capture.
+     - high
+     - Rows per path: fired, early spare, late spare (capture minus a 0.1 LSB group decision clocked at that strobe) and replica offset sigma against its input. A path whose strobe never rises prints a failure and no spare.
+     - Strobe rows at every corner.
+   * - G2
+     - Constraints taken before the timing moves hide the fast corner, where reset follows capture soonest.
+     - medium
+     - The constraints were taken last, after the capture and preamp changes.
+     - Flow bench.
+   * - G3
+     - The CPU budget did not close with the cache gone and 30 strobe dice as 120 runs.
+     - high
+     - The strobe rows run 30 independent paths in one run a corner.
+     - doc/cpu.md, whole CI within 200 CPU-minutes.
+   * - G4
+     - The routed wiring and the repaired strobe path add power, so about 0.5 mW had to come out.
+     - medium
+     - The strobe path has its own line in the power table, and the total is checked on the final netlist. The saving came from the group preamp tails on VDDA.
+     - Power bench.
+   * - G5
+     - Extraction of the group preamp draws new dice for dnl, boundary_offset and the model rows.
+     - medium
+     - Belongs to the drawing of the group preamp, which is not done yet (signoff/pending, preamp_layout).
+     - dnl, comparator_sigma_mv, once the preamp is drawn.

@@ -1,16 +1,18 @@
 # Aurgate logic constraints
 
-# Event times in ns from the switches opening
+# Event times in ns from the switches opening, from the timing deck (benches/timing.sp, schematic
+# with the extracted detector slice, nominal die; signoff sim signoff/aurgate.toml timing at each
+# corner, 2026-12-24). The setup side is the slow corner's, where every event is latest; each
+# hold-side time is the least of the four corners.
 set period 4.0
-set capture_edge 3.0   ;# rising CLK edge
-set strobe_lead 1.2    ;# strobe ahead of capture, from the clock buffer
-set strobe_edge [expr {$capture_edge - $strobe_lead}]
-set hold_rise 0.25     ;# hold rises and clocks the boundary latches
-set group_decision 2.2 ;# group latches at 0.1 LSB overdrive
-set latch_reset [expr {$capture_edge + 0.4}] ;# falling hold edge, at the earliest
-
-# A boundary at 1 LSB overdrive decides with 20% of the hold-to-strobe time to spare
-set boundary_decision [expr {$strobe_edge - 0.2 * ($strobe_edge - $hold_rise)}]
+set capture_edge 3.237     ;# rising capture, slow
+set strobe_edge 1.637      ;# strobe, slow
+set boundary_decision 1.331 ;# boundary at 1 LSB overdrive, slow
+set group_decision 2.976   ;# group comparator at 0.1 LSB clocked at the strobe, slow
+set reset_after_capture 0.373 ;# falling hold edge after capture, fast
+set reset_after_strobe 2.271  ;# falling hold edge after the strobe, slow_cold
+set strobe_lead [expr {$capture_edge - $strobe_edge}]
+set latch_reset [expr {$capture_edge + $reset_after_capture}]
 
 # Clocks
 # Both come from CLK through the clock buffer, so the strobe-to-capture crossing is timed.
@@ -37,7 +39,7 @@ set_input_delay -clock capture -min [expr {$latch_reset - $capture_edge}] $bound
 # Boundary rails against the strobe
 set_input_delay -clock strobe -add_delay \
     -max [expr {$period - ($strobe_edge - $boundary_decision)}] $boundaries
-set_input_delay -clock strobe -add_delay -min [expr {$latch_reset - $strobe_edge}] $boundaries
+set_input_delay -clock strobe -add_delay -min $reset_after_strobe $boundaries
 
 # Each budget of the boundary rails holds only for the registers of its own clock
 set_false_path -from [get_clocks capture] -through $boundaries -to [get_clocks strobe]

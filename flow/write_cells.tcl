@@ -3,6 +3,7 @@
 set results $::env(FLOW_RESULTS)
 set output $::env(CELLS_SPICE)
 set masters $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+source [file join [file dirname [info script]] .. scripts spef.tcl]
 
 proc fail {message} {
     puts stderr "write_cells: $message"
@@ -67,11 +68,33 @@ foreach port [regexp -all -inline {\S+} $inner_ports] {
 # Count what the subcircuit holds
 set cell_count [regexp -all -line {^X} $cdl]
 
+# Lump each routed net's capacitance to VSS
+if {[catch {
+    set parasitics [spef::read $results/6_final.spef]
+    if {[dict get $parasitics design] ne "aurgate_logic"} {
+        error "the SPEF is of design '[dict get $parasitics design]', not aurgate_logic"
+    }
+    set nets [dict get $parasitics nets]
+    set wiring [spef::capacitors $nets [spef::subckt_nodes $cdl aurgate_logic] VSS]
+} message]} {
+    fail $message
+}
+set wiring_pf [expr {[spef::total $nets] * 1e12}]
+set block_end [regexp -all -inline -line -indices {^\.ENDS\s+aurgate_logic\s*$} $cdl]
+if {[llength $block_end] != 1} {
+    fail "write_cdl gave [llength $block_end] ends of aurgate_logic"
+}
+set position [lindex $block_end 0 0]
+set cdl "[string range $cdl 0 [expr {$position - 1}]]* routed wiring, each net's SPEF total to VSS
+[join $wiring \n]
+[string range $cdl $position end]"
+
 # Join the block and its wrapper
 file mkdir [file dirname $output]
 set channel [open $output.tmp w]
 puts $channel "* Aurgate logic on sg13g2_stdcell cells"
 puts $channel "* $cell_count cells of the routed flow database, written by write_cdl without fillers"
+puts $channel "* [llength $wiring] routed nets of 6_final.spef, [format %.4f $wiring_pf] pF in all, each lumped to VSS"
 puts $channel ""
 puts $channel [string trim $cdl]
 puts $channel ""
@@ -81,4 +104,5 @@ puts $channel ".ends aurgate_logic_cells"
 close $channel
 file rename -force $output.tmp $output
 puts "cells = $cell_count"
+puts "wiring: [llength $wiring] nets, [format %.4f $wiring_pf] pF"
 puts "wrote $output"

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable levels {group detector_slice detector aurgate_core}
+    variable levels {group detector_slice detector strobe aurgate_core}
 }
 
 # Report progress on stderr, so it never reads as a figure
@@ -72,123 +72,6 @@ proc bench::run_all {decks} {
         lappend logs [check_log $name $status $message]
     }
     return $logs
-}
-
-# Key of a deck, the same for two decks that simulate the same circuit in the same way: the text
-# with each included file's text in its place, without comments and blank lines, with only the
-# last .temp line (the one ngspice simulates at), followed by the contents of every other file
-# that the text names by its full path (kit models, the logic's compiled simulation). A session
-# that sets the temperature itself after each reset gives it as temperature, and then every
-# .temp line of the deck is left out. A setting of the run that this deck does not use, such as
-# the convert bench's sine for its trim, is named in unused: its .param line is left out, and
-# the key fails if the name is found anywhere else in the deck.
-proc bench::deck_key {text {temperature ""} {unused {}}} {
-    set expanded {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
-            if {![file isfile $path]} {
-                error "the deck includes $path, which does not exist"
-            }
-            set handle [open $path]
-            lappend expanded {*}[split [read $handle] \n]
-            close $handle
-        } else {
-            lappend expanded $line
-        }
-    }
-    set kept {}
-    set last ""
-    foreach line $expanded {
-        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.temp\s} $line]} {
-            set last [string trim $line]
-            continue
-        }
-        if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*\S+\s*$} $line -> name] && [string tolower $name] in $unused} {
-            continue
-        }
-        lappend kept $line
-    }
-    foreach name $unused {
-        if {[regexp -nocase "\\y$name\\y" [join $kept \n]]} {
-            error "the deck uses $name, which was named as unused"
-        }
-    }
-    lappend kept [expr {$temperature eq "" ? $last : "session temperature $temperature"}]
-    set named {}
-    foreach token [regexp -all -inline {/[^\s"'=(),\[\]]+} [join $kept \n]] {
-        if {[file isfile $token]} {
-            lappend named $token
-        }
-    }
-    set sums [expr {[llength $named] ? [exec sha256sum {*}[lsort -unique $named]] : ""}]
-    return [lindex [exec sha256sum << "[join $kept \n]\n$sums"] 0]
-}
-
-namespace eval bench {
-    # Where runs shared between benches keep their logs, and how often a run that waits on
-    # another's identical simulation looks for its log, every two seconds, before it simulates itself
-    variable share_folder [file join $root build shared_runs]
-    variable share_polls 450
-    variable share_interval 2000
-}
-
-# A simulation that other runs of the sign-off may also need, such as a corner's trim, which the
-# ramp and the sine runs of a corner, and slow and slow_cold, share. The first run of a key
-# evaluates script, whose result is the simulation's log, and keeps the log; a run that finds
-# the simulation under way waits for it, and any later run takes the kept log. The log is also
-# written to the run folder as name.log and read for simulator errors. Returns the log and
-# whether it was taken from another run.
-proc bench::shared {key name script} {
-    variable share_folder
-    variable share_polls
-    variable share_interval
-    file mkdir $share_folder
-    set kept [file join $share_folder $key.log]
-    set lock [file join $share_folder $key.lock]
-    for {set poll 0} {$poll < $share_polls} {incr poll} {
-        if {[file exists $kept]} {
-            set handle [open $kept]
-            set output [read $handle]
-            close $handle
-            set handle [open [file join [folder] $name.log] w]
-            puts -nonewline $handle $output
-            close $handle
-            say "$name: the same simulation was made by another run; its log is $kept"
-            return [list [check_log $name 0 ""] 1]
-        }
-        if {![catch {open $lock {WRONLY CREAT EXCL}} handle]} {
-            close $handle
-            if {[catch {uplevel 1 $script} output options]} {
-                file delete $lock
-                return -options $options $output
-            }
-            set partial [file join $share_folder $key.[pid]]
-            set handle [open $partial w]
-            puts -nonewline $handle $output
-            close $handle
-            file rename -force $partial $kept
-            file delete $lock
-            return [list $output 0]
-        }
-        if {$poll == 0} {
-            say "$name: another run is making the same simulation; waiting for its log"
-        }
-        after $share_interval
-    }
-    say "$name: no log came from the other run after $share_polls looks; simulating here"
-    return [list [uplevel 1 $script] 0]
-}
-
-# A whole deck run through bench::shared
-proc bench::run_shared {name text {unused {}}} {
-    set deck [file join [folder] $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    return [shared [deck_key $text "" $unused] $name [list bench::run $name $text]]
 }
 
 # Read a finished run's log, failing on any simulator error

@@ -13,10 +13,8 @@ xladder REFP REFN t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 + t24 t25 t26 t27 t28 t29 t30 t31 TRA TRB TS VSS ref_ladder
 xbias VDDA VSS PBIAS bias
 
-* strobe from a replica of the boundary path, a latch at half a segment (4.7 mV) and a range gate,
-* so the strobe slows down with the boundary latches. It belongs to the clock path, so VDDC feeds it.
-xstrobe TS t30 hold sp sn VDDC VSS latch
-xstrobe_gate hold sp VDDC VDDC strobe VDDC VSS range_gate
+* strobe for the logic, on the clock supply
+xstrobe hold REFP t26 strobe VDDC VSS strobe
 
 * range detector
 xdetector HP HN HP HN HP HN t8 t16 t24 PBIAS T8_2 T8_1 T8_0 T16_2 T16_1 T16_0 T24_2 T24_1 T24_0 TRA

@@ -15,6 +15,8 @@ set suites {
     "logic in d_cosim"      {bash tests/logic/run_cosim_smoke.sh}
     "logic on kit cells"    {make -s test-logic-cells}
     "logic flow reports"    {tclsh tests/test_flow.tcl}
+    "SPEF reader"           {tclsh tests/test_spef.tcl}
+    "strobe measures"       {tclsh tests/test_strobe.tcl}
     "install step"          {tclsh tests/test_setup.tcl}
     "result tables"         {tclsh tests/test_tables.tcl}
 }

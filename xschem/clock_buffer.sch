@@ -12,7 +12,7 @@ C {opin.sym} -400 -310 0 0 {name=p3 lab=hold}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=capture}
 C {iopin.sym} -400 -220 0 0 {name=p6 lab=VDDC}
 C {iopin.sym} -400 -190 0 0 {name=p7 lab=VSS}
-T {Delays are long-channel inverters, so hold scales with the latches over corners. The strobe for the logic comes from a replica of the boundary path at the level above} -400 -140 0 0 0.3 0.3 {}
+T {Delays are long-channel inverters, so hold scales with the latches over corners. The strobe for the logic comes from a latch and gate replica at the level above} -400 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l0 lab=VDDC}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=CLK}
@@ -114,13 +114,13 @@ C {lab_pin.sym} 940 210 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 940 180 0 1 {name=l71 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 180 0 0 {name=MC1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 150 0 1 {name=l72 lab=VDDC}
-C {lab_pin.sym} 1260 180 0 0 {name=l73 lab=CLK}
+C {lab_pin.sym} 1260 180 0 0 {name=l73 lab=cb}
 C {lab_pin.sym} 1300 210 0 1 {name=l74 lab=c1}
 C {lab_pin.sym} 1300 180 0 1 {name=l75 lab=VDDC}
-T {capture edge for the logic} 1340 220 0 0 0.2 0.2 {}
+T {capture edge for the logic, after the delay pair cb} 1340 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 180 0 0 {name=MC1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 150 0 1 {name=l76 lab=c1}
-C {lab_pin.sym} 1620 180 0 0 {name=l77 lab=CLK}
+C {lab_pin.sym} 1620 180 0 0 {name=l77 lab=cb}
 C {lab_pin.sym} 1660 210 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 1660 180 0 1 {name=l79 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 340 0 0 {name=MC2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 580 470 0 1 {name=l104 lab=VDDC}
 C {lab_pin.sym} 540 500 0 0 {name=l105 lab=sd}
 C {lab_pin.sym} 580 530 0 1 {name=l106 lab=l1}
 C {lab_pin.sym} 580 500 0 1 {name=l107 lab=VDDC}
-T {delay stage, hold falls 0.4 ns or more after capture} 620 540 0 0 0.2 0.2 {}
+T {delay stage} 620 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 500 0 0 {name=ML1N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 470 0 1 {name=l108 lab=l1}
 C {lab_pin.sym} 900 500 0 0 {name=l109 lab=sd}
@@ -169,12 +169,12 @@ C {lab_pin.sym} 940 530 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 940 500 0 1 {name=l111 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 500 0 0 {name=ML2P l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 470 0 1 {name=l112 lab=VDDC}
-C {lab_pin.sym} 1260 500 0 0 {name=l113 lab=l1}
+C {lab_pin.sym} 1260 500 0 0 {name=l113 lab=le3}
 C {lab_pin.sym} 1300 530 0 1 {name=l114 lab=ld}
 C {lab_pin.sym} 1300 500 0 1 {name=l115 lab=VDDC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 500 0 0 {name=ML2N l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 470 0 1 {name=l116 lab=ld}
-C {lab_pin.sym} 1620 500 0 0 {name=l117 lab=l1}
+C {lab_pin.sym} 1620 500 0 0 {name=l117 lab=le3}
 C {lab_pin.sym} 1660 530 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 1660 500 0 1 {name=l119 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=MH1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -236,3 +236,65 @@ C {capa.sym} 560 1300 0 0 {name=Cw4 m=1 value=10f}
 C {lab_pin.sym} 560 1270 0 0 {name=l198 lab=capture}
 C {lab_pin.sym} 560 1330 0 0 {name=l199 lab=VSS}
 T {estimated wire load, to the logic} 620 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=MCAP l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 1 {name=l200 lab=VDDC}
+C {lab_pin.sym} 180 1500 0 0 {name=l201 lab=CLK}
+C {lab_pin.sym} 220 1530 0 1 {name=l202 lab=ca}
+C {lab_pin.sym} 220 1500 0 1 {name=l203 lab=VDDC}
+T {capture delay, 0.5 um long, moves capture about 0.15 ns later at fast and 0.4 ns at slow} 260 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1500 0 0 {name=MCAN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1470 0 1 {name=l204 lab=ca}
+C {lab_pin.sym} 540 1500 0 0 {name=l205 lab=CLK}
+C {lab_pin.sym} 580 1530 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 580 1500 0 1 {name=l207 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 1500 0 0 {name=MCBP l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 1470 0 1 {name=l208 lab=VDDC}
+C {lab_pin.sym} 900 1500 0 0 {name=l209 lab=ca}
+C {lab_pin.sym} 940 1530 0 1 {name=l210 lab=cb}
+C {lab_pin.sym} 940 1500 0 1 {name=l211 lab=VDDC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1500 0 0 {name=MCBN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1470 0 1 {name=l212 lab=cb}
+C {lab_pin.sym} 1260 1500 0 0 {name=l213 lab=ca}
+C {lab_pin.sym} 1300 1530 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 1300 1500 0 1 {name=l215 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1660 0 0 {name=MLE0P l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1630 0 1 {name=l216 lab=VDDC}
+C {lab_pin.sym} 180 1660 0 0 {name=l217 lab=l1}
+C {lab_pin.sym} 220 1690 0 1 {name=l218 lab=le0}
+C {lab_pin.sym} 220 1660 0 1 {name=l219 lab=VDDC}
+T {delay on the reset side, so hold still falls 0.37 ns or more after capture at fast} 260 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1660 0 0 {name=MLE0N l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1630 0 1 {name=l220 lab=le0}
+C {lab_pin.sym} 540 1660 0 0 {name=l221 lab=l1}
+C {lab_pin.sym} 580 1690 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 580 1660 0 1 {name=l223 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 1660 0 0 {name=MLE1P l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 1630 0 1 {name=l224 lab=VDDC}
+C {lab_pin.sym} 900 1660 0 0 {name=l225 lab=le0}
+C {lab_pin.sym} 940 1690 0 1 {name=l226 lab=le1}
+C {lab_pin.sym} 940 1660 0 1 {name=l227 lab=VDDC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1660 0 0 {name=MLE1N l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1630 0 1 {name=l228 lab=le1}
+C {lab_pin.sym} 1260 1660 0 0 {name=l229 lab=le0}
+C {lab_pin.sym} 1300 1690 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 1300 1660 0 1 {name=l231 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1820 0 0 {name=MLE2P l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1790 0 1 {name=l232 lab=VDDC}
+C {lab_pin.sym} 180 1820 0 0 {name=l233 lab=le1}
+C {lab_pin.sym} 220 1850 0 1 {name=l234 lab=le2}
+C {lab_pin.sym} 220 1820 0 1 {name=l235 lab=VDDC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1820 0 0 {name=MLE2N l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1790 0 1 {name=l236 lab=le2}
+C {lab_pin.sym} 540 1820 0 0 {name=l237 lab=le1}
+C {lab_pin.sym} 580 1850 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 580 1820 0 1 {name=l239 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 1820 0 0 {name=MLE3P l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 1790 0 1 {name=l240 lab=VDDC}
+C {lab_pin.sym} 900 1820 0 0 {name=l241 lab=le2}
+C {lab_pin.sym} 940 1850 0 1 {name=l242 lab=le3}
+C {lab_pin.sym} 940 1820 0 1 {name=l243 lab=VDDC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1820 0 0 {name=MLE3N l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1790 0 1 {name=l244 lab=le3}
+C {lab_pin.sym} 1260 1820 0 0 {name=l245 lab=le2}
+C {lab_pin.sym} 1300 1850 0 1 {name=l246 lab=VSS}
+C {lab_pin.sym} 1300 1820 0 1 {name=l247 lab=VSS}

@@ -39,23 +39,23 @@ C {lab_pin.sym} 1260 -300 0 0 {name=l13 lab=TAPN}
 C {lab_pin.sym} 1300 -270 0 1 {name=l14 lab=ON}
 C {lab_pin.sym} 1300 -300 0 1 {name=l15 lab=VDDA}
 T {pair B, matched to MA1} 1340 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=MTA l=0.5u w=22u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=MTA l=0.5u w=18.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -330 0 1 {name=l16 lab=VDDA}
 C {lab_pin.sym} 1620 -300 0 0 {name=l17 lab=PBIAS}
 C {lab_pin.sym} 1660 -270 0 1 {name=l18 lab=sa}
 C {lab_pin.sym} 1660 -300 0 1 {name=l19 lab=VDDA}
-T {69 uA from PBIAS, for a time constant near 350 ps at slow with the neutralising load} 1700 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -140 0 0 {name=MTB l=0.5u w=22u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {58 uA from PBIAS, the least that keeps the group decision before capture at slow} 1700 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -140 0 0 {name=MTB l=0.5u w=18.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l20 lab=VDDA}
 C {lab_pin.sym} 180 -140 0 0 {name=l21 lab=PBIAS}
 C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=sb}
 C {lab_pin.sym} 220 -140 0 1 {name=l23 lab=VDDA}
 T {tail B} 260 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -140 0 0 {name=RLP w=1.25u l=26.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 -140 0 0 {name=RLP w=1.25u l=31.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -170 0 0 {name=l24 lab=OP}
 C {lab_pin.sym} 560 -110 0 0 {name=l25 lab=VSS}
-T {5.5 kohm, 0.38 V common mode at 69 uA, wide for matching} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 -140 0 0 {name=RLN w=1.25u l=26.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {6.5 kohm, 0.38 V common mode at 58 uA, wide for matching} 620 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 920 -140 0 0 {name=RLN w=1.25u l=31.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 -170 0 0 {name=l26 lab=ON}
 C {lab_pin.sym} 920 -110 0 0 {name=l27 lab=VSS}
 T {load, matched to RLP} 980 -100 0 0 0.2 0.2 {}

@@ -63,6 +63,7 @@ foreach line [join_continuations [read_text $kit_library]] {
 
 # Read which cells each subcircuit of the netlist holds
 set cells_in [dict create]
+set wire_count 0
 set current {}
 foreach line [join_continuations [read_text $cells_spice]] {
     set words [regexp -all -inline {\S+} $line]
@@ -80,6 +81,8 @@ foreach line [join_continuations [read_text $cells_spice]] {
             abort "instance $first has a multiplier"
         }
         dict lappend cells_in $current [lindex $words end]
+    } elseif {$current ne {} && [string match cwire* $first] && [llength $words] == 4} {
+        incr wire_count
     } elseif {$current ne {} && $first ne {} && ![string match "\\**" $first]} {
         abort "unexpected line in $cells_spice: $line"
     }
@@ -111,7 +114,7 @@ count_cells aurgate_logic_cells 0
 if {$cell_count == 0} {
     abort "$cells_spice holds no kit cells"
 }
-puts "netlist: $cell_count kit cells, $device_count MOS devices"
+puts "netlist: $cell_count kit cells, $device_count MOS devices, $wire_count wiring capacitors"
 
 # Samples: level, boundary timing (early, late or open) and the expected word
 # The word is D + 32 OVR + 64 B. A late boundary rises after the strobe and

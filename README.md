@@ -10,7 +10,7 @@ INN --+                |      ^ T8/T16/T24[2:0]                 | bp, bn [2:0]  
                        +--> 32 x preamp ---------> 32 x latch <-+---------------------------- gclk
                  [ref_ladder] taps 1..31              | g[31:0]                               |
 CLK --[clock_buffer]-- track, hold, capture ----------+-----------> [aurgate_logic] --> D[4:0], OVR, B[2:0]
-                 strobe: replica latch on taps 30.5/30 + range gate, clocked by hold
+                 strobe: replica latch on REFP/tap 26 + three range gates, clocked by hold
 ```
 
 The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors. Leaf cells are xschem schematics in `xschem/`, the levels above are SPICE subcircuits in `spice/`, and the logic is SystemVerilog in `rtl/`.
@@ -54,8 +54,9 @@ The sign-off benches are `convert` (whole converter, ramp and 61 MHz sine with f
 
 ## Departures from the plan
 
-- The clock buffer no longer gives the strobe. It comes from a replica of the boundary path in spice/aurgate_core.spice, a latch comparing ladder tap 30.5 with tap 30 and a range gate, clocked by hold and fed from VDDC, so that it slows down with the boundary latches.
-- The ladder has a port TS at tap 30.5, which splits its top segment in two, for the strobe replica.
+- The clock buffer no longer gives the strobe. It comes from a replica of the boundary path (spice/strobe.spice): a latch comparing REFP with ladder tap 26, 56 mV apart, and three range gates after it, clocked by hold and fed from VDDC, so that it slows down with the boundary latches. The input is ten or more times the latch's offset sigma, so the strobe fires on every die.
+- The ladder still has the port TS at tap 30.5, which the first strobe replica used. The core leaves it open.
+- The capture edge goes through two long-channel inverters after CLK, so that a group comparator clocked at the strobe decides before capture at slow.
 - The latch has no PMOS half in its flip-flop, so that it regenerates at 1.08 V and 0 C.
 
 ## Documents

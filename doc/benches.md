@@ -6,7 +6,7 @@ Every bench feeds the circuit from real source impedances with real edges. The i
 
 The benches that need trimmed boundary comparators trim them on their own die at 1.2 V and 27 C. The input is held half a trim step above a boundary's ideal threshold while its word steps through the eight codes, one a cycle. A code raises the threshold by (code - 3.5) steps of 2.46 mV, so the highest code whose decision is still high leaves the threshold nearest the ideal one, within half a step. A word that gives no high decision, or a high one at every code, is beyond the trim range; the end code is taken and the bench says so. The guard then holds the input at each threshold, reads each boundary preamp's output at 1.2 V and 27 C, takes an operating point at the corner and reads the outputs again at 1.2 V and 27 C. A move of more than 10 uV fails the run, because it would mean that the corner change drew a new die.
 
-Runs of the sign-off that would simulate the same trim share it. The trim happens at 1.2 V and 27 C on the corner's process and passives, so the ramp and the sine runs of convert at one corner, and the runs at slow and slow_cold of the same die, trim the same circuit in the same way. `bench::shared` keys a simulation by its deck with every included file's text in place (comments and blank lines left out, only the temperature that is simulated, and a run setting that the deck does not use, such as sine, left out), together with the contents of every other file that the deck names by its full path, such as the kit's model files and the logic's compiled simulation. The first run of a key simulates it and keeps its log under `build/shared_runs/`; a run that finds the same simulation under way waits for its log, and any later run takes the kept log, writes it to its own folder and reads it for simulator errors like its own. A run that takes a kept log prints trim_shared = 1 and no trim cost. A failed simulation leaves no log behind, and a run that has looked 450 times, 2 s apart, without finding the log simulates the trim itself.
+Every run simulates its own trim and guard, and no run reads another run's results. The convert trim runs on the whole core with the logic, because without the 32 group preamps on the held nodes the held input reads differently and the codes move (doc/failures.md, Convert trim on the detector without the groups).
 
 ## convert
 

@@ -110,3 +110,35 @@ The benches' list of simulator failures held the pattern `^\s*(Error|ERROR|Fatal
 - With the planted ladder fault the outer thresholds move by up to 26 mV, beyond the first ±20 mV DC sweep, and the bench stopped on a failed measure instead of reporting a low SNDR. The sweep now covers ±50 mV, and the fault reads 24.2 to 25.0 dB on the three dice.
 - Boundary decision times against overdrive from the static threshold scatter by up to 0.5 ns at a given overdrive, because each boundary's dynamic threshold sits up to 2 mV from its static one. The model takes the regeneration law fitted through all points rather than a table interpolated between them.
 - To save CPU, the five held-value runs were cut to the first hold phase after the operating point. On the same three dice at slow they then read an aperture of 242 ps instead of 287 to 292 ps, a held gain at the boundary latch time of -1.1% instead of +3.8%, and a group preamp decay of 410 ps instead of 280 to 295 ps, so the first hold phase does not stand for the ones that follow a conversion. The runs measure the second hold phase again.
+
+## Strobe replica that stayed low
+
+The first strobe replica was a bare latch comparing ladder tap 30.5 with tap 30, 4.7 mV apart, with the strobe taken as hold·sp. Its offset sigma is about 2.4 mV at typical and nearer 5 mV at fast, so on 3 of 30 mismatch dice at typical and 7 of 30 at fast the latch decided sn, the strobe never rose, every boundary read as undecided and every code was 8. The replica now compares REFP with tap 26, 56 mV apart, and three range gates after it set the delay (spice/strobe.spice). The strobe bench shows it on 30 paths of their own mismatch at every corner.
+
+## Strobe that left the group no time
+
+With the strobe delayed so that it came 20% of its hold-to-strobe time after the last boundary decision at 1 LSB, a group comparator at 0.1 LSB clocked at that strobe decided after capture at slow (timing deck, schematic rest). Capture now goes through two more long-channel inverters, and the hold-fall path has four more. On the 30 paths of the strobe bench the late spare at slow was then -0.04 ns on the worst path, because the strobe moves with the replica's own mismatch, so the two capture inverters were lengthened from 0.4 to 0.5 um. That moved capture 0.09 ns later at slow and 0.05 ns at fast (timing deck), and hold still falls 0.37 ns after capture at fast. A shorter hold-fall path that took capture from an earlier node of the chain left hold low for only 0.31 to 0.33 ns at slow, and the latches then did not reset. The hold-fall path now leaves it low for about 0.42 ns at slow.
+
+## Strobe paths on one reference
+
+The first strobe bench hung the 30 paths' ladders on one 2 ohm pair of references. The ladders' kickback then shifted each other's thresholds by about 15 mV. Every path now has its own 2 ohm pair from the ideal references.
+
+## KLU in the strobe bench
+
+With `option klu` the strobe bench's DC sweep and transient stopped at slow with a singular matrix, while typical ran. The bench runs on Sparse 1.3.
+
+## Track-and-hold PMOS against the hold step
+
+The transmission gates' PMOS halves were 4 um beside the 160 um NMOS and never conduct over the 0.05 to 0.35 V input, and the held value's signal-dependent error was 3.0 mV at fast against the 1 mV design target. Their gate charge in weak inversion grows with the input and their clock edges run opposite to the NMOS edges, so larger PMOS halves cancel part of the NMOS hold step. At 80 um with 40 um dummies the error at fast fell to 0.64 mV, but at slow it rose to 3.25 mV, because the PMOS charge is exponential in its threshold and does not track the NMOS charge over the corners. At 24 um with 12 um dummies the worst corner reads 2.01 mV (slow) and fast 1.96 mV (track_hold_error deck, schematic), so that size was kept and the 1 mV target is still missed.
+
+## Group comparator with its own mismatch in the strobe bench
+
+The first strobe bench clocked a group comparator at 0.1 LSB past the preamp's balance on each of the 30 mismatch paths. The latch behind that preamp has an offset of its own, several times the 1.9 mV overdrive, so some paths read a decision long after capture (late spare -0.30 ns at slow) and one path at typical did not decide at all. The late spare now takes the group comparator's strobe-to-decision time from one path on the nominal die, and each path's own strobe and capture.
+
+## Convert trim on the detector without the groups
+
+To save CPU, the convert trim was run on the core with its four groups removed, every other instance keeping its name. On the same die at typical the trim decisions moved by several codes (boundary 8 from code 4 to above code 7, boundary 16 from 3 to 4, boundary 24 from 2 to below code 0), so the held input read smaller against the ladder without the 32 group preamps on the held nodes. The cause was not traced further. Unlike the transitions bench, where each comparator has its own input, convert trims through the track-and-hold, so the convert trim keeps the whole core.
+
+## Strobe bench without the clock buffer's loads
+
+The first strobe bench drove no track-and-hold and no capture load from each path's clock buffer. Its capture came 0.11 ns earlier after hold than in the timing deck, and the late spare read -0.09 ns at slow. Each path now carries a track-and-hold on a fixed input and 40 fF on capture, as the core does.
