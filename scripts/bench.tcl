@@ -33,6 +33,10 @@ proc bench::includes {args} {
     set handle [open [setting netlist]]
     set cells [read $handle]
     close $handle
+    # The logic's d_cosim names its Icarus file relative to the project root
+    if {"logic_cosim" in $args && [file normalize [pwd]] ne $root} {
+        error "the logic in d_cosim must run from the project root $root, not from [pwd]"
+    }
     foreach level [concat $levels $args] {
         # Skip a level that the sign-off supplies itself, as it does for a drawn block
         if {[regexp -nocase -line "^\\.subckt\\s+$level\\s" $cells]} {

@@ -24,8 +24,10 @@ alogic [din40 din39 din38 din37 din36 din35 din34 din33 din32 din31 din30 din29 
 + din26 din25 din24 din23 din22 din21 din20 din19 din18 din17 din16 din15 din14 din13
 + din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0]
 + [dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] logic_cosim_core
+* The path is relative to the project root, where the benches run ngspice. ngspice turns
+* the string to lower case, and an absolute path with capitals then names no file.
 .model logic_cosim_core d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/logic/aurgate_logic_cosim.vvp"] delay=1p
++ sim_args=["build/logic/aurgate_logic_cosim.vvp"] delay=1p
 
 * Bridge the outputs
 aout [dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0]

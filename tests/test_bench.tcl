@@ -274,5 +274,28 @@ raises "an error line fails" {checked_run "code = 0\nError: no such vector code\
 raises "an error line on stderr fails" {checked_run "code = 0\n" "  ERROR: model not found\n"}
 check "a word that only begins with Error passes" {[checked_run "Errors_seen = 0\n" ""] eq "Errors_seen = 0\n"}
 
+# The logic in d_cosim names its Icarus file relative to the project root, and only there
+set scratch [file join [pwd] build test_bench_includes]
+file delete -force $scratch
+file mkdir $scratch
+foreach {name text} {header "* header\n" netlist "* no cells\n"} {
+    set handle [open [file join $scratch $name.spice] w]
+    puts -nonewline $handle $text
+    close $handle
+    set ::env(SIGNOFF_[string toupper $name]) [file join $scratch $name.spice]
+}
+set here [pwd]
+cd $root
+set text [bench::includes logic_cosim]
+check "the logic names its Icarus file relative to the root" \
+    {[string first {sim_args=["build/logic/aurgate_logic_cosim.vvp"]} $text] >= 0}
+check "the logic's file path holds no capital letter" {![regexp {sim_args=\["[^"]*[A-Z]} $text]}
+cd $scratch
+raises "the logic from another folder fails" {bench::includes logic_cosim}
+check "the levels without the logic include from another folder" {[string length [bench::includes]] > 0}
+cd $here
+unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+file delete -force $scratch
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

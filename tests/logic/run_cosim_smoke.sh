@@ -14,12 +14,11 @@ fi
 mkdir -p "$out"
 
 # Resolve the project root as the sign-off tool does
-sed "s|\$ROOT|$root|g" spice/logic_cosim.spice > "$out/logic_cosim.spice"
-sed -e "s|\$ROOT/spice/logic_cosim.spice|$root/$out/logic_cosim.spice|" -e "s|\$ROOT|$root|g" \
-    tests/logic/cosim_smoke.sp > "$out/cosim_smoke.sp"
+sed -e "s|\$ROOT|$root|g" tests/logic/cosim_smoke.sp > "$out/cosim_smoke.sp"
 
+# Run from the project root, which the d_cosim file path is relative to
 echo "running ngspice on $out/cosim_smoke.sp"
-(cd "$out" && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1)
+ngspice -b "$out/cosim_smoke.sp" > "$out/cosim_smoke.log" 2>&1
 status=$?
 grep -E '^(FAIL )?[a-z].* at [0-9.]+ns: word|^smoke_failures' "$out/cosim_smoke.log"
 

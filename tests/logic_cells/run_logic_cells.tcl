@@ -208,7 +208,13 @@ proc wrap {line} {
 file delete -force $out
 file mkdir $out
 file copy $spiceinit $out/.spiceinit
-set cosim_text [string map [list {$ROOT} $root] [read_text $cosim_spice]]
+# Run the RTL from a copy beside the deck, because ngspice runs in $out
+file copy $cosim_vvp $out/aurgate_logic_cosim.vvp
+set cosim_text [read_text $cosim_spice]
+if {[string first build/logic/aurgate_logic_cosim.vvp $cosim_text] < 0} {
+    abort "$cosim_spice does not name build/logic/aurgate_logic_cosim.vvp"
+}
+set cosim_text [string map [list build/logic/aurgate_logic_cosim.vvp aurgate_logic_cosim.vvp] $cosim_text]
 set channel [open $out/logic_cells_model.spice w]
 puts -nonewline $channel $cosim_text
 close $channel

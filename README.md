@@ -40,7 +40,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, 
 |---|---|
 | `make demo` | Converts the 128-sample ramp at typical and writes `build/demo/ramp.png`, code against input (`tclsh scripts/demo.tcl FILE` plots an existing record) |
 | `make check` | Builds everything, runs the tests (`make test`) and both sign-offs whole |
-| `make test` | The tests of the measurement code, bench helpers, model, spectrum, production trim parser, flow report parser, logic, install step and tables, ending with one line `N passed, N failed` |
+| `make test` | The tests of the measurement code, bench helpers, model, spectrum, production trim parser, flow report parser, SPEF reader, strobe measures, logic, install step and tables, ending with one line `N passed, N failed` |
 | `make flow` | Takes the logic in `rtl/` through the stock OpenROAD flow into build/flow, and `make logic-cells` writes its routed netlist as SPICE for the power bench |
 | `make trim` | The production trim at typical and 27 C on the whole converter, reading only the pins, into build/trim/trim_table.txt (about 35 CPU minutes, not in CI) |
 | `tclsh scripts/datasheet_plots.tcl build/signoff/aurgate` | Draws the datasheet's plots into doc/ from a whole sign-off run |
@@ -50,7 +50,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, 
 | `make crossings` | The design decks at the corner crossings (not in CI) |
 | `signoff sim signoff/aurgate.toml BENCH --corner typical` | One bench at one corner while you work |
 
-The sign-off benches are `convert` (whole converter, ramp and 61 MHz sine with falling cases), `transitions` (all 35 comparators, DNL and boundary offsets), `preamp` (group preamp offset), `detector` (hold edge to group clock), `startup` (bias start-up), `power` (gated and then with every group clocked), `model` (the real-number model in `model/`, with its parameters measured on transistors), `logic` (the logic testbench and reset test) and `flow` (the logic's violations and slack after the stock flow). The design decks (timing, track_hold_error, trim_range, preamp_tran, latch_delay, clock_buffer_edges and others) are listed in signoff/aurgate.toml. They are described in doc/benches.md.
+The sign-off benches are `convert` (whole converter, ramp and 61 MHz sine with falling cases), `transitions` (all 35 comparators, DNL and boundary offsets), `strobe` (30 strobe paths of their own mismatch a corner: fired, early and late spare, replica offset), `preamp` (group preamp offset), `detector` (hold edge to group clock), `startup` (bias start-up), `power` (gated and then with every group clocked, the logic with its routed wire loads), `model` (the real-number model in `model/`, with its parameters measured on transistors), `logic` (the logic testbench and reset test) and `flow` (the logic's violations and slack after the stock flow). The design decks (timing, track_hold_error, trim_range, preamp_tran, latch_delay, clock_buffer_edges and others) are listed in signoff/aurgate.toml. They are described in doc/benches.md.
 
 ## Departures from the plan
 

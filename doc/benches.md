@@ -24,6 +24,20 @@ The ladder, the bias, the clock buffer (with the track-and-hold as its load), th
 
 Code edges follow the encoder's rule, the lower of the boundary comparator's and the repeated group comparator's transition at thresholds 8, 16 and 24. DNL uses the endpoint LSB of edges 1 and 31. The bench prints dnl_lsb twice (largest and smallest), missing_codes, boundary_offset_mv for each boundary after trim, untrimmed_offset_rms_mv (typical only) and comparator_sigma_mv (the 32 group comparators), and it lists the group comparator offsets on stderr.
 
+## strobe
+
+Thirty strobe paths run in one ngspice process, each with its own clock buffer (loaded by a track-and-hold on a fixed input and 40 fF on capture), ladder on its own 2 ohm references, bias, strobe path and drawn detector slice. The corner's header is taken with the kit's mismatch sections, so every device of the run draws its own mismatch from the header's seed and each path is a die of its own. Boundaries 8 and 16 of each slice sit 1 LSB past their own balance, which an operating point at the thresholds and the nominal die's preamp gain give. A separate process on the nominal die clocks group comparator 18 at 0.1 LSB past its balance through a range gate at the strobe and gives its strobe-to-decision time.
+
+| Figure | Meaning |
+|---|---|
+| unfired_paths | Paths whose strobe never rose in the hold phase |
+| early_spare_pct | Worst path's strobe minus its later boundary decision, as a share of its hold-to-strobe time |
+| late_spare_ns | Worst path's capture minus its strobe minus the group comparator's strobe-to-decision time |
+| replica_offset_mean_mv, replica_offset_sigma_mv | Offset of each replica latch, found by six bisections of its input between 0.5 and 1.5 times REFP minus tap 26 |
+| replica_margin_sigma | The replica's input minus the mean offset, over the offset sigma |
+
+A path that never fires is counted in unfired_paths and gives no spare. Thirty paths show about two sigma of the offset spread, so the margin is read from the sigma rather than from the worst path.
+
 ## preamp
 
 A DC sweep of the 32 group preamps on the ladder finds each preamp's zero crossing, and offset_rms_mv is their rms distance from the ideal thresholds.
@@ -34,7 +48,11 @@ The clock buffer, track-and-hold, ladder, bias, the whole detector (the drawn sl
 
 ## power
 
-The whole converter with the logic as the flow's routed netlist of kit cells on transistors, the trim words at code 4 and a 24-sample full-scale sine after 4 cycles of lead, once with GATE_EN high and once low, as two ngspice processes. With gating one group is clocked in every cycle whatever the input, so a short record gives the average. The record was 48 samples and then 32; one run at typical that averaged both the first 32 and all 48 samples gave a bank ratio of 37.00% against 37.14% and a total power of 10.588 mW against 10.581 mW (Yosys netlist of the logic), and on the routed netlist the 32-sample record of the CI run of 2026-12-23 at 924c554 gave 36.94% and 10.800 mW against 37.06% and 10.826 mW with 24 samples (`signoff sim`), so 24 samples were kept. The power of each supply and reference is its voltage times its average current over the record. The bench prints power_mw and each supply's share with gating, defeated_power_mw, bank_ratio_pct (VDDL with gating over VDDL with every group clocked, leakage included in both) and saving_pct.
+The whole converter with the logic as the flow's routed netlist of kit cells on transistors, each routed net carrying its SPEF capacitance, the trim words at code 4 and a full-scale sine after 4 cycles of lead. The gated run (GATE_EN high) records 24 samples, and the run with every group clocked (GATE_EN low) 8 samples, as two ngspice processes on Sparse 1.3. With gating one group is clocked in every cycle whatever the input, and with every group clocked the bank draws nearly the same in every cycle, so short records give the averages. The strobe path runs from a supply of its own, so that its power has its own line. `SIGNOFF_RECORD` (`signoff sim ... power --at record=48`) sets a longer gated record to check the record length.
+
+The power of each supply and reference is its voltage times its average current over the record. The bench prints power_mw and each supply's power with gating (power_strobe_mw for the strobe path, which the macro feeds from VDDC), defeated_power_mw, bank_ratio_pct (VDDL with gating over VDDL with every group clocked, leakage included in both), saving_pct, and wiring_nets and wiring_pf, the routed wiring that the logic netlist carries.
+
+Record lengths were checked at typical. A 48-sample gated record gave 11.084 mW against 11.107 mW with 24 samples (netlist before the group preamp's tails were cut, `signoff sim ... power --at record=48`). With every group clocked, 8 samples read VDDL 0.39% below 24 samples (3.735 against 3.750 mA), which raises the bank ratio by 0.15 points.
 
 ## startup
 
@@ -48,22 +66,31 @@ The Icarus testbench of the logic with its reference model, and the reset test, 
 
 `make flow` takes the logic in `rtl/` through the stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2) with the kit's sg13g2_stdcell cells. The design configuration, the constraints and the small Tcl hooks of the flow are in `flow/`. The run is built in `build/flow/` and starts afresh whenever one of those files or the RTL changes. Yosys reads the SystemVerilog through its slang front end and maps for area, because the power bench simulates every cell on transistors. The flow runs on one thread and stops after its final report, so it writes no GDS.
 
-Timing is repaired at the slow and fast corners of the kit's Liberty (1.08 V and 125 C, 1.32 V and -40 C) with a hold margin of 0.05 ns. Liberty limits every output to a fanout of 8, which binds the clock tree too, so the tree is built from clusters of 8 with a buffer distance of 100 um. The routing tracks of Metal1 to Metal5 lie on the cells' own pitches (0.48 um in x, 0.42 um in y), and global routing reduces those layers by 30%. Fillers without decaps are placed before detailed routing. The routed block holds 317 cells (56 of them flip-flops) with 5,042 um² of cell area, 43% of its core, in a die of 145.75 um square that leaves room for the power ring.
+Timing is repaired at the slow and fast corners of the kit's Liberty (1.08 V and 125 C, 1.32 V and -40 C) with a hold margin of 0.05 ns. Liberty limits every output to a fanout of 8, which binds the clock tree too, so the tree is built from clusters of 8 with a buffer distance of 100 um. The routing tracks of Metal1 to Metal5 lie on the cells' own pitches (0.48 um in x, 0.42 um in y), and global routing reduces those layers by 30%. Fillers without decaps are placed before detailed routing. The routed block holds 315 cells besides the fillers (56 of them flip-flops) with 5,046 um² of cell area, 43% of its core, in a die of 145.75 um square that leaves room for the power ring.
 
 ### Constraints
 
-`flow/aurgate_logic.sdc` times the logic against its two clocks at 250 MHz. The budgets come from the converter's timing, counted from the opening of the T/H switches. Hold rises at 0.25 ns, the group latches decide by 2.2 ns, the strobe follows at 1.8 ns and the capture edge at 3.0 ns, and the latches reset 0.4 ns or more after the capture edge. A boundary with 1 LSB of overdrive decides with 20% of the 1.55 ns from hold to strobe to spare, which is 0.31 ns before the strobe.
+`flow/aurgate_logic.sdc` times the logic against its two clocks at 250 MHz. Every event time comes from the timing deck on the nominal die, counted from the opening of the T/H switches: the setup side from slow, where every event is latest, and each hold-side time from the least of the four corners. Each value names its corner in the file.
+
+| Event | Time | Corner |
+|---|---|---|
+| Capture rises | 3.237 ns | slow |
+| Strobe rises | 1.637 ns | slow |
+| Boundary decision at 1 LSB | 1.331 ns | slow |
+| Group comparator at 0.1 LSB clocked at the strobe decides | 2.976 ns | slow |
+| Hold falls after capture | 0.373 ns | fast |
+| Hold falls after the strobe | 2.271 ns | slow_cold |
 
 | Port | Clock | Latest arrival (-max) | Earliest change (-min) |
 |---|---|---|---|
 | capture | capture, 4 ns, rising at 0 ns | | |
-| strobe | strobe, 4 ns, rising 1.2 ns before capture | | |
-| g[31:0], bp[2:0], bn[2:0] | capture | 3.2 ns | 0.4 ns |
-| bp[2:0], bn[2:0] | strobe | 3.69 ns | 1.6 ns |
+| strobe | strobe, 4 ns, rising 1.6 ns before capture | | |
+| g[31:0], bp[2:0], bn[2:0] | capture | 3.739 ns | 0.373 ns |
+| bp[2:0], bn[2:0] | strobe | 3.694 ns | 2.271 ns |
 | D[4:0], OVR, B[2:0] | capture | 1.0 ns (output delay) | 0 ns (output delay) |
 | RST_N | none | 1.0 ns to every register, recovery included | not checked |
 
-Each budget of a boundary rail holds only for the registers of its own clock, so the crossed pairs are false paths. The strobe registers' outputs cross to the capture registers in the 1.2 ns between the two edges, and that crossing is timed. RST_N is asynchronous, but its release must reach every register within a quarter period, or the first strobe after reset can be lost. The data inputs are driven by sg13g2_inv_1, the clocks have 50 ps edges and each output carries 10 fF. Setup and hold are derated by 5% (`set_timing_derate -early 0.95` and `-late 1.05`).
+Each budget of a boundary rail holds only for the registers of its own clock, so the crossed pairs are false paths. The strobe registers' outputs cross to the capture registers in the 1.6 ns between the two edges, and that crossing is timed. RST_N is asynchronous, but its release must reach every register within a quarter period, or the first strobe after reset can be lost. The data inputs are driven by sg13g2_inv_1, the clocks have 50 ps edges and each output carries 10 fF. Setup and hold are derated by 5% (`set_timing_derate -early 0.95` and `-late 1.05`).
 
 ### Figures
 
@@ -75,18 +102,18 @@ After the flow, `flow/final_checks.tcl` reads the final database with the parasi
 | setup_slack_ns | Worst setup, recovery or reset-release slack at the slow and fast corners |
 | hold_slack_ns | Worst hold slack at the slow and fast corners |
 
-The run of `signoff sim signoff/aurgate.toml flow --corner typical` on the routed layout gave violations = 0, setup_slack_ns = 0.1252 and hold_slack_ns = 0.1148. The worst slack of each path group was:
+The flow with the constraints above gave violations = 0, setup_slack_ns = 0.0886 and hold_slack_ns = 0.0917 (`make flow`, 2026-12-24, read by the flow bench). The worst slack of each path group was:
 
 | Corner | Check | capture | strobe | RST_N release |
 |---|---|---|---|---|
-| slow | setup | 0.470 ns | 0.237 ns | 0.125 ns |
-| slow | hold | 0.115 ns | 1.451 ns | |
-| fast | setup | 0.795 ns | 0.300 ns | 0.652 ns |
-| fast | hold | 0.133 ns | 1.526 ns | |
+| slow | setup | 0.288 ns | 0.241 ns | 0.089 ns |
+| slow | hold | 0.092 ns | 2.125 ns | |
+| fast | setup | 0.290 ns | 0.299 ns | 0.628 ns |
+| fast | hold | 0.136 ns | 2.198 ns | |
 
 ### Netlist on transistors
 
-`make logic-cells` writes the routed block with OpenROAD's `write_cdl` and the kit's CDL to `build/logic/aurgate_logic_cells.spice`, without the fillers, which hold no devices. The file holds the block as the subcircuit aurgate_logic with the flow's port names, and a wrapper aurgate_logic_cells with the macro's node names (g1 to g32, bp8 to bn24, rst_n, d0 to d4, ovr, b8 to b24, vddd and vss), which `spice/aurgate.spice` instantiates. The power bench and `make test-logic-cells` therefore simulate the port buffers, the repair buffers and the clock trees as the flow left them, though without the parasitics of the wires. The test compares this netlist on transistors with the RTL in d_cosim.
+`make logic-cells` writes the routed block with OpenROAD's `write_cdl` and the kit's CDL to `build/logic/aurgate_logic_cells.spice`, without the fillers, which hold no devices. The file holds the block as the subcircuit aurgate_logic with the flow's port names, and a wrapper aurgate_logic_cells with the macro's node names (g1 to g32, bp8 to bn24, rst_n, d0 to d4, ovr, b8 to b24, vddd and vss), which `spice/aurgate.spice` instantiates. Before the wrapper, each routed net gets one capacitor to VSS of its total capacitance in the flow's SPEF (`scripts/spef.tcl`), 350 nets and 0.778 pF in all. The power bench and `make test-logic-cells` therefore simulate the port buffers, the repair buffers, the clock trees and the wire loads as the flow left them, though not the wires' resistance. The test compares this netlist on transistors with the RTL in d_cosim.
 
 ## Model
 

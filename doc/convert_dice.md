@@ -6,15 +6,15 @@ Each row is one run of the convert bench, on the netlist extracted from the draw
 
 | corner | seed | sine | code_error_lsb | aperture_ns | trim_code_b8 | trim_code_b16 | trim_code_b24 | result |
 |---|---|---|---|---|---|---|---|---|
-| typical | none | 0 | 1 | 0 | 4 | 4 | 4 | met |
-| typical | none | 1 | 1 | 0.11 | 4 | 4 | 4 | met |
-| typical | 1 | 0 | 1 | -0.125 | 3 | 5 | 5 | met |
-| typical | 1 | 1 | 1 | 0.125 | 3 | 5 | 5 | met |
-| typical | 2 | 0 | 1 | 0.01 | 4 | 4 | 2 | met |
-| typical | 2 | 1 | 1 | 0.145 | 4 | 4 | 2 | met |
-| slow_cold | none | 0 | 1 | 0.655 | 4 | 4 | 3 | met |
-| slow_cold | none | 1 | 1 | 0.275 | 4 | 4 | 3 | met |
-| slow_cold | 1 | 0 | 1 | 0.395 | 4 | 4 | 4 | met |
-| slow_cold | 1 | 1 | 1 | 0.275 | 4 | 4 | 4 | met |
-| slow_cold | 2 | 0 | 1 | 0.01 | 4 | 4 | 1 | met |
-| slow_cold | 2 | 1 | 1 | 0.285 | 4 | 4 | 1 | met |
+| typical | none | 0 | 1 | 0.14 | 4 | 3 | 2 | met |
+| typical | none | 1 | 1 | 0.12 | 4 | 3 | 2 | met |
+| typical | 1 | 0 | 1 | 0.785 | 5 | 4 | 1 | met |
+| typical | 1 | 1 | 1 | 0.12 | 5 | 4 | 1 | met |
+| typical | 2 | 0 | 1 | 0.27 | 6 | 4 | 3 | met |
+| typical | 2 | 1 | 1 | 0.14 | 6 | 4 | 3 | met |
+| slow_cold | none | 0 | 1 | 0.655 | 4 | 3 | 2 | met |
+| slow_cold | none | 1 | 1 | 0.275 | 4 | 3 | 2 | met |
+| slow_cold | 1 | 0 | 1 | 0.785 | 5 | 4 | 1 | met |
+| slow_cold | 1 | 1 | 1 | 0.24 | 5 | 4 | 1 | met |
+| slow_cold | 2 | 0 | 1 | 0.395 | 6 | 4 | 2 | met |
+| slow_cold | 2 | 1 | 1 | 0.275 | 6 | 4 | 2 | met |

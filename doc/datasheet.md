@@ -26,21 +26,37 @@ One LSB is 18.75 mV differential. The ideal code is floor(vdiff / LSB) + 16, cla
 
 ## Timing
 
-The sample is taken when the track-and-hold switches open after the falling edge of CLK. The hold signal then clocks the boundary latches, the range gates clock one group, a strobe from a replica of the boundary path registers the boundary decisions in the logic, and the rising edge of CLK captures the group's decisions. A boundary still undecided at the strobe gives its own code (8, 16 or 24), which is within 1 LSB of the input because every boundary with 1 LSB of overdrive decides before the strobe.
+The sample is taken when the track-and-hold switches open after the falling edge of CLK. The hold signal then clocks the boundary latches, and the range gates clock one group. A strobe from a replica of the boundary path (a latch comparing REFP with ladder tap 26, 56 mV apart, and three range gates) registers the boundary decisions in the logic, and the capture edge, two long-channel inverters after the rising edge of CLK, captures the group's decisions. A boundary still undecided at the strobe gives its own code (8, 16 or 24), which is within 1 LSB of the input because every boundary with 1 LSB of overdrive decides before the strobe.
 
-The times below are from the switches opening, on the timing deck (`signoff sim signoff/aurgate.toml timing --corner ...`, extracted slice and schematic rest). The boundary decision is that of boundary 16 at 1 LSB overdrive, the group decision that of a group comparator at 0.1 LSB.
+The times below are from the switches opening on the nominal die, from the timing deck (`signoff sim signoff/aurgate.toml timing --corner CORNER`, extracted slice and schematic rest, runs of 2026-12-24). The boundary decision is that of boundary 16 at 1 LSB overdrive. The group decision is that of group comparator 18 at 0.1 LSB in the selected group, and the late group decision that of a group comparator at 0.1 LSB clocked through a range gate at the strobe, as a group is when its boundary decides just before the strobe.
 
 | Event | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| hold rises | 0.29 ns | 0.43 ns | 0.36 ns | 0.22 ns |
-| boundary decision at 1 LSB | 0.83 ns | 1.35 ns | 1.21 ns | 0.57 ns |
-| strobe | 0.98 ns | 1.56 ns | 1.49 ns | 0.68 ns |
-| group clock | 0.97 ns | 1.57 ns | 1.43 ns | 0.67 ns |
-| group decision at 0.1 LSB | 1.58 ns | 2.66 ns | 2.37 ns | 1.06 ns |
-| capture | 2.89 ns | 2.84 ns | 2.84 ns | 2.92 ns |
-| reset (hold falls) | 3.48 ns | 3.73 ns | 3.61 ns | 3.36 ns |
+| hold rises | 0.30 ns | 0.42 ns | 0.36 ns | 0.22 ns |
+| boundary decision at 1 LSB | 0.84 ns | 1.33 ns | 1.21 ns | 0.57 ns |
+| group clock | 0.99 ns | 1.56 ns | 1.44 ns | 0.67 ns |
+| strobe | 1.06 ns | 1.64 ns | 1.60 ns | 0.75 ns |
+| group decision at 0.1 LSB | 1.62 ns | 2.76 ns | 2.43 ns | 1.06 ns |
+| late group decision at 0.1 LSB | 1.85 ns | 2.98 ns | 2.78 ns | 1.26 ns |
+| capture | 3.15 ns | 3.24 ns | 3.18 ns | 3.11 ns |
+| reset (hold falls) | 3.66 ns | 3.99 ns | 3.87 ns | 3.49 ns |
+DETECTOR_ROW
 
-The logic's constraints (flow/aurgate_logic.sdc) take the comparator rails as valid from 0.8 ns before capture until the latch reset 0.4 ns after it, and the boundary rails as valid at the strobe with 20% of the hold-to-strobe time to spare. The routed logic meets them at the slow and fast Liberty corners with a 5% derate, with 0.125 ns of setup and 0.115 ns of hold slack to spare.
+The detector_delay row counts from the hold clock at the detector slice, which holds no clock buffer. The last line gives the same path, hold edge to group clock at 2 mV past each boundary's transition, from the switches opening.
+
+The strobe must fire on every die, come after every boundary decision at 1 LSB with 20% of its hold-to-strobe time to spare, and leave a group comparator clocked at it time to decide before capture. The strobe bench (`signoff sim signoff/aurgate.toml strobe --corner CORNER`, and the CI run named under Results) shows this on 30 paths at each corner, each drawing its own mismatch.
+
+| Strobe row, 30 paths | Limit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| Paths whose strobe never rose (strobe_fired) | 0 | 0 | 0 | 0 | 0 |
+| Early spare, worst path (strobe_early_spare) | 20% or more | 27.3% | 22.6% | 27.7% | 32.1% |
+| Late spare, worst path (strobe_late_spare) | 0 ns or more | 1.19 ns | 0.03 ns | 0.19 ns | 1.78 ns |
+| Replica offset, mean and sigma | | 11.3 and 2.75 mV | 6.0 and 2.31 mV | 5.6 and 2.01 mV | 20.1 and 3.25 mV |
+| Replica input over its offset sigma, mean taken off (strobe_replica_margin) | 6 or more | 16.2 | 21.6 | 25.1 | 11.1 |
+
+The replica's input is REFP minus tap 26, 56 mV. Its offset has a systematic part that grows from slow to fast, and the margin is taken after it. The late spare is tightest at slow, where a group comparator at 0.1 LSB clocked at the strobe takes 1.40 ns to decide.
+
+The logic's constraints (flow/aurgate_logic.sdc) take their event times from the timing table, the setup side from slow and each hold-side time from the least of the four corners (doc/benches.md, Constraints). The routed logic meets them at the slow and fast Liberty corners with a 5% derate, with 0.089 ns of setup slack (reset release) and 0.092 ns of hold slack.
 
 ## Trim
 
@@ -142,7 +158,7 @@ The plots are drawn by `tclsh scripts/datasheet_plots.tcl build/signoff/aurgate`
 | Part | Area | Source |
 |---|---|---|
 | Detector slice | 4715.6 um² (51.0 by 92.5 um), 561 fF of extracted wiring capacitance | layout/detector_slice.tcl in Magic |
-| Logic | 4293 um² of cells in a 145.75 by 145.75 um block at 37% utilisation | the stock OpenROAD flow |
+| Logic | 5046 um² of cells in a 145.75 by 145.75 um block at 43% utilisation, 0.778 pF of routed wiring | the stock OpenROAD flow (`make flow`, 2026-12-24) |
 
 The other analog blocks are not drawn, so the macro's area is not known yet.
 

@@ -142,3 +142,15 @@ To save CPU, the convert trim was run on the core with its four groups removed, 
 ## Strobe bench without the clock buffer's loads
 
 The first strobe bench drove no track-and-hold and no capture load from each path's clock buffer. Its capture came 0.11 ns earlier after hold than in the timing deck, and the late spare read -0.09 ns at slow. Each path now carries a track-and-hold on a fixed input and 40 fF on capture, as the core does.
+
+## Power over its bound with the wiring and the new strobe
+
+With the routed logic's wire loads in the power bench and the new strobe path, the total read 11.11 mW at typical (VDDA 7.37, VDDC 0.65, strobe 0.32, VDDL 1.74, VDDD 0.95 mW), over the locked 11 mW. The 32 group preamps take most of VDDA, so their two tails went from 69 to 58 uA each, with the loads lengthened from 5.5 to 6.5 kohm to keep the 0.38 V output common mode. The group preamp gain at its threshold then reads 2.13 at slow and its time constant 422 ps (preamp_tran deck), and the total 10.28 mW, 6.5% under the bound. The late group decision at slow moved 0.02 ns later (timing deck).
+
+## KLU in the power bench
+
+Once the logic netlist carried its routed wiring, the gated power run's operating point met a singular matrix during gmin stepping with `option klu`, at a noise node of a flip-flop's PMOS, while the run with every group clocked did not. The power bench now runs on Sparse 1.3, which took about the same time (565 s against 545 s for 28 cycles at typical on the loaded machine).
+
+## d_cosim lost its Icarus file in a path with capitals
+
+In two clean-clone CI runs the logic's d_cosim smoke test either never finished, with both ngspice threads waiting in the Icarus shim (`cr_yield_to_sim` and `run_vvp` in ivlng.so), or read every output word as 0. The clones sat in folders with capital letters (for example /tmp/ci2.bnRZ), and ngspice turns the d_cosim `sim_args` string to lower case, so the absolute path of the compiled logic named no file, and the shim said nothing. The same file under a lower-case path always worked. spice/logic_cosim.spice now names the file relative to the project root, where the benches run ngspice, bench.tcl refuses to include the logic from any other folder, the smoke test runs ngspice from the root, and the logic-cells test runs a copy beside its deck. In a clone under a folder with capitals the smoke test then passed, and convert at typical picked the same trim codes (4, 3 and 2) as in a lower-case folder.
