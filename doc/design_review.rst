@@ -212,12 +212,12 @@ These findings came from reading the converter that met every locked row, runnin
      - The power bench simulated the logic netlist of write_cdl, which holds no wiring, while the SPEF holds about 0.75 pF over 352 nets. The total was 10.83 mW against 11 mW.
      - medium
      - flow/write_cells.tcl lumps each routed net's SPEF capacitance to VSS in the logic netlist (350 nets, 0.778 pF). The strobe path has its own supply line in the power table. With the wiring and the new strobe the total read 11.11 mW, so the group preamp tails went from 69 to 58 uA with 6.5 kohm loads, which keep the 0.38 V output common mode.
-     - Power bench at typical: 10.28 mW, 6.5% under 11 mW. A 48-sample record moved the total by 0.02 mW against the 24-sample one (netlist before the preamp change).
+     - Power bench at typical: 10.28 mW, 6.5% under 11 mW. A 48-sample record read 10.26 mW, 0.02 mW from the 24-sample one, against 0.55 mW of margin.
    * - F4
      - The detector deck times the detector_delay row from the hold clock at the slice, which holds no clock buffer. The plan counted from the switches opening, where the same path is about 1.86 ns at slow.
      - low
      - The row stays at the slice's hold input. The datasheet's timing table gives the path from the switches opening as well.
-     - Detector deck, which prints the switch opening and the hold edge of its first case.
+     - Detector deck, which prints the switch opening and the hold edge of its first case. From the switches opening the path is 1.70 to 1.88 ns at slow and 1.50 to 1.67 ns at slow_cold (datasheet, Timing), and from the slice's hold input, the row, 1.27 to 1.45 ns and 1.14 to 1.32 ns.
    * - F5
      - scripts/bench.tcl kept trim and guard logs in build/shared_runs and handed them to other runs, and slow_cold took its transitions trim from slow, against the rule that benches share no results.
      - medium

@@ -79,6 +79,14 @@ proc bench::run_all {decks} {
 }
 
 # Read a finished run's log, failing on any simulator error
+# Drop the singular matrices that ngspice met inside a dynamic gmin stepping that it then
+# completed. Each one failed a single step, which ngspice retried with a larger gmin, and the
+# completed stepping solved the circuit. Any other line inside the stepping keeps it whole.
+proc bench::recovered_stepping {text} {
+    return [regsub -all -line {^Note: Starting dynamic gmin stepping\n(?:Warning: singular matrix:[^\n]*\n|[ \t]*\n)*Note: Dynamic gmin stepping completed$} \
+        $text "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"]
+}
+
 proc bench::check_log {name status message} {
     variable failures
     set log [file join [folder] $name.log]
@@ -94,8 +102,9 @@ proc bench::check_log {name status message} {
         set errors [read $handle]
         close $handle
     }
+    set checked [recovered_stepping "$output\n$errors"]
     foreach pattern $failures {
-        if {[regexp -- $pattern "$output\n$errors" line]} {
+        if {[regexp -- $pattern $checked line]} {
             error "ngspice run $name failed ($line); see $log"
         }
     }
@@ -189,8 +198,9 @@ proc bench::send {chan commands} {
     }
     puts -nonewline $log $output
     flush $log
+    set checked [recovered_stepping $output]
     foreach pattern $failures {
-        if {[regexp -- $pattern $output line]} {
+        if {[regexp -- $pattern $checked line]} {
             error "ngspice failed ($line); see [dict get $sessions $chan name].log"
         }
     }

@@ -271,6 +271,15 @@ raises "a cosimulation file that did not open fails" {checked_run "code = 0\n" "
 raises "a cosimulator with no ports fails" {checked_run "Message: Warning: mismatched XSPICE/co-simulator input counts: 41/0.\n" ""}
 raises "a singular matrix fails" {checked_run "Warning: singular matrix:  check node x\n" ""}
 raises "an error line fails" {checked_run "code = 0\nError: no such vector code\n" ""}
+set stepping "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xcore.t22\n\nNote: Dynamic gmin stepping completed\n"
+check "a singular matrix inside a completed gmin stepping passes" {[checked_run "${stepping}code = 3\n" ""] eq "${stepping}code = 3\n"}
+check "the same stepping on stderr passes" {[checked_run "code = 3\n" $stepping] eq "code = 3\n"}
+raises "a singular matrix in a gmin stepping that never completes fails" {checked_run "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\ncode = 3\n" ""}
+raises "a singular matrix after a completed gmin stepping fails" {checked_run "${stepping}Warning: singular matrix:  check node y\n" ""}
+raises "a failed gmin stepping with a singular matrix fails" {checked_run "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\nWarning: Dynamic gmin stepping failed\nNote: Dynamic gmin stepping completed\n" ""}
+raises "a second stepping that never completes fails" {checked_run "${stepping}Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node z\n" ""}
+raises "an error inside a completed stepping fails" {checked_run "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\nError: timestep too small\nNote: Dynamic gmin stepping completed\n" ""}
+
 raises "an error line on stderr fails" {checked_run "code = 0\n" "  ERROR: model not found\n"}
 check "a word that only begins with Error passes" {[checked_run "Errors_seen = 0\n" ""] eq "Errors_seen = 0\n"}
 

@@ -52,7 +52,7 @@ The whole converter with the logic as the flow's routed netlist of kit cells on 
 
 The power of each supply and reference is its voltage times its average current over the record. The bench prints power_mw and each supply's power with gating (power_strobe_mw for the strobe path, which the macro feeds from VDDC), defeated_power_mw, bank_ratio_pct (VDDL with gating over VDDL with every group clocked, leakage included in both), saving_pct, and wiring_nets and wiring_pf, the routed wiring that the logic netlist carries.
 
-Record lengths were checked at typical. A 48-sample gated record gave 11.084 mW against 11.107 mW with 24 samples (netlist before the group preamp's tails were cut, `signoff sim ... power --at record=48`). With every group clocked, 8 samples read VDDL 0.39% below 24 samples (3.735 against 3.750 mA), which raises the bank ratio by 0.15 points.
+Record lengths were checked at typical. A 48-sample gated record gave 10.260 mW against 10.281 mW with 24 samples on the final netlists, and 11.084 against 11.107 mW before the group preamp's tails were cut (`signoff sim signoff/aurgate.toml power --corner typical --at record=48`). With every group clocked, 8 samples read VDDL 0.39% below 24 samples (3.735 against 3.750 mA), which raises the bank ratio by 0.15 points.
 
 ## startup
 

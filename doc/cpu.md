@@ -24,7 +24,7 @@ Each setting was timed, while four to six other single-thread simulations shared
 
 The d_cosim devices make ngspice cut trtol from 7 to 1, and `option xtrtol=7` restores it. On the whole convert ramp run the three settings together cut the time points from 8,582 to 3,778 in the trim and from 35,213 to 15,699 in the record, and the CPU time from 21.3 to 9.6 minutes. KLU saves about a quarter on the whole converter and a seventh with the logic on transistors, but the transitions netlist takes 2.8 times as long with it, so that bench keeps Sparse 1.3. The power bench went back to Sparse 1.3 once the logic carried its routed wiring, because KLU then met a singular matrix in the gated run's operating point, and the whole 28-cycle run took about as long (565 s against 545 s at typical). The strobe bench runs on Sparse 1.3 as well, because KLU found its matrix singular at slow. KLU is never used for .noise.
 
-The first plain iteration of every operating point fails on these netlists with either solver, and ngspice then goes on to gmin stepping. KLU reports that failure as a singular matrix, which every bench treats as a simulator error, so the benches that use KLU start at gmin stepping with `option noopiter`. A `reset` drops both `option klu` and `option temp`, and a session that resets must give the temperature again after each reset.
+The first plain iteration of every operating point fails on these netlists with either solver, and ngspice then goes on to gmin stepping. KLU reports that failure as a singular matrix, so the benches that use KLU start at gmin stepping with `option noopiter`. A singular matrix inside a dynamic gmin stepping that ngspice then completes fails one step, which ngspice retries with a larger gmin, so the benches pass it; every other singular matrix fails the run. A `reset` drops both `option klu` and `option temp`, and a session that resets must give the temperature again after each reset.
 
 ## Cost of each run
 

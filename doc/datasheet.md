@@ -40,9 +40,9 @@ The times below are from the switches opening on the nominal die, from the timin
 | late group decision at 0.1 LSB | 1.85 ns | 2.98 ns | 2.78 ns | 1.26 ns |
 | capture | 3.15 ns | 3.24 ns | 3.18 ns | 3.11 ns |
 | reset (hold falls) | 3.66 ns | 3.99 ns | 3.87 ns | 3.49 ns |
-DETECTOR_ROW
+| group clock at 2 mV past a boundary, held and slewing (detector deck) | 1.05 to 1.14 ns | 1.70 to 1.88 ns | 1.50 to 1.67 ns | 0.72 to 0.81 ns |
 
-The detector_delay row counts from the hold clock at the detector slice, which holds no clock buffer. The last line gives the same path, hold edge to group clock at 2 mV past each boundary's transition, from the switches opening.
+The detector_delay row counts from the hold clock at the detector slice, which holds no clock buffer. The last line gives the same path, hold edge to group clock at 2 mV past each boundary's transition, from the switches opening instead: the detector deck's delays plus its own hold edge after the opening (`signoff sim signoff/aurgate.toml detector --corner CORNER`, 2026-12-24).
 
 The strobe must fire on every die, come after every boundary decision at 1 LSB with 20% of its hold-to-strobe time to spare, and leave a group comparator clocked at it time to decide before capture. The strobe bench (`signoff sim signoff/aurgate.toml strobe --corner CORNER`, and the CI run named under Results) shows this on 30 paths at each corner, each drawing its own mismatch.
 
@@ -168,11 +168,11 @@ The other analog blocks are not drawn, so the macro's area is not known yet.
 
 These are the figures that miss a design target or a stretch row, or that were not run. No locked row is missed.
 
-- Total power is 10.83 mW at typical against the 5.5 mW stretch row. The 35 preamps on VDDA take most of it, and halving it would need a new preamp and bias design, which was not tried.
-- The held value's signal-dependent error is 3.0 mV at fast (3.1 and 5.1 mV at the fast crossing with high passives) against a 1 mV design target. It is met at typical and slow_cold and reads 1.7 mV at slow (track_hold_error deck). The conversion rows are met at every corner.
+- Total power is 10.28 mW at typical against the 5.5 mW stretch row. The 35 preamps on VDDA take most of it, and halving it would need a new preamp and bias design, which was not tried.
+- The held value's signal-dependent error is 2.01 mV at slow and 1.96 mV at fast against a 1 mV design target (track_hold_error deck, with 24 um PMOS halves in the transmission gates). The conversion rows are met at every corner.
 - Comparator sigma is 1.36 to 2.86 mV over the 16 dice of the transitions bench against a 2.5 mV design target, and the group preamp gain at its threshold reads 2.06 at slow in the model bench against a 2.5 target. DNL is within ±0.7 LSB on every die.
 - Hold edge to group clock at 2 mV is 1.43 ns at slow on the extracted slice, within the 1.5 ns row but above the 1.2 ns design target.
-- At the crossing of fast transistors, 1.32 V and 0 C with the high passives, one slewing case of the detector deck (2 mV below boundary 16, input falling at 115 mV/ns) clocks the wrong group, because hold comes after less than two time constants of the boundary preamp. The locked corners pass. It is not mended (doc/crossings.md).
+- At the crossing of fast transistors, 1.32 V and 0 C with the high passives, one slewing case of the detector deck (2 mV below boundary 16, input falling at 115 mV/ns) clocks the wrong group, because hold comes after less than two time constants of the boundary preamp. The locked corners pass. It is not mended (doc/crossings.md), and the crossings were not run again after the strobe, capture and group preamp changes.
 - The solver settings that the convert bench uses to fit the CPU budget (`option klu`, `option xtrtol=7`) change 2 of 128 ramp codes at typical against ngspice's defaults, a shift of about 0.3 mV (doc/cpu.md).
 - The comparator noise in the model's SNDR is an estimate from `.noise` of the preamps in their operating point. The latches' own noise is not in it, because ngspice has no periodic noise analysis.
 - The production trim table above is of the nominal die only. The benches trim every die they simulate with the quicker word-stepping trim.

@@ -154,3 +154,7 @@ Once the logic netlist carried its routed wiring, the gated power run's operatin
 ## d_cosim lost its Icarus file in a path with capitals
 
 In two clean-clone CI runs the logic's d_cosim smoke test either never finished, with both ngspice threads waiting in the Icarus shim (`cr_yield_to_sim` and `run_vvp` in ivlng.so), or read every output word as 0. The clones sat in folders with capital letters (for example /tmp/ci2.bnRZ), and ngspice turns the d_cosim `sim_args` string to lower case, so the absolute path of the compiled logic named no file, and the shim said nothing. The same file under a lower-case path always worked. spice/logic_cosim.spice now names the file relative to the project root, where the benches run ngspice, bench.tcl refuses to include the logic from any other folder, the smoke test runs ngspice from the root, and the logic-cells test runs a copy beside its deck. In a clone under a folder with capitals the smoke test then passed, and convert at typical picked the same trim codes (4, 3 and 2) as in a lower-case folder.
+
+## Singular matrix inside a completed gmin stepping
+
+In the two-core CI run after the group preamp change, both convert runs at slow stopped on a singular matrix at ladder tap 22, which KLU reported during the dynamic gmin stepping of the record's operating point. ngspice retried that step with a larger gmin, completed the stepping and ran the whole record. The benches now drop a singular matrix that stands inside a dynamic gmin stepping whose completion follows with nothing else in between, and every other singular matrix still fails the run (tests/test_bench.tcl). The record log of that run then passes.
