@@ -412,7 +412,7 @@ foreach name $boundary_names {
 foreach kind {boundary group} {
     lassign [dict get $held_error $kind] offset gain
     puts $handle "hold_$kind [format %.6g $offset] [format %.6g $gain]"
-    puts $handle "lag_$kind [format %.6g $lag_time($kind)] 0"
+    puts $handle "lag_$kind [format %.6g [expr {max(0.0, $lag_time($kind))}]] 0"
 }
 puts $handle "aperture_s [format %.6g $aperture]"
 puts $handle "strobe_s [format %.6g $strobe]"

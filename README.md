@@ -17,18 +17,22 @@ The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors. Le
 
 ## Status
 
-Every locked row of the specification is met in the last clean-clone CI run (doc/datasheet.md, Results), on the netlist extracted from the drawn detector slice and the schematic of every other block, with the logic through the stock OpenROAD flow. The stretch row on total power (5.5 mW) is missed. Both configurations end SIGNOFF PASS.
+Every locked row of the specification is met in the clean-clone CI run named in the datasheet (doc/datasheet.md, Results), on the netlist extracted from the drawn detector slice and the schematic of every other block, with the logic through the stock OpenROAD flow. The stretch row on total power (5.5 mW) is missed. The group preamp is not drawn yet, so its own configuration does not run (signoff/pending).
 
-| Figure | Limit | Result |
-|---|---|---|
-| Worst code error, ramp and 61 MHz sine, every corner | 1 LSB | 1 LSB |
-| DNL after trim, every corner, 4 dice | ±0.7 LSB | -0.64 to +0.65 LSB |
-| Hold edge to group clock at 2 mV, extracted slice | 1.5 ns | 1.43 ns worst, at slow |
-| Comparator bank power with gating, share of ungated | 40% | 37.1% |
-| Total power at 250 MS/s, 1.2 V, typical | 11 mW | 10.83 mW |
-| Model SNDR, 999/4096 sine, slow, 3 dice | 28.5 dB | 31.06 to 31.30 dB |
-| Model against transistor transitions, rms | 0.2 LSB | 0.111 to 0.122 LSB |
-| Logic flow violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 0.125 ns, 0.115 ns |
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| Worst code error, ramp and 61 MHz sine, every corner | 1 LSB | 1 LSB | extracted slice, schematic rest, logic in d_cosim |
+| The same on two more mismatch seeds at typical and slow_cold (`make convert-dice`) | 1 LSB | 1 LSB in 12 of 12 runs | as above |
+| DNL after trim, every corner, 4 dice | ±0.7 LSB | -0.48 to +0.59 LSB | as above, logic not simulated |
+| Hold edge to group clock at 2 mV | 1.5 ns | 1.45 ns worst, at slow | extracted slice |
+| Strobe paths that never fire, 30 paths, every corner | 0 | 0 | extracted slice, schematic rest |
+| Strobe after the boundary decisions at 1 LSB, worst of 30 paths | 20% | 22.6% at slow | as above |
+| Capture after a group decision at 0.1 LSB clocked at the strobe, worst of 30 paths | 0 ns | 0.03 ns at slow | as above |
+| Comparator bank power with gating, share of ungated | 40% | 37.9% | extracted slice, schematic rest, routed logic with its wire loads |
+| Total power at 250 MS/s, 1.2 V, typical | 11 mW | 10.28 mW | as above |
+| Model SNDR, 999/4096 sine, slow, 3 dice | 28.5 dB | MODEL_SNDR | model, parameters from transistors |
+| Model against transistor transitions, rms | 0.2 LSB | MODEL_AGREEMENT | as above |
+| Logic flow violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 0.089 ns, 0.092 ns | routed logic |
 
 The datasheet, doc/datasheet.md, gives the pins, timing, trim procedure and table, every row at every corner with its source and run, power by supply, area, plots and what is not met.
 

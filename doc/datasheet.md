@@ -74,32 +74,36 @@ The benches that need trimmed comparators use a quicker trim on their own die: t
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of 2026-12-24 at commit 191a12a (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the trim table and the timing above. Every converter bench simulates the netlist extracted from the drawn detector slice and the schematic of every other block, so the source column says which part a figure reads. Offsets are after trim unless the row says before trim, and the trim is picked at 1.2 V and 27 C on each die. Mismatch rows run on fixed seeds.
+Every figure below comes from one clean-clone CI run of 2026-12-24 at commit CI_COMMIT (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the trim table and the timing above. Every converter bench simulates the netlist extracted from the drawn detector slice and the schematic of every other block, so the source column says which part a figure reads. Offsets are after trim unless the row says before trim, and the trim is picked at 1.2 V and 27 C on each die. Mismatch rows run on fixed seeds.
 
 | Row | Limit | typical | slow | slow_cold | fast | Source | Result |
 |---|---|---|---|---|---|---|---|
 | Worst code error, 128-sample ramp and 61 MHz sine with 12 falling cases (conversion, conversion_typical) | 1 LSB | 1 | 1 | 1 | 1 | extracted slice, schematic rest, logic in d_cosim | met |
-| Fitted aperture delay of the convert bench, ramp and sine | none | 0 to 0.11 ns | 0.14 to 0.24 ns | 0.28 to 0.66 ns | 0 to 0.04 ns | as above | reported |
-| DNL after trim, 4 dice (dnl) | ±0.7 LSB | -0.64 to +0.59 | -0.64 to +0.59 | -0.59 to +0.54 | -0.64 to +0.65 | extracted slice, schematic rest | met |
+| Fitted aperture delay of the convert bench, ramp and sine | none | 0.12 to 0.14 ns | SLOW_APERTURE | 0.28 to 0.66 ns | -0.01 to 0 ns | as above | reported |
+| DNL after trim, 4 dice (dnl) | ±0.7 LSB | -0.38 to +0.43 | -0.48 to +0.59 | -0.48 to +0.43 | -0.42 to +0.48 | extracted slice, schematic rest | met |
 | Missing codes after trim, 4 dice (missing_codes) | 0 | 0 | 0 | 0 | 0 | as above | met |
-| Boundary offset after trim, 4 dice (boundary_offset) | ±4 mV | -1.5 to +1.5 mV | -1.5 to +1.5 mV | -1.5 to +0.5 mV | -1.5 to +0.5 mV | boundaries 8 and 16 extracted, 24 schematic | met |
-| Boundary offset before trim, rms of three, mean of 4 dice (boundary_offset_untrimmed, stretch) | none | 2.34 mV | | | | as above | reported |
-| Comparator sigma, 32 group comparators, after trim | 2.5 mV design target | 1.54 to 2.82 mV | 1.73 to 2.79 mV | 1.80 to 2.80 mV | 1.36 to 2.86 mV | schematic | target missed on 6 of 16 dice |
-| Group preamp offset, rms over 32, mean of 8 dice (preamp_offset) | 2.5 mV | 2.13 mV | | | | schematic | met |
-| Hold edge to group clock at 2 mV overdrive, held and slewing (detector_delay) | 1.5 ns | 0.76 to 0.86 ns | 1.27 to 1.43 ns | 1.15 to 1.30 ns | 0.50 to 0.59 ns | extracted slice, in both configurations | met |
+| Boundary offset after trim, 4 dice (boundary_offset) | ±4 mV | -1.5 to +0.5 mV | -1.5 to +0.5 mV | -1.5 to +0.5 mV | -1.5 to +0.5 mV | boundaries 8 and 16 extracted, 24 schematic | met |
+| Boundary offset before trim, rms of three, mean of 4 dice (boundary_offset_untrimmed, stretch) | none | 3.10 mV | | | | as above | reported |
+| Comparator sigma, 32 group comparators, after trim | 2.5 mV design target | 2.32 to 2.70 mV | 2.20 to 2.71 mV | 2.17 to 2.78 mV | 2.47 to 2.74 mV | schematic | target missed on 9 of 16 dice |
+| Group preamp offset, rms over 32, mean of 8 dice (preamp_offset) | 2.5 mV | 2.10 mV | | | | schematic | met |
+| Hold edge to group clock at 2 mV overdrive, held and slewing (detector_delay) | 1.5 ns | 0.76 to 0.86 ns | 1.27 to 1.45 ns | 1.14 to 1.32 ns | 0.50 to 0.59 ns | extracted slice, in both configurations | met |
+| Strobe paths that never fired, 30 paths (strobe_fired) | 0 | 0 | 0 | 0 | 0 | extracted slice, schematic rest | met |
+| Strobe after the boundary decisions at 1 LSB, worst path (strobe_early_spare) | 20% | 27.3% | 22.6% | 27.7% | 32.1% | as above | met |
+| Capture after a group decision at 0.1 LSB clocked at the strobe, worst path (strobe_late_spare) | 0 ns | 1.19 ns | 0.03 ns | 0.19 ns | 1.78 ns | as above | met |
+| Replica input over its offset sigma (strobe_replica_margin) | 6 | 16.2 | 21.6 | 25.1 | 11.1 | schematic | met |
 | Bias start-up, tail current error 1 us after a 10 us supply ramp (bias_startup) | ±1% | 0% | 0% | 0% | 0% | schematic | met |
-| Comparator bank power with gating, share of ungated (bank_power_ratio) | 40% | 37.1% | | | | extracted slice, schematic rest, routed logic on transistors | met |
-| Total power at 250 MS/s and 1.2 V (total_power) | 11 mW | 10.83 mW | | | | as above | met |
-| Total power, stretch (total_power_stretch) | 5.5 mW | 10.83 mW | | | | as above | missed |
-| Model SNDR, 999-cycle full-scale sine in 4096 samples, 3 dice (sndr) | 28.5 dB | | 31.06 to 31.30 dB | | | model, parameters from extracted slice and schematic rest | met |
-| Model SNDR, stretch (sndr_stretch) | 30 dB | | 31.06 to 31.30 dB | | | as above | met |
-| Model against transistor transitions on the same ramp, rms over 35, 3 dice (model_agreement) | 0.2 LSB | | 0.111 to 0.122 LSB | | | model and extracted slice, schematic rest | met |
+| Comparator bank power with gating, share of ungated (bank_power_ratio) | 40% | 37.9% | | | | extracted slice, schematic rest, routed logic on transistors with its wire loads | met |
+| Total power at 250 MS/s and 1.2 V (total_power) | 11 mW | 10.28 mW | | | | as above | met |
+| Total power, stretch (total_power_stretch) | 5.5 mW | 10.28 mW | | | | as above | missed |
+| Model SNDR, 999-cycle full-scale sine in 4096 samples, 3 dice (sndr) | 28.5 dB | | MODEL_SNDR | | | model, parameters from extracted slice and schematic rest | met |
+| Model SNDR, stretch (sndr_stretch) | 30 dB | | MODEL_SNDR | | | as above | MODEL_STRETCH |
+| Model against transistor transitions on the same ramp, rms over 35, 3 dice (model_agreement) | 0.2 LSB | | MODEL_AGREEMENT | | | model and extracted slice, schematic rest | met |
 | Logic bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 and 0 | 0 and 0 | | | | RTL and model in Icarus | met |
 | Routing and antenna violations (flow_violations) | 0 | 0 | | | | routed logic | met |
-| Setup slack at the slow and fast Liberty corners, 5% derate (setup_slack) | 0 ns | 0.125 ns | | | | routed logic | met |
-| Hold slack at the slow and fast Liberty corners, 5% derate (hold_slack) | 0 ns | 0.115 ns | | | | routed logic | met |
+| Setup slack at the slow and fast Liberty corners, 5% derate (setup_slack) | 0 ns | 0.089 ns | | | | routed logic | met |
+| Hold slack at the slow and fast Liberty corners, 5% derate (hold_slack) | 0 ns | 0.092 ns | | | | routed logic | met |
 
-The flow's rows sit under typical because the flow sets its own slow and fast corners. Its worst setup slack (0.125 ns) is on the reset release at slow, and its worst hold slack (0.115 ns) on the capture registers at slow. The drawn slice is also signed off alone by signoff/detector_slice.toml, which checks DRC and LVS and runs the detector deck on its extracted netlist at every corner.
+The flow's rows sit under typical because the flow sets its own slow and fast corners. Its worst setup slack (0.089 ns) is on the reset release at slow, and its worst hold slack (0.092 ns) on the comparator rails against capture at slow. The drawn slice is also signed off alone by signoff/detector_slice.toml, which checks DRC and LVS and runs the detector deck on its extracted netlist at every corner.
 
 The model bench's block figures at slow, over its three dice, are these.
 
@@ -170,8 +174,8 @@ These are the figures that miss a design target or a stretch row, or that were n
 
 - Total power is 10.28 mW at typical against the 5.5 mW stretch row. The 35 preamps on VDDA take most of it, and halving it would need a new preamp and bias design, which was not tried.
 - The held value's signal-dependent error is 2.01 mV at slow and 1.96 mV at fast against a 1 mV design target (track_hold_error deck, with 24 um PMOS halves in the transmission gates). The conversion rows are met at every corner.
-- Comparator sigma is 1.36 to 2.86 mV over the 16 dice of the transitions bench against a 2.5 mV design target, and the group preamp gain at its threshold reads 2.06 at slow in the model bench against a 2.5 target. DNL is within ±0.7 LSB on every die.
-- Hold edge to group clock at 2 mV is 1.43 ns at slow on the extracted slice, within the 1.5 ns row but above the 1.2 ns design target.
+- Comparator sigma is 2.17 to 2.78 mV over the 16 dice of the transitions bench against a 2.5 mV design target, missed on 9 of them, and the group preamp gain at its threshold reads MODEL_GAIN at slow in the model bench against a 2.5 target. The group preamp tails were cut from 69 to 58 uA to keep 5% of the power bound spare, and 6 of 16 dice missed the target before. DNL is within ±0.6 LSB on every die.
+- Hold edge to group clock at 2 mV is 1.45 ns at slow on the extracted slice, within the 1.5 ns row but above the 1.2 ns design target.
 - At the crossing of fast transistors, 1.32 V and 0 C with the high passives, one slewing case of the detector deck (2 mV below boundary 16, input falling at 115 mV/ns) clocks the wrong group, because hold comes after less than two time constants of the boundary preamp. The locked corners pass. It is not mended (doc/crossings.md), and the crossings were not run again after the strobe, capture and group preamp changes.
 - The solver settings that the convert bench uses to fit the CPU budget (`option klu`, `option xtrtol=7`) change 2 of 128 ramp codes at typical against ngspice's defaults, a shift of about 0.3 mV (doc/cpu.md).
 - The comparator noise in the model's SNDR is an estimate from `.noise` of the preamps in their operating point. The latches' own noise is not in it, because ngspice has no periodic noise analysis.

@@ -158,3 +158,7 @@ In two clean-clone CI runs the logic's d_cosim smoke test either never finished,
 ## Singular matrix inside a completed gmin stepping
 
 In the two-core CI run after the group preamp change, both convert runs at slow stopped on a singular matrix at ladder tap 22, which KLU reported during the dynamic gmin stepping of the record's operating point. ngspice retried that step with a larger gmin, completed the stepping and ran the whole record. The benches now drop a singular matrix that stands inside a dynamic gmin stepping whose completion follows with nothing else in between, and every other singular matrix still fails the run (tests/test_bench.tcl). The record log of that run then passes.
+
+## Model bench wrote a negative preamp lag
+
+After the capture and group preamp changes the model bench at slow read the boundary preamp 118 ps ahead of the held input. It said that the model takes this as no lag, but wrote the negative value into the parameter file, which the model refuses, so the model rows gave no value in the CI run. The bench now writes a lead as a lag of zero, as it says.
