@@ -288,7 +288,7 @@ foreach name $names {
     set half [format %.6g [expr {([comparators::threshold $name] + $centre) / 2}]]
     lappend commands "alter vthp_$name dc = $half" "alter vthn_$name dc = $half"
 }
-lappend commands "save [join [lmap name $names {string cat v( [comparators::rail $name] )}]] v(bn8) v(bn16) v(bn24) v(hold) v(strobe)"
+lappend commands "save [join [lmap name $names {string cat v( [comparators::rail $name] )}]] v(bn8) v(bn16) v(bn24) v(hold) v(strobe) v(capture)"
 bench::send $session [join $commands \n]
 set output [bench::send $session "tran 20p [expr {$ramp_cycles * $period}] 0 50p\n[converter::usage_commands]"]
 comparators::check_temperature $output $temp
@@ -297,7 +297,7 @@ lassign [converter::usage $output] ramp_cpu ramp_points
 # Decisions at the capture edge ending each ramp cycle, with the low rails of the boundaries
 set cycles [comparators::ramp_cycles $ramp $lead]
 set rails [concat $names {bn8 bn16 bn24}]
-set commands [list [comparators::decision_commands $rails $cycles]]
+set commands [list [comparators::decision_commands $rails $cycles $vdd]]
 foreach n $cycles {
     lappend commands "meas tran hold_$n when v(hold)=[expr {$vdd / 2}] rise=1 td=[expr {$n * $period}]" \
         "meas tran strobe_$n when v(strobe)=[expr {$vdd / 2}] rise=1 td=[expr {$n * $period}]"

@@ -46,7 +46,7 @@ proc transient {session settings supply temperature cycles} {
 }
 
 proc decisions {session names cycles supply} {
-    return [comparators::read_decisions [bench::send $session [comparators::decision_commands $names $cycles]] $names $cycles $supply]
+    return [comparators::read_decisions [bench::send $session [comparators::decision_commands $names $cycles $supply]] $names $cycles $supply]
 }
 
 proc ramp_transitions {session names supply} {
@@ -67,7 +67,7 @@ proc report_usage {name usage cycles} {
 
 set trim::waveforms {ktrim kramp}
 set session [bench::open_session transitions $deck]
-bench::send $session "save [join [lmap name $comparators {string cat v( [rail $name] )}]]"
+bench::send $session "save [join [lmap name $comparators {string cat v( [rail $name] )}]] v(capture)"
 
 # Step the three words at 1.2 V and 27 C on the whole netlist, because without the four groups the
 # boundary thresholds moved by up to 0.1 mV, which changed a code on one die at typical
@@ -95,7 +95,7 @@ report_usage trim $usage $trim_cycles
 if {$corner eq "typical"} {
     bench::say "untrimmed ramp of the boundaries at 1.2 V and 27 C, the detector without the groups"
     set alone [bench::open_session untrimmed [string map [list [comparators::groups] ""] $deck]]
-    bench::send $alone "save v(bp8) v(bp16) v(bp24)"
+    bench::send $alone "save v(bp8) v(bp16) v(bp24) v(capture)"
     set untrimmed [dict create 8 $trim::untrimmed 16 $trim::untrimmed 24 $trim::untrimmed]
     set usage [transient $alone [list vsup=1.2 ktrim=0 kramp=1 {*}[trim::word_settings $untrimmed]] 1.2 27 $ramp_cycles]
     set offsets {}

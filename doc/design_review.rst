@@ -221,8 +221,8 @@ These findings came from reading the converter that met every locked row, runnin
    * - F5
      - scripts/bench.tcl kept trim and guard logs in build/shared_runs and handed them to other runs, and slow_cold took its transitions trim from slow, against the rule that benches share no results.
      - medium
-     - bench::shared, the deck keys and build/shared_runs are gone. Every run simulates its own trim and guard. A trim on the core without its four groups moved the convert trim codes, so the convert trim keeps the whole core (doc/failures.md). The CPU came from the strobe bench's alter-based sweeps and from a shorter record for the power run with every group clocked.
-     - The whole CI, doc/cpu.md.
+     - bench::shared, the deck keys and build/shared_runs are gone. Every run simulates its own trim and guard. A trim on the core without its four groups moved the convert trim codes, so the convert trim keeps the whole core (doc/failures.md). The strobe bench's alter-based sweeps and a shorter record for the power run with every group clocked save some CPU, but not enough.
+     - The whole CI, doc/cpu.md: 216.1 CPU minutes on eight cores at 8504a8c, over the 200-minute limit, so the budget stays open in signoff/pending (ci_budget).
    * - F6
      - The transmission gates' PMOS halves were 4 um beside the 160 um NMOS and never conduct over the input range. The held value's signal-dependent error was 3.0 mV at fast against the 1 mV design target.
      - low
@@ -255,7 +255,7 @@ Review of the repairs planned for the finished converter
      - The CPU budget did not close with the cache gone and 30 strobe dice as 120 runs.
      - high
      - The strobe rows run 30 independent paths in one run a corner.
-     - doc/cpu.md, whole CI within 200 CPU-minutes.
+     - doc/cpu.md. The whole CI took 216.1 CPU minutes at 8504a8c, so the budget is not closed (signoff/pending, ci_budget).
    * - G4
      - The routed wiring and the repaired strobe path add power, so about 0.5 mW had to come out.
      - medium

@@ -88,13 +88,15 @@ proc comparators::check_temperature {output temperature} {
     }
 }
 
-# Rail of each comparator at the capture edge ending a cycle, as 0 or 1
-proc comparators::decision_commands {names cycles} {
+# Rail of each comparator at the capture edge ending a cycle, as 0 or 1. Capture rises 3.1 to
+# 3.3 ns after the switches open, so after the next cycle has begun, and the first rise 2 ns into
+# a cycle is that cycle's own.
+proc comparators::decision_commands {names cycles supply} {
     variable period
     set commands {}
     foreach name $names {
         foreach n $cycles {
-            lappend commands "meas tran ${name}_$n find v([rail $name]) at=[expr {$n * $period + 4.1e-9}]"
+            lappend commands "meas tran ${name}_$n find v([rail $name]) when v(capture)=[expr {$supply / 2.0}] rise=1 td=[expr {$n * $period + 2e-9}]"
         }
     }
     return [join $commands \n]

@@ -17,7 +17,7 @@ The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors. Le
 
 ## Status
 
-Every locked row of the specification is met in the clean-clone CI run named in the datasheet (doc/datasheet.md, Results), on the netlist extracted from the drawn detector slice and the schematic of every other block, with the logic through the stock OpenROAD flow. The stretch row on total power (5.5 mW) is missed. The group preamp is not drawn yet, so its own configuration does not run (signoff/pending).
+The last clean-clone CI run, of 2026-12-24 at 8504a8c (doc/datasheet.md, Results), ended SIGNOFF PASS for the detector slice and SIGNOFF FAIL for the converter: the model bench gave no value on two of its three dice at slow, so sndr, model_agreement and the planted ladder fault stand open in signoff/pending, and the run took 216.1 CPU minutes, over the 200-minute budget. Every other locked row is met there, on the netlist extracted from the drawn detector slice and the schematic of every other block, with the logic through the stock OpenROAD flow. The stretch row on total power (5.5 mW) is missed. Each figure below comes from that run, except the convert-dice line (`make convert-dice` at 273cde9, the same circuits). The group preamp is not drawn yet, so its own configuration does not run (signoff/pending).
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
@@ -30,8 +30,8 @@ Every locked row of the specification is met in the clean-clone CI run named in 
 | Capture after a group decision at 0.1 LSB clocked at the strobe, worst of 30 paths | 0 ns | 0.03 ns at slow | as above |
 | Comparator bank power with gating, share of ungated | 40% | 37.9% | extracted slice, schematic rest, routed logic with its wire loads |
 | Total power at 250 MS/s, 1.2 V, typical | 11 mW | 10.28 mW | as above |
-| Model SNDR, 999/4096 sine, slow, 3 dice | 28.5 dB | MODEL_SNDR | model, parameters from transistors |
-| Model against transistor transitions, rms | 0.2 LSB | MODEL_AGREEMENT | as above |
+| Model SNDR, 999/4096 sine, slow, 3 dice | 28.5 dB | 31.18 dB on die 1, no value on dice 2 and 3 | model, parameters from transistors |
+| Model against transistor transitions, rms | 0.2 LSB | 0.196 LSB on die 1, no value on dice 2 and 3 | as above |
 | Logic flow violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 0.089 ns, 0.092 ns | routed logic |
 
 The datasheet, doc/datasheet.md, gives the pins, timing, trim procedure and table, every row at every corner with its source and run, power by supply, area, plots and what is not met.

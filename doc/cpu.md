@@ -1,6 +1,6 @@
 # Simulation cost
 
-Every ngspice run uses one thread. The netlist and solver-setting sections below come from `signoff sim` runs of the schematic netlists before the faster latch, the hold capacitor, the retuned trim and the drawn slice; the cost of each run and the budget come from the clean-clone CI runs of 2026-12-23, with the detector slice extracted from its layout. Each bench prints the cost of its own transients beside its figures, as NAME_cpu_s (ngspice's transient analysis time, operating point included), NAME_points and NAME_cycles. The CPU minutes of a whole run are the user time of `signoff sim` and its children, so they also hold the parsing of the kit, the guard and the measures.
+Every ngspice run uses one thread. The netlist and solver-setting sections below come from `signoff sim` runs of the schematic netlists before the faster latch, the hold capacitor, the retuned trim and the drawn slice; the cost of each run and the budget come from the clean-clone CI runs of 2026-12-24 named below, with the detector slice extracted from its layout. Each bench prints the cost of its own transients beside its figures, as NAME_cpu_s (ngspice's transient analysis time, operating point included), NAME_points and NAME_cycles. The CPU minutes of a whole run are the user time of `signoff sim` and its children, so they also hold the parsing of the kit, the guard and the measures.
 
 ## Netlists
 
@@ -8,7 +8,7 @@ Every ngspice run uses one thread. The netlist and solver-setting sections below
 |---|---|---|
 | Analog core (clock buffer, track-and-hold, ladder, bias, 35 preamps, 35 latches, 4 range gates) | 1,131 | 107 kit devices and the estimated wire loads |
 | Transitions netlist (the same blocks, every comparator on its own input) | 1,131 | the same |
-| Logic as sg13g2_stdcell cells, the flow's routed netlist (power bench only) | 2,924 in 317 cells | none |
+| Logic as sg13g2_stdcell cells, the flow's routed netlist (power bench only) | 2,916 in 315 cells | one capacitor to VSS for each of 350 routed nets, 0.778 pF in all |
 
 In the convert bench the logic runs in d_cosim and adds no devices.
 
@@ -28,35 +28,21 @@ The first plain iteration of every operating point fails on these netlists with 
 
 ## Cost of each run
 
-From the last clean-clone CI run of 2026-12-23 (.ci/run at commit 4b1ec71 with an empty HOME, held to two cores of the 8-core machine with `taskset -c 0,1`, so that the sign-off ran two simulations at a time as on a 2-core machine; nothing else ran on those two cores). The detector slice is extracted from its layout. Seconds a cycle are those of ngspice's transient, operating point included, as each bench prints them (NAME_cpu_s, NAME_points, NAME_cycles). A shared trim or guard (doc/benches.md, Bench trim) is simulated by the first run that needs it; the runs that take its log print trim_shared = 1 and no cost.
+From the clean-clone CI run of 2026-12-24 at 401ca21, held to two cores of the 8-core machine with `taskset -c 0,1` while other simulations ran on the other six. It is the last two-core run, and it did not finish: both convert runs at slow stopped on a singular matrix inside a completed gmin stepping after simulating their records (doc/failures.md), the model bench wrote a negative lag, and the run was stopped during the slice's configuration. The times are ngspice's own transient times, operating point included, as each bench prints them (NAME_cpu_s, NAME_points, NAME_cycles). Every run simulates its own trim and guard.
 
-| Run | Corner | Cycles | Time points | Seconds a cycle | CPU minutes |
-|---|---|---|---|---|---|
-| convert, trim by word stepping at 1.2 V and 27 C, once for typical, once for slow and slow_cold, once for fast | typical | 32 | 3,995 | 3.3 | 1.8 |
-| convert, trim | slow (shared with slow_cold) | 32 | 4,000 | 3.7 | 2.0 |
-| convert, trim | fast | 32 | 4,169 | 4.9 | 2.6 |
-| convert, 128-sample ramp record | typical | 133 | 16,473 | 3.6 | 7.9 |
-| convert, 64-sample sine and 12 falling cases | typical | 81 | 10,700 | 3.8 | 5.1 |
-| convert, ramp record | slow_cold | 133 | 15,097 | 3.6 | 7.9 |
-| convert, sine and falling cases | slow_cold | 81 | 9,817 | 3.6 | 4.9 |
-| convert, ramp record | fast | 133 | 18,748 | 4.5 | 10.0, the longest single ngspice run |
-| convert, all 8 runs (3 trims, 8 records) | all | | | | 60.7 |
-| transitions, trim by word stepping, all 35 comparators | typical | 12 | 1,429 | 3.7 | 0.7 |
-| transitions, untrimmed ramp of the boundaries, detector without the groups (typical only) | typical | 38 | 4,635 | 1.1 | 0.7 |
-| transitions, measurement ramp | typical | 38 | 4,551 | 4.0 | 2.5 |
-| transitions, trim | slow (shared with slow_cold) | 12 | 1,406 | 3.6 | 0.7 |
-| transitions, measurement ramp | slow_cold | 38 | 4,099 | 3.4 | 2.1 |
-| transitions, measurement ramp | fast | 38 | 5,028 | 4.1 | 2.6 |
-| transitions, all 16 runs (4 corners of 4 samples, 12 trims) | all | | | | 49.7 |
-| power, gated, 32 samples after 4 cycles of lead | typical | 36 | 4,273 | 12.7 | 7.6 |
-| power, every group clocked | typical | 36 | 4,301 | 12.3 | 7.4 |
-| detector, whole deck (3 DC sweeps, 8 cases in 14 to 17 transients) | typical | | | | 1.6 (wall time of the run, one thread) |
-| detector, whole deck | slow | | | | 2.2 (the same) |
-| detector, whole deck | slow_cold | | | | 2.2 (the same) |
-| startup, whole run | slow | | | | 0.1 (user time of `signoff sim`, alone on the machine) |
-| preamp, whole run of one sample | typical | | | | 0.15 (the same) |
+| Run | Corners and runs | Time points each | ngspice seconds each | CPU minutes in all |
+|---|---|---|---|---|
+| convert, trim by word stepping at 1.2 V and 27 C | 8 runs | 3,901 to 4,081 | 97 to 126 | 14.4 |
+| convert, 128-sample ramp record | typical, slow_cold, fast (slow not printed) | 14,793 to 19,486 | 363 to 480 | 21.1 for three |
+| convert, 64-sample sine and 12 falling cases | typical, slow_cold, fast (slow not printed) | 9,528 to 12,302 | 230 to 303 | 13.3 for three |
+| transitions, trim | 16 runs | 1,347 to 1,546 | 30 to 45 | 9.4 |
+| transitions, untrimmed ramp, detector without the groups | typical, 4 runs | 4,636 to 4,844 | 33 to 37 | 2.3 |
+| transitions, measurement ramp | 16 runs | 3,799 to 5,264 | 85 to 154 | 28.9 |
+| power, gated, 24 samples after 4 cycles of lead, Sparse 1.3 | typical | 3,628 | 631 | 10.5 |
+| power, every group clocked, 8 samples after 4 cycles of lead | typical | 1,551 | 226 | 3.8 |
+| strobe, hold phase of 30 paths | 4 runs | 268 to 283 | 83 to 89 | 5.7 |
 
-The power bench runs its two processes side by side, so its wall time is about half its CPU time. The CPU time of a run moves with the machine: the convert records of this run took 20 to 33% longer a cycle than the same records, with the same time points, in the run before it (below), on the same machine and with the same two cores busy.
+The strobe bench spends more outside its hold-phase transient than in it: a whole run at slow took 294 CPU seconds on the loaded machine (`signoff sim`, timed with `/usr/bin/time`), of which the hold phase took 98 s, the operating point of the 30 paths and the parsing of the deck about 130 s, and the replica bisections 60 s. Setting the boundary offsets and the replica inputs by `alter` on sources instead of `alterparam`, which parses the deck again, and one operating point instead of a three-point DC sweep took it from 333 to 294 s.
 
 ## Whole CI
 
@@ -73,6 +59,9 @@ Clean-clone runs of .ci/run with an empty HOME, timed with `/usr/bin/time -v` ar
 | Seventh, 2026-12-24, the run of the datasheet's figures (24-sample power record, 2 mV model sweeps) | 191a12a | 4 (`taskset -c 4-7`), beside the sixth and the eighth | 180.3 (10,769 s user, 46 s system) | 60.0 min |
 | Eighth, 2026-12-24 | 191a12a | 2 (`taskset -c 2,3`), beside the sixth and the seventh | 169.8 (10,143 s user, 43 s system) | 93.0 min |
 | Ninth, 2026-12-24 | 0f9fee6 (191a12a with docs) | 8, nothing else running | 151.1 (9,026 s user, 40 s system) | 34.4 min |
+| Tenth and eleventh, 2026-12-24 | 273cde9 | 6 (`taskset -c 2-7`) | not finished: the d_cosim smoke test lost its Icarus file in a folder with capitals (doc/failures.md) | |
+| Twelfth, 2026-12-24 | 401ca21 | 2 (`taskset -c 0,1`), beside other simulations | not finished (see Cost of each run) | stopped after about 95 min, in the slice's configuration |
+| Thirteenth, 2026-12-24 | 8504a8c | 8, with two short `signoff sim` runs beside it at the end | 216.1 (12,910 s user, 57 s system), SIGNOFF FAIL on the model rows | 45.5 min |
 
 The third run showed that on two cores the CI took 115.6 minutes, close to the 120 minutes after which a run never lands: the converter's sign-off took 88 minutes, the planted range-gate fault 14 minutes (the sign-off runs a fault on one thread, so its four detector runs follow one another), and the slice's DRC 3.6 minutes. Between the third and the fourth run the benches changed, and no circuit did:
 
@@ -83,6 +72,14 @@ The third run showed that on two cores the CI took 115.6 minutes, close to the 1
 - The logic-cells test steps 20 ps instead of 5 ps.
 
 In the fourth run the converter's sign-off took 76 minutes, the planted range-gate fault 7 minutes and the slice's DRC 1.8 minutes. Its 167.3 CPU minutes are within the 200 CPU-minute limit and within the 170 minutes that leave 15% of it spare, with 2.7 minutes to go; its 92.2 minutes on two cores are within the 120-minute limit. Every ngspice run is within 20 minutes; the longest is the convert ramp record at fast, 10.0 minutes. The spare is small, and the machine's own spread (20 to 33% on the convert records between the third and fourth runs) is larger than it, so a slower machine may take more than 170 minutes.
+
+Between the ninth and the thirteenth run the circuits and the benches changed:
+
+- Every run simulates its own trim and guard: 8 convert trims instead of 3, and 16 transitions trims instead of 12. A convert trim on the core without its four groups would have cost about a third, but it moved the trim codes (doc/failures.md), so it was not kept.
+- The strobe bench runs once a corner, 30 paths in each run.
+- The power bench runs on Sparse 1.3 with the logic's wire loads, and its run with every group clocked records 8 samples instead of 24.
+
+The thirteenth run is the last whole run. It ran on all eight cores, because a two-core run takes about 100 minutes and there was no time left for one after the twelfth run stopped. Its 216.1 CPU minutes are over the 200-minute limit, and the eighth run took 12% more on two cores than the ninth on eight at the same circuits, so a two-core run would be further over. The growth since the ninth run (151.1 minutes) is about 65 minutes: the unshared convert trims (about 9 more minutes of transients), the strobe bench (about 20 minutes for four corners), and the unshared transitions trims (about 2); the other 34 minutes were not broken down. The CPU has not been found yet, and the budget stays missed. The commit after it changed the transitions and model benches to read each rail at the capture edge and was not run whole.
 
 ## Solver settings and the codes
 

@@ -162,3 +162,7 @@ In the two-core CI run after the group preamp change, both convert runs at slow 
 ## Model bench wrote a negative preamp lag
 
 After the capture and group preamp changes the model bench at slow read the boundary preamp 118 ps ahead of the held input. It said that the model takes this as no lag, but wrote the negative value into the parameter file, which the model refuses, so the model rows gave no value in the CI run. The bench now writes a lead as a lag of zero, as it says.
+
+## Comparator decisions read before capture
+
+The transitions and model benches read each comparator's rail at a fixed 4.1 ns into the next cycle, which was the capture edge of the first clock buffer. Once capture came later and the group preamp tails were cut, a group comparator near its threshold at slow decided after that instant, though still before capture: the model bench found no high decision on one comparator's ramp on two of its three dice, and model_agreement read 0.196 LSB on the third (CI run at 8504a8c). The benches now read each rail when capture rises, as the logic does.
