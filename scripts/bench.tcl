@@ -78,7 +78,6 @@ proc bench::run_all {decks} {
     return $logs
 }
 
-# Read a finished run's log, failing on any simulator error
 # Drop the singular matrices that ngspice met inside a dynamic gmin stepping that it then
 # completed. Each one failed a single step, which ngspice retried with a larger gmin, and the
 # completed stepping solved the circuit. Any other line inside the stepping keeps it whole.
@@ -87,8 +86,20 @@ proc bench::recovered_stepping {text} {
         $text "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"]
 }
 
-proc bench::check_log {name status message} {
+# The first line of a log that shows a simulator failure, or nothing
+proc bench::failure_line {text} {
     variable failures
+    set checked [recovered_stepping $text]
+    foreach pattern $failures {
+        if {[regexp -- $pattern $checked line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# Read a finished run's log, failing on any simulator error
+proc bench::check_log {name status message} {
     set log [file join [folder] $name.log]
     if {![file exists $log]} {
         error "ngspice left no log for $name: $message"
@@ -102,11 +113,9 @@ proc bench::check_log {name status message} {
         set errors [read $handle]
         close $handle
     }
-    set checked [recovered_stepping "$output\n$errors"]
-    foreach pattern $failures {
-        if {[regexp -- $pattern $checked line]} {
-            error "ngspice run $name failed ($line); see $log"
-        }
+    set line [failure_line "$output\n$errors"]
+    if {$line ne ""} {
+        error "ngspice run $name failed ($line); see $log"
     }
     if {$status} {
         error "ngspice run $name exited with an error ($message); see $log"
@@ -178,7 +187,6 @@ proc bench::send {chan commands} {
         return $output
     }
     variable sessions
-    variable failures
     set log [dict get $sessions $chan log]
     set marker "@@end-of-commands@@"
     puts $chan $commands
@@ -198,11 +206,9 @@ proc bench::send {chan commands} {
     }
     puts -nonewline $log $output
     flush $log
-    set checked [recovered_stepping $output]
-    foreach pattern $failures {
-        if {[regexp -- $pattern $checked line]} {
-            error "ngspice failed ($line); see [dict get $sessions $chan name].log"
-        }
+    set line [failure_line $output]
+    if {$line ne ""} {
+        error "ngspice failed ($line); see [dict get $sessions $chan name].log"
     }
     return $output
 }
