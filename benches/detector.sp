@@ -44,7 +44,7 @@ rinn inn_s inn 50
 xclock clk track trackb hold capture vddc 0 clock_buffer
 xth inp inn track trackb hp hn vdda 0 track_hold
 xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb ts 0 ref_ladder
-xbias vdda 0 pbias bias
+xbias vdda 0 refp pbias brep brep bias
 
 * the whole detector, trim words at code 4
 xdetector hp hn hp hn hp hn t8 t16 t24 pbias trim_hi trim_lo trim_lo trim_hi trim_lo trim_lo trim_hi trim_lo trim_lo

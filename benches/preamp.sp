@@ -16,7 +16,7 @@ ehp hp cm dp 0 0.5
 ehn hn cm dp 0 -0.5
 
 xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb ts 0 ref_ladder
-xbias vdda 0 pbias bias
+xbias vdda 0 refp pbias brep brep bias
 
 * group preamps, each output loaded by one latch input gate
 xp1 hp hn t1 t31 pbias op1 on1 vdda 0 preamp

@@ -22,7 +22,7 @@ vcode1 code1 0 {(1 - upper) * vdd}
 vcode0 code0 0 {(1 - upper) * vdd}
 
 xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb ts 0 ref_ladder
-xbias vdda 0 pbias bias
+xbias vdda 0 refp pbias brep brep bias
 
 * eight boundary preamps at each of thresholds 8, 16 and 24
 xb0 hp hn t8 t24 pbias code2 code1 code0 tra trb op0 on0 vdda 0 preamp_boundary

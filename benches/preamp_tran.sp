@@ -10,7 +10,7 @@ vbias vddb 0 {vdd}
 * each preamp drives a latch held in reset
 
 xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb ts 0 ref_ladder
-xbias vddb 0 pbias bias
+xbias vddb 0 refp pbias brep brep bias
 
 * trim code 4 on the boundary preamp
 vcode2 code2 0 {vdd}

@@ -4,10 +4,11 @@
 vdda vdda 0 pwl(0 0 10u {vdd})
 .csparam vend={vdd}
 
-* inputs and taps at the common mode
+* inputs and taps at the common mode, and REFP from the bench
 vcm cm 0 0.2
+vrefp refp 0 0.35
 
-xbias vdda 0 pbias bias
+xbias vdda 0 refp pbias brep brep bias
 
 * replica preamp, its supply through an ammeter
 vprobe vdda replica 0

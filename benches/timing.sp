@@ -41,7 +41,7 @@ xcore inp inn refp refn clk hi 0 0 hi 0 0 hi 0 0 gate_en
 * group is when its boundary decides just before the strobe
 xladder2 refp refn u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22
 + u23 u24 u25 u26 u27 u28 u29 u30 u31 ua ub us 0 ref_ladder
-xbias2 vdda 0 pbias2 bias
+xbias2 vdda 0 refp pbias2 brep2 brep2 bias
 vlatep late_p 0 {0.2 + 39.375m/2}
 rlatep late_p hlp 100
 clatep hlp 0 8f

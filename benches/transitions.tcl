@@ -31,82 +31,32 @@ set trim_cycles [expr {[trim::schedule_end $schedule] + $tail}]
 # against 18 s), although it saves about a quarter on the whole converter
 set deck [comparators::deck "Aurgate comparator transitions" [comparators::ramp_source $ramp $lead $tail] [trim::pin_sources $schedule $trim_cycles]]
 
-proc transient_commands {settings temperature cycles} {
-    global period
-    return [list [comparators::setup_commands $settings $temperature] \
-        "tran 20p [expr {$cycles * $period}] 0 50p\n[converter::usage_commands]"]
-}
-
-proc transient {session settings supply temperature cycles} {
-    lassign [transient_commands $settings $temperature $cycles] setup run
-    bench::send $session $setup
-    set output [bench::send $session $run]
-    comparators::check_temperature $output $temperature
-    return [converter::usage $output]
-}
-
-proc decisions {session names cycles supply} {
-    return [comparators::read_decisions [bench::send $session [comparators::decision_commands $names $cycles $supply]] $names $cycles $supply]
-}
-
-proc ramp_transitions {session names supply} {
-    global lead ramp
-    set edges [dict create]
-    dict for {name list} [decisions $session $names [comparators::ramp_cycles $ramp $lead] $supply] {
-        dict set edges $name [expr {[threshold $name] + [measure::transition $ramp $list]}]
-    }
-    return $edges
-}
-
-proc report_usage {name usage cycles} {
-    lassign $usage seconds points
-    bench::figure ${name}_cpu_s $seconds
-    bench::figure ${name}_points $points
-    bench::figure ${name}_cycles $cycles
-}
-
 set trim::waveforms {ktrim kramp}
 set session [bench::open_session transitions $deck]
 bench::send $session "save [join [lmap name $comparators {string cat v( [rail $name] )}]] v(capture)"
 
 # Step the three words at 1.2 V and 27 C on the whole netlist, because without the four groups the
 # boundary thresholds moved by up to 0.1 mV, which changed a code on one die at typical
-bench::say "trim at 1.2 V and 27 C, stepping the three words through their codes"
-set zero [dict create 8 0 16 0 24 0]
-set usage [transient $session [list vsup=1.2 ktrim=1 kramp=0 {*}[trim::word_settings $zero]] 1.2 27 $trim_cycles]
-set words [dict create]
-foreach boundary {8 16 24} {
-    set cycles {}
-    for {set code 0} {$code < $trim::codes} {incr code} {
-        lappend cycles [trim::code_cycle $schedule $boundary $code]
-    }
-    dict set words $boundary [dict get [decisions $session b$boundary $cycles 1.2] b$boundary]
-}
-set codes [trim::pick $words]
-dict for {boundary code} $codes {
-    bench::say "boundary $boundary: decisions [join [dict get $words $boundary] {}] from code 0 up, code $code"
-    bench::figure trim_code_b$boundary $code
-}
-report_usage trim $usage $trim_cycles
+set codes [comparators::stepped_trim $session $schedule $trim_cycles]
 
 # Untrimmed offsets at the trim conditions, at typical only, where their row is read. This ramp
 # runs the detector without the four groups, in a process of its own: a group decides only after
 # the boundaries in each cycle, and the ramp then costs a fraction of the whole netlist's.
 if {$corner eq "typical"} {
     bench::say "untrimmed ramp of the boundaries at 1.2 V and 27 C, the detector without the groups"
-    set alone [bench::open_session untrimmed [string map [list [comparators::groups] ""] $deck]]
+    set alone [bench::open_session untrimmed [comparators::without_groups $deck]]
     bench::send $alone "save v(bp8) v(bp16) v(bp24) v(capture)"
     set untrimmed [dict create 8 $trim::untrimmed 16 $trim::untrimmed 24 $trim::untrimmed]
-    set usage [transient $alone [list vsup=1.2 ktrim=0 kramp=1 {*}[trim::word_settings $untrimmed]] 1.2 27 $ramp_cycles]
+    set usage [comparators::transient $alone [list vsup=1.2 ktrim=0 kramp=1 {*}[trim::word_settings $untrimmed]] 27 $ramp_cycles]
     set offsets {}
-    dict for {name edge} [ramp_transitions $alone {b8 b16 b24} 1.2] {
+    dict for {name edge} [comparators::ramp_transitions $alone {b8 b16 b24} $ramp $lead 1.2] {
         set offset [expr {($edge - [threshold $name]) * 1e3}]
         bench::figure untrimmed_offset_${name}_mv $offset
         lappend offsets $offset
     }
     bench::close_session $alone
     bench::figure untrimmed_offset_rms_mv [measure::rms $offsets]
-    report_usage untrimmed $usage $ramp_cycles
+    comparators::report_usage untrimmed $usage $ramp_cycles
 }
 
 # Trimmed die at 1.2 V and 27 C before the corner
@@ -115,9 +65,9 @@ set guard [trim::guard $session xdetector own]
 
 # One ramp around every threshold at the corner
 bench::say "ramping all 35 comparators at $vdd V, $temp C"
-set usage [transient $session [list vsup=$vdd ktrim=0 kramp=1] $vdd $temp $ramp_cycles]
-set edges [ramp_transitions $session $comparators $vdd]
-report_usage ramp $usage $ramp_cycles
+set usage [comparators::transient $session [list vsup=$vdd ktrim=0 kramp=1] $temp $ramp_cycles]
+set edges [comparators::ramp_transitions $session $comparators $ramp $lead $vdd]
+comparators::report_usage ramp $usage $ramp_cycles
 trim::compare_guard $guard [trim::guard $session xdetector own]
 bench::close_session $session
 

@@ -266,3 +266,21 @@ Review of the repairs planned for the finished converter
      - medium
      - Belongs to the drawing of the group preamp, which is not done yet (signoff/pending, preamp_layout).
      - dnl, comparator_sigma_mv, once the preamp is drawn.
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - Trim picked at typical, read at fast, 1.32 V, 85 C: boundary 8 of die 1 at -4.25 mV.
+     - high
+     - Bias loop holds the preamp output common mode.
+     - Row boundary_offset_fast_hot; ``make boundary-crossings``.

@@ -49,6 +49,51 @@ proc bench::includes {args} {
     return [join $lines \n]
 }
 
+# Kit header text of the same die on typical transistors and passives. Only the corner's
+# library sections change, so the seed and the order of the draws stay those of the corner.
+proc bench::typical_header_text {text} {
+    set typical {mos tt res typ cap typ hbt typ dio tt}
+    set found {}
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.lib\s} $line]} {
+            if {![regexp {^(\.lib\s+\S+\s+)(mos|res|cap|hbt|dio)_(tt|ss|ff|sf|fs|typ|bcs|wcs)(_mismatch)?\s*$} $line -> head kind corner mismatch]} {
+                error "no typical section is known for the header line \"$line\""
+            }
+            set line "$head${kind}_[dict get $typical $kind]$mismatch"
+            lappend found $kind
+        }
+        lappend lines $line
+    }
+    foreach kind {mos res cap} {
+        if {$kind ni $found} {
+            error "the header has no $kind library section"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Write the typical header into the run folder and return its path
+proc bench::typical_header {} {
+    set handle [open [setting header]]
+    set text [read $handle]
+    close $handle
+    set path [file join [folder] typical_header.spice]
+    set handle [open $path w]
+    puts -nonewline $handle [typical_header_text $text]
+    close $handle
+    return $path
+}
+
+# The same deck on the typical header
+proc bench::on_typical {deck} {
+    set line ".include [setting header]\n"
+    if {[string first $line $deck] < 0} {
+        error "the deck does not include the kit header [setting header]"
+    }
+    return [string map [list $line ".include [typical_header]\n"] $deck]
+}
+
 proc bench::folder {} {
     return [setting dir [pwd]]
 }

@@ -185,10 +185,66 @@ $pins
 vgate gate_en 0 0
 
 xladder refp refn $taps tra trb ts 0 ref_ladder
-xbias vdda 0 pbias bias
+xbias vdda 0 refp pbias brep brep bias
 xdetector hp_b8 hn_b8 hp_b16 hn_b16 hp_b24 hn_b24 t8 t16 t24 pbias [trim::pins] tra trb
 + hold gate_en bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 vdda vddl 0 detector
 [groups]
 $extra.end
 "
+}
+
+proc comparators::without_groups {deck} {
+    return [string map [list [groups] ""] $deck]
+}
+
+# Set up and run one transient, returning its CPU seconds and time points
+proc comparators::transient {session settings temperature cycles} {
+    variable period
+    bench::send $session [setup_commands $settings $temperature]
+    set output [bench::send $session "tran 20p [expr {$cycles * $period}] 0 50p\n[converter::usage_commands]"]
+    check_temperature $output $temperature
+    return [converter::usage $output]
+}
+
+proc comparators::decisions {session names cycles supply} {
+    return [read_decisions [bench::send $session [decision_commands $names $cycles $supply]] $names $cycles $supply]
+}
+
+# Transition of each comparator on the ramp, as a differential input
+proc comparators::ramp_transitions {session names ramp lead supply} {
+    set edges [dict create]
+    dict for {name list} [decisions $session $names [ramp_cycles $ramp $lead] $supply] {
+        dict set edges $name [expr {[threshold $name] + [measure::transition $ramp $list]}]
+    }
+    return $edges
+}
+
+proc comparators::report_usage {name usage cycles} {
+    lassign $usage seconds points
+    bench::figure ${name}_cpu_s $seconds
+    bench::figure ${name}_points $points
+    bench::figure ${name}_cycles $cycles
+}
+
+# Step the three words together at 1.2 V and 27 C, each boundary on its own input half a step
+# above its threshold, and pick each code from its decisions
+proc comparators::stepped_trim {session schedule cycles} {
+    bench::say "trim at 1.2 V and 27 C, stepping the three words through their codes"
+    set zero [dict create 8 0 16 0 24 0]
+    set usage [transient $session [list vsup=1.2 ktrim=1 kramp=0 {*}[trim::word_settings $zero]] 27 $cycles]
+    set words [dict create]
+    foreach boundary $trim::boundaries {
+        set steps {}
+        for {set code 0} {$code < $trim::codes} {incr code} {
+            lappend steps [trim::code_cycle $schedule $boundary $code]
+        }
+        dict set words $boundary [dict get [decisions $session b$boundary $steps 1.2] b$boundary]
+    }
+    set codes [trim::pick $words]
+    dict for {boundary code} $codes {
+        bench::say "boundary $boundary: decisions [join [dict get $words $boundary] {}] from code 0 up, code $code"
+        bench::figure trim_code_b$boundary $code
+    }
+    report_usage trim $usage $cycles
+    return $codes
 }

@@ -106,7 +106,7 @@ proc strobe::clock_and_strobe {s} {
     # Estimate the core's other hold loads: boundary latch 24 and three range gates
     append text "chold_$s hold_$s 0 40f\n"
     append text [references $s]
-    append text "xbias_$s vdda 0 pbias_$s bias\n"
+    append text "xbias_$s vdda 0 refp_$s pbias_$s brep_$s brep_$s bias\n"
     append text "xstrobe_$s hold_$s refp_$s t26_$s strobe_$s vddc 0 strobe\n"
     append text "cstrobe_$s strobe_$s 0 10f\n"
     return $text

@@ -11,7 +11,7 @@ xth INP INN track trackb HP HN VDDA VSS track_hold
 * references
 xladder REFP REFN t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 TRA TRB TS VSS ref_ladder
-xbias VDDA VSS PBIAS bias
+xbias VDDA VSS REFP PBIAS brep brep bias
 
 * strobe for the logic, on the clock supply
 xstrobe hold REFP t26 strobe VDDC VSS strobe

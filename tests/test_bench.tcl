@@ -250,6 +250,37 @@ check "transient cost read" {[converter::usage "Transient analysis time = 107.59
 raises "transient cost missing fails" {converter::usage "Transient analysis time = 107.595\n"}
 raises "transient cost garbled fails" {converter::usage "Transient analysis time = fast\nTransient timepoints = many\n"}
 
+# Typical header of the same die: the library sections change, the seed and the rest stay
+set fast_header "* fast sample 3
+.lib /kit/cornerMOSlv.lib mos_ff_mismatch
+.lib /kit/cornerMOShv.lib mos_ff_mismatch
+.lib /kit/cornerRES.lib res_bcs_mismatch
+.lib /kit/cornerCAP.lib cap_bcs_mismatch
+.lib /kit/cornerHBT.lib hbt_bcs_mismatch
+.lib /kit/cornerDIO.lib dio_ff
+.include /kit/sg13g2_bondpad.lib
+.option seed=3
+.temp 85
+.param vdd=1.32"
+set typical [bench::typical_header_text $fast_header]
+check "fast transistors become typical, mismatch kept" {[string first ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n" $typical] >= 0}
+check "fast high-voltage transistors become typical" {[string first ".lib /kit/cornerMOShv.lib mos_tt_mismatch\n" $typical] >= 0}
+check "best-case resistors become typical" {[string first ".lib /kit/cornerRES.lib res_typ_mismatch\n" $typical] >= 0}
+check "best-case capacitors become typical" {[string first ".lib /kit/cornerCAP.lib cap_typ_mismatch\n" $typical] >= 0}
+check "best-case bipolars become typical" {[string first ".lib /kit/cornerHBT.lib hbt_typ_mismatch\n" $typical] >= 0}
+check "fast diodes become typical" {[string first ".lib /kit/cornerDIO.lib dio_tt\n" $typical] >= 0}
+check "no corner section is left" {![regexp {_(ff|bcs)} $typical]}
+check "the seed is kept" {[string first ".option seed=3\n" $typical] >= 0}
+check "the other lines are kept" {[string first ".include /kit/sg13g2_bondpad.lib\n.option seed=3\n.temp 85\n.param vdd=1.32" $typical] >= 0}
+set slow_header [string map {mos_ff mos_ss res_bcs res_wcs cap_bcs cap_wcs hbt_bcs hbt_wcs dio_ff dio_ss} $fast_header]
+check "slow transistors and worst-case passives become typical" {[bench::typical_header_text $slow_header] eq $typical}
+set nominal [string map {_mismatch ""} $fast_header]
+check "a header without mismatch stays without it" {[string first ".lib /kit/cornerMOSlv.lib mos_tt\n" [bench::typical_header_text $nominal]] >= 0}
+raises "an unknown library section fails" {bench::typical_header_text [string map {mos_ff_mismatch mos_xx_mismatch} $fast_header]}
+raises "a header without transistors fails" {bench::typical_header_text [regsub -all -line {^.*cornerMOS.*$} $fast_header ""]}
+raises "a header without resistors fails" {bench::typical_header_text [regsub -all -line {^.*cornerRES.*$} $fast_header ""]}
+raises "an empty header fails" {bench::typical_header_text ""}
+
 # Simulator errors end a bench
 raises "a missing setting fails" {bench::setting no_such_setting_here}
 check "a default serves when unset" {[bench::setting no_such_setting_here 7] == 7}
@@ -303,7 +334,23 @@ cd $scratch
 raises "the logic from another folder fails" {bench::includes logic_cosim}
 check "the levels without the logic include from another folder" {[string length [bench::includes]] > 0}
 cd $here
-unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+
+# The same deck on the typical header, written into the run folder
+set handle [open $::env(SIGNOFF_HEADER) w]
+puts -nonewline $handle $fast_header
+close $handle
+set ::env(SIGNOFF_DIR) $scratch
+set deck "* deck\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\nr1 a 0 1\n.end\n"
+set moved [bench::on_typical $deck]
+set written [file join $scratch typical_header.spice]
+check "the deck includes the typical header in place of the corner's" \
+    {$moved eq "* deck\n.include $written\n.include $::env(SIGNOFF_NETLIST)\nr1 a 0 1\n.end\n"}
+set handle [open $written]
+set text [read $handle]
+close $handle
+check "the typical header is written into the run folder" {$text eq $typical}
+raises "a deck without the kit header fails" {bench::on_typical "* deck\nr1 a 0 1\n.end\n"}
+unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR)
 file delete -force $scratch
 
 puts "$passed passed, $failed failed"

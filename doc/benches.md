@@ -6,6 +6,8 @@ Every bench feeds the circuit from real source impedances with real edges. The i
 
 The benches that need trimmed boundary comparators trim them on their own die at 1.2 V and 27 C. The input is held half a trim step above a boundary's ideal threshold while its word steps through the eight codes, one a cycle. A code raises the threshold by (code - 3.5) steps of 2.46 mV, so the highest code whose decision is still high leaves the threshold nearest the ideal one, within half a step. A word that gives no high decision, or a high one at every code, is beyond the trim range; the end code is taken and the bench says so. The guard then holds the input at each threshold, reads each boundary preamp's output at 1.2 V and 27 C, takes an operating point at the corner and reads the outputs again at 1.2 V and 27 C. A move of more than 10 uV fails the run, because it would mean that the corner change drew a new die.
 
+The boundary_drift bench instead picks the words at the typical corner, on the same die, and holds them at its own corner (below).
+
 Every run simulates its own trim and guard, and no run reads another run's results. The convert trim runs on the whole core with the logic, because without the 32 group preamps on the held nodes the held input reads differently and the codes move (doc/failures.md, Convert trim on the detector without the groups).
 
 ## convert
@@ -23,6 +25,15 @@ A sample's code is read 9 ns after its sampling edge. The ideal code comes from 
 The ladder, the bias, the clock buffer (with the track-and-hold as its load), the detector and the four comparator groups run in one ngspice process, with every group clocked. Each of the 35 comparators has its own input through 100 ohm into 8 fF, offset by its own threshold from a common ramp. The bench trims the three boundaries at once, reading their rails, and then ramps every comparator at once by 35 steps of 1 mV (0.05 LSB) at the corner. At typical, where the trim conditions and the corner are the same, it also ramps the boundaries once at code 4 for the untrimmed offset, in a second ngspice process that holds the same netlist without the four groups; a group decides only after the boundaries in each cycle. A decision is read at the capture edge of each cycle. The bench keeps ngspice's Sparse solver, because KLU made this netlist 2.8 times slower.
 
 Code edges follow the encoder's rule, the lower of the boundary comparator's and the repeated group comparator's transition at thresholds 8, 16 and 24. DNL uses the endpoint LSB of edges 1 and 31. The bench prints dnl_lsb twice (largest and smallest), missing_codes, boundary_offset_mv for each boundary after trim, untrimmed_offset_rms_mv (typical only) and comparator_sigma_mv (the 32 group comparators), and it lists the group comparator offsets on stderr.
+
+## boundary_drift
+
+The boundary offset after a trim picked at typical, held at another corner. The netlist is that of the transitions bench without the four groups, with the strobe path on hold as in the core, so each run is short. The bias comes last in the netlist, so that the dice of the detector do not move when the bias changes. Each boundary comparator has its own input through 100 ohm into 8 fF. GATE_EN is low.
+
+1. A first ngspice process runs the deck on the typical transistors and passives (tt, typ) at 1.2 V and 27 C and picks the three words by stepping, as the other benches do. It takes the corner's header with only its library sections changed (`bench::typical_header_text`), so it keeps the seed and the netlist, and with them the die.
+2. A second process runs the same deck on the corner's own header with the picked words, takes the guard, ramps every boundary by 33 steps of 0.5 mV (±8 mV) around its threshold at the corner's supply and temperature, and takes the guard again.
+
+A transition lies midway between the last step read low and the next, so it is known to 0.25 mV. The bench prints boundary_offset_mv for each boundary and the three trim codes. The row boundary_offset_fast_hot runs it at fast transistors, 1.32 V and 85 C with the low-resistance passives (the fast corner at 85 C) on sixteen dice. None of them needs word 0 or 7 at typical. Die 16 needs word 1 at boundary 24, the largest offset of the sixteen, and on the first four dice no boundary misses, so fewer dice would not show the drift. `make boundary-crossings` runs it on eight dice at the twelve crossings of tt, ss and ff transistors, 1.08 and 1.32 V, and 0 and 85 C (doc/crossings.md).
 
 ## strobe
 
@@ -56,7 +67,11 @@ Record lengths were checked at typical. A 48-sample gated record gave 10.260 mW 
 
 ## startup
 
-The bias cell, a replica group preamp whose supply runs through an ammeter, and every other tail on PBIAS. VDDA ramps from 0 V to the corner's supply in 10 us. tail_error_pct compares the replica's current 1 us after the ramp with its current at 40 us.
+The bias cell with REFP at 0.35 V from the bench, a replica group preamp whose supply runs through an ammeter, and every other tail on PBIAS. VDDA ramps from 0 V to the corner's supply in 10 us. tail_error_pct compares the replica's current 1 us after the ramp with its current at 40 us.
+
+## bias_loop
+
+The bias cell with REFP at 0.35 V and every preamp tail on PBIAS. The loop is opened between the replica output and the amplifier input by 1 GH, which closes it for the operating point, and a 1 F capacitor drives the amplifier input with an AC source. The loop gain is the replica output over the amplifier input with the sign turned, and the bench prints its gain at 1 kHz (bias_loop_gain_db), its unity-gain frequency (bias_loop_ugf_mhz) and the phase margin there (bias_phase_margin_deg).
 
 ## logic
 
