@@ -36,18 +36,11 @@ bench::send $trimming "save v(bp8) v(bp16) v(bp24) v(capture)"
 set codes [comparators::stepped_trim $trimming $schedule $trim_cycles]
 bench::close_session $trimming
 
-# Hold the words on the corner's transistors
+# Hold the words on the corner's transistors and ramp the boundaries there
+bench::say "ramping the trimmed boundaries at $vdd V, $temp C"
 set session [bench::open_session boundary_drift $deck]
 bench::send $session "save v(bp8) v(bp16) v(bp24) v(capture)"
-bench::send $session [trim::apply_commands $codes]
-set guard [trim::guard $session xdetector own]
-
-# Ramp the trimmed boundaries at the corner
-bench::say "ramping the trimmed boundaries at $vdd V, $temp C"
-set usage [comparators::transient $session [list vsup=$vdd ktrim=0 kramp=1] $temp $ramp_cycles]
-set edges [comparators::ramp_transitions $session $boundaries $ramp $lead $vdd]
-comparators::report_usage ramp $usage $ramp_cycles
-trim::compare_guard $guard [trim::guard $session xdetector own]
+set edges [comparators::trimmed_ramp $session $codes $boundaries $ramp $lead $ramp_cycles $vdd $temp]
 bench::close_session $session
 
 foreach name $boundaries {

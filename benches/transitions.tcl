@@ -59,16 +59,9 @@ if {$corner eq "typical"} {
     comparators::report_usage untrimmed $usage $ramp_cycles
 }
 
-# Trimmed die at 1.2 V and 27 C before the corner
-bench::send $session [trim::apply_commands $codes]
-set guard [trim::guard $session xdetector own]
-
 # One ramp around every threshold at the corner
 bench::say "ramping all 35 comparators at $vdd V, $temp C"
-set usage [comparators::transient $session [list vsup=$vdd ktrim=0 kramp=1] $temp $ramp_cycles]
-set edges [comparators::ramp_transitions $session $comparators $ramp $lead $vdd]
-comparators::report_usage ramp $usage $ramp_cycles
-trim::compare_guard $guard [trim::guard $session xdetector own]
+set edges [comparators::trimmed_ramp $session $codes $comparators $ramp $lead $ramp_cycles $vdd $temp]
 bench::close_session $session
 
 # Figures

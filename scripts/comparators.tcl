@@ -248,3 +248,15 @@ proc comparators::stepped_trim {session schedule cycles} {
     report_usage trim $usage $cycles
     return $codes
 }
+
+# Hold the picked words, then ramp the named comparators at the corner between two guards, and
+# return their transitions
+proc comparators::trimmed_ramp {session codes names ramp lead cycles supply temperature} {
+    bench::send $session [trim::apply_commands $codes]
+    set guard [trim::guard $session xdetector own]
+    set usage [transient $session [list vsup=$supply ktrim=0 kramp=1] $temperature $cycles]
+    set edges [ramp_transitions $session $names $ramp $lead $supply]
+    report_usage ramp $usage $cycles
+    trim::compare_guard $guard [trim::guard $session xdetector own]
+    return $edges
+}
