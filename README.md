@@ -17,21 +17,22 @@ The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors. Le
 
 ## Status
 
-The last clean-clone CI run, of 2026-12-24 at 8504a8c (doc/datasheet.md, Results), ended SIGNOFF PASS for the detector slice and SIGNOFF FAIL for the converter: the model bench gave no value on two of its three dice at slow, so sndr, model_agreement and the planted ladder fault stand open in signoff/pending, and the run took 216.1 CPU minutes, over the 200-minute budget. Every other locked row is met there, on the netlist extracted from the drawn detector slice and the schematic of every other block, with the logic through the stock OpenROAD flow. The stretch row on total power (5.5 mW) is missed. Each figure below comes from that run, except the convert-dice line (`make convert-dice` at 273cde9, the same circuits). The group preamp is not drawn yet, so its own configuration does not run (signoff/pending).
+The clean-clone CI run of 2026-12-25 at 9d7c783 (doc/datasheet.md, Results), and the last one, at 90dbc2f with the same circuits and benches, ended SIGNOFF PASS for the detector slice and SIGNOFF OPEN for the converter, with every failure in signoff/pending: the model bench gave no value on two of its three dice at slow, so sndr, model_agreement and the planted ladder fault stand open, and with the trim picked at typical one boundary of sixteen dice reads +4.25 mV at fast transistors, 1.32 V and 85 C against ±4 mV. The whole CI took 322.3 CPU minutes and 58.2 minutes on eight cores at 90dbc2f, over the 200 CPU-minute budget (doc/cpu.md). Every other locked row is met there, on the netlist extracted from the drawn detector slice and the schematic of every other block, with the logic through the stock OpenROAD flow. The stretch row on total power (5.5 mW) is missed. Each figure below comes from that run, except the convert-dice line (`make convert-dice` at 273cde9, before the bias loop). The group preamp is not drawn yet, so its own configuration does not run (signoff/pending).
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
 | Worst code error, ramp and 61 MHz sine, every corner | 1 LSB | 1 LSB | extracted slice, schematic rest, logic in d_cosim |
 | The same on two more mismatch seeds at typical and slow_cold (`make convert-dice`) | 1 LSB | 1 LSB in 12 of 12 runs | as above |
-| DNL after trim, every corner, 4 dice | ±0.7 LSB | -0.48 to +0.59 LSB | as above, logic not simulated |
+| DNL after trim, every corner, 4 dice | ±0.7 LSB | -0.58 to +0.50 LSB | as above, logic not simulated |
 | Hold edge to group clock at 2 mV | 1.5 ns | 1.45 ns worst, at slow | extracted slice |
 | Strobe paths that never fire, 30 paths, every corner | 0 | 0 | extracted slice, schematic rest |
-| Strobe after the boundary decisions at 1 LSB, worst of 30 paths | 20% | 22.6% at slow | as above |
-| Capture after a group decision at 0.1 LSB clocked at the strobe, worst of 30 paths | 0 ns | 0.03 ns at slow | as above |
+| Strobe after the boundary decisions at 1 LSB, worst of 30 paths | 20% | 20.7% at slow_cold | as above |
+| Capture after a group decision at 0.1 LSB clocked at the strobe, worst of 30 paths | 0 ns | 0.06 ns at slow | as above |
 | Comparator bank power with gating, share of ungated | 40% | 37.9% | extracted slice, schematic rest, routed logic with its wire loads |
-| Total power at 250 MS/s, 1.2 V, typical | 11 mW | 10.28 mW | as above |
-| Model SNDR, 999/4096 sine, slow, 3 dice | 28.5 dB | 31.18 dB on die 1, no value on dice 2 and 3 | model, parameters from transistors |
-| Model against transistor transitions, rms | 0.2 LSB | 0.196 LSB on die 1, no value on dice 2 and 3 | as above |
+| Total power at 250 MS/s, 1.2 V, typical | 11 mW | 10.29 mW | as above |
+| Boundary offset at fast transistors, 1.32 V and 85 C, trim picked at typical, 16 dice | ±4 mV | -3.25 to +4.25 mV, missed on one boundary | boundaries 8 and 16 extracted, 24 schematic |
+| Model SNDR, 999/4096 sine, slow, 3 dice | 28.5 dB | 31.24 dB on die 1, no value on dice 2 and 3 | model, parameters from transistors |
+| Model against transistor transitions, rms | 0.2 LSB | 0.177 LSB on die 1, no value on dice 2 and 3 | as above |
 | Logic flow violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 0.089 ns, 0.092 ns | routed logic |
 
 The datasheet, doc/datasheet.md, gives the pins, timing, trim procedure and table, every row at every corner with its source and run, power by supply, area, plots and what is not met.
@@ -52,12 +53,14 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, 
 | `make layout-png` | Renders the slice to a PNG like doc/detector_slice.png |
 | `make convert-dice` | Convert on two fixed seeds and the nominal die at typical and slow_cold (about two CPU hours, not in CI) |
 | `make crossings` | The design decks at the corner crossings (not in CI) |
+| `make boundary-crossings` | The boundary offset after a trim picked at typical, on eight dice at the twelve crossings of tt, ss and ff transistors, 1.08 and 1.32 V, and 0 and 85 C (about 150 CPU minutes, not in CI) |
 | `signoff sim signoff/aurgate.toml BENCH --corner typical` | One bench at one corner while you work |
 
-The sign-off benches are `convert` (whole converter, ramp and 61 MHz sine with falling cases), `transitions` (all 35 comparators, DNL and boundary offsets), `strobe` (30 strobe paths of their own mismatch a corner: fired, early and late spare, replica offset), `preamp` (group preamp offset), `detector` (hold edge to group clock), `startup` (bias start-up), `power` (gated and then with every group clocked, the logic with its routed wire loads), `model` (the real-number model in `model/`, with its parameters measured on transistors), `logic` (the logic testbench and reset test) and `flow` (the logic's violations and slack after the stock flow). The design decks (timing, track_hold_error, trim_range, preamp_tran, latch_delay, clock_buffer_edges and others) are listed in signoff/aurgate.toml. They are described in doc/benches.md.
+The sign-off benches are `convert` (whole converter, ramp and 61 MHz sine with falling cases), `transitions` (all 35 comparators, DNL and boundary offsets), `strobe` (30 strobe paths of their own mismatch a corner: fired, early and late spare, replica offset), `preamp` (group preamp offset), `detector` (hold edge to group clock), `startup` (bias start-up), `bias_loop` (phase margin of the bias loop), `boundary_drift` (boundary offset at fast transistors, 1.32 V and 85 C after a trim picked at typical), `power` (gated and then with every group clocked, the logic with its routed wire loads), `model` (the real-number model in `model/`, with its parameters measured on transistors), `logic` (the logic testbench and reset test) and `flow` (the logic's violations and slack after the stock flow). The design decks (timing, track_hold_error, trim_range, preamp_tran, latch_delay, clock_buffer_edges and others) are listed in signoff/aurgate.toml. They are described in doc/benches.md.
 
 ## Departures from the plan
 
+- The bias is not a self-referenced mirror. A replica of half a group tail drives a replica load, and an error amplifier sets PBIAS so that the replica output equals REFP, which holds the preamp output common mode over process, supply and temperature. The loop is a feedback amplifier, so the project adds its own row on its phase margin (bias_loop_margin, 60 degrees or more).
 - The clock buffer no longer gives the strobe. It comes from a replica of the boundary path (spice/strobe.spice): a latch comparing REFP with ladder tap 26, 56 mV apart, and three range gates after it, clocked by hold and fed from VDDC, so that it slows down with the boundary latches. The input is ten or more times the latch's offset sigma, so the strobe fires on every die.
 - The ladder still has the port TS at tap 30.5, which the first strobe replica used. The core leaves it open.
 - The capture edge goes through two long-channel inverters after CLK, so that a group comparator clocked at the strobe decides before capture at slow.

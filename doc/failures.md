@@ -166,3 +166,17 @@ After the capture and group preamp changes the model bench at slow read the boun
 ## Comparator decisions read before capture
 
 The transitions and model benches read each comparator's rail at a fixed 4.1 ns into the next cycle, which was the capture edge of the first clock buffer. Once capture came later and the group preamp tails were cut, a group comparator near its threshold at slow decided after that instant, though still before capture: the model bench found no high decision on one comparator's ramp on two of its three dice, and model_agreement read 0.196 LSB on the third (CI run at 8504a8c). The benches now read each rail when capture rises, as the logic does.
+
+## Trimmed boundary offset at fast transistors, 1.32 V and 85 C
+
+The boundary_drift bench picks the trim words on typical transistors at 1.2 V and 27 C and holds them on the same die at its corner. At fast transistors, 1.32 V and 85 C with the old bias, boundary 24 of die 16 read +5.25 mV against the ±4 mV row, and boundary 8 read -3.25 to -0.25 mV on all sixteen dice (`signoff sim signoff/aurgate.toml boundary_drift --corner fast --samples 16`). The locked boundary_offset row did not show it, because its fast corner is at 0 C and it picks the trim on the corner's own transistors.
+
+The old bias was a resistor-referenced peaking mirror. Its tail current rose with temperature, supply and fast transistors, so the boundary preamp's output common mode went from 355 mV at typical to 458 mV at fast, 1.32 V and 85 C, its input pairs' drain-source voltage fell from 0.41 to 0.28 V and its gain from 1.77 to 1.63 (DC operating point, nominal die). Most of a die's own preamp offset comes from the kit's 2 nm length spread of the 0.2 um input devices and from the rppd load mismatch, and it scales with the input pairs' current over transconductance. On 20 Monte Carlo dice of the preamp alone, the offset left after a trim at typical moved by 0.23 times the die's own offset at that crossing (sigma 1.02 mV), while the trim's correction, set by a fixed ladder voltage, stayed put.
+
+Three fixes were tried.
+
+1. A bias loop that holds the preamp output common mode (kept). A replica of half a group tail drives a replica load, and an error amplifier sets PBIAS so that the replica output equals REFP. The boundary preamp's common mode stays within 343 to 364 mV over the twelve crossings of tt, ss and ff transistors, 1.08 and 1.32 V, and 0 and 85 C, and its input pairs keep 0.36 V across them at fast, 1.32 V and 85 C. Its gain there is 1.57, lower than the old bias gave (1.63), because the current no longer rises. The drift on the preamp alone fell to 0.21 times the own offset (sigma 0.70 mV). On the same sixteen dice of the bench, boundary 24 of die 16 reads +4.25 mV and boundary 8 moved up by 0.5 to 1.0 mV on every die, so the row is still missed by one boundary.
+2. Trim pairs steered fully, with their gates on REFP and REFN and their tails at 0.19 of their width (preamp alone, 20 dice). The trimmed drift then no longer grew with the own offset (-0.04 times it, sigma 0.68 mV), because the correction becomes a share of the tail current and scales as the offset does. It was not kept, because the trim tails would need fingers narrower than 0.3 um or lengths for which the drawn slice has no room, and the slice was not redrawn.
+3. 2 pF from ladder taps 8, 16 and 24 to ground (nominal die, bench). The kick of the latches onto the taps gives boundaries 8 and 24 systematic offsets of about -3.7 and +3.7 mV at 1.2 V and 27 C on this bench, whose comparator inputs recover from the kick faster than the taps do, and the capacitors removed them (codes 5, 4 and 2 became 3, 4 and 4). Boundary 8 still moved from about +1.2 to -1.75 mV at fast, 1.32 V and 85 C, so the drift does not come from the taps, and the capacitors were not kept.
+
+The bench first placed the bias before the detector in its netlist, so a new bias drew new dice for the detector and the two designs could not be compared die by die. The bias now comes last in the bench's netlist.
