@@ -71,7 +71,7 @@ The bias cell with REFP at 0.35 V from the bench, a replica group preamp whose s
 
 ## bias_loop
 
-The bias cell with REFP at 0.35 V and every preamp tail on PBIAS. The loop is opened between the replica output and the amplifier input by 1 GH, which closes it for the operating point, and a 1 F capacitor drives the amplifier input with an AC source. The loop gain is the replica output over the amplifier input with the sign turned, and the bench prints its gain at 1 kHz (bias_loop_gain_db), its unity-gain frequency (bias_loop_ugf_mhz) and the phase margin there (bias_phase_margin_deg).
+The bias cell with REFP at 0.35 V and every preamp tail on PBIAS. The loop is opened between the replica output and the amplifier input by 1 GH, which closes it for the operating point, and a 1 F capacitor drives the amplifier input with an AC source. The loop gain is the replica output over the amplifier input with the sign turned, and the bench prints its gain at 1 kHz (bias_loop_gain_db), its unity-gain frequency (bias_loop_ugf_mhz) and the phase margin there (bias_phase_margin_deg). Its row runs on 30 mismatch dice at every corner.
 
 ## logic
 

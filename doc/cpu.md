@@ -48,7 +48,7 @@ The benches added since then, from the clean-clone CI run of 2026-12-25 at 9d7c7
 |---|---|---|---|---|
 | boundary_drift, trim on typical transistors, detector without the groups | fast at 85 C, 16 runs | 1,473 to 1,553 | 16 to 26 | 5.3 |
 | boundary_drift, 36-cycle ramp at 1.32 V and 85 C | fast at 85 C, 16 runs | 4,825 to 5,061 | 52 to 87 | 16.7 |
-| bias_loop, one AC analysis | 4 runs | | under 1 | under 1 |
+| bias_loop, one AC analysis | 4 runs, and 120 (30 dice a corner) after these CI runs | | under 1 | 2.6 for the 120 runs |
 
 A boundary_drift run takes about 95 CPU seconds with parsing and both guards, so its sixteen dice cost about 25 CPU minutes. `make boundary-crossings` (96 runs) took 149.6 CPU minutes and 50.9 minutes of wall time on three cores.
 

@@ -97,7 +97,7 @@ Every figure below comes from one clean-clone CI run of 2026-12-25 at commit 9d7
 | Capture after a group decision at 0.1 LSB clocked at the strobe, worst path (strobe_late_spare) | 0 ns | 1.21 ns | 0.06 ns | 0.06 ns | 1.79 ns | as above | met |
 | Replica input over its offset sigma (strobe_replica_margin) | 6 | 16.2 | 21.6 | 25.1 | 11.1 | schematic | met |
 | Bias start-up, tail current error 1 us after a 10 us supply ramp (bias_startup) | ±1% | 0% | 0% | 0% | 0% | schematic | met |
-| Phase margin of the bias loop (bias_loop_margin, the project's own row) | 60 deg | 88.4 deg | 88.8 deg | 88.5 deg | 88.2 deg | schematic | met |
+| Phase margin of the bias loop, 30 dice (bias_loop_margin, the project's own row) | 60 deg | 88.3 to 88.4 deg | 88.7 to 88.8 deg | 88.4 to 88.6 deg | 88.2 deg | schematic, `signoff sim signoff/aurgate.toml bias_loop` after the CI runs, which held the row on the nominal die (88.2 to 88.8 deg) | met |
 | Comparator bank power with gating, share of ungated (bank_power_ratio) | 40% | 37.9% | | | | extracted slice, schematic rest, routed logic on transistors with its wire loads | met |
 | Total power at 250 MS/s and 1.2 V (total_power) | 11 mW | 10.29 mW | | | | as above | met |
 | Total power, stretch (total_power_stretch) | 5.5 mW | 10.29 mW | | | | as above | missed |
