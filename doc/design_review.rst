@@ -284,3 +284,8 @@ Later finding
      - high
      - Bias loop holds the preamp output common mode.
      - Row boundary_offset_fast_hot; ``make boundary-crossings``.
+   * - H2
+     - Codes taken soon after power-up are wrong while the bias loop settles; the datasheet gave no wait.
+     - low
+     - Datasheet Bias section gives the 1 us wait.
+     - startup deck (row bias_startup).

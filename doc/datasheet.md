@@ -60,7 +60,7 @@ The logic's constraints (flow/aurgate_logic.sdc) take their event times from the
 
 ## Bias
 
-Every preamp tail is mirrored from PBIAS. A replica of half a group tail drives a replica of the preamp load, and an error amplifier sets PBIAS so that the replica output equals REFP. The preamp outputs therefore sit at their typical common mode (0.355 V on a boundary preamp, 0.375 V on a group preamp) within 12 mV over process, 1.08 to 1.32 V and 0 to 85 C, and the input pairs keep their drain-source margin (DC operating point, nominal die, schematic). The loop has about 42 dB of gain, crosses unity at 1.4 to 3.1 MHz and keeps 88 degrees of phase margin at the four corners (bias_loop deck). Its amplifier runs from a resistor, so it has no state without current, and the tails reach their operating point within 1 us of a 10 us supply ramp (startup deck).
+Every preamp tail is mirrored from PBIAS. A replica of half a group tail drives a replica of the preamp load, and an error amplifier sets PBIAS so that the replica output equals REFP. The preamp outputs therefore sit at their typical common mode (0.355 V on a boundary preamp, 0.375 V on a group preamp) within 12 mV over process, 1.08 to 1.32 V and 0 to 85 C, and the input pairs keep their drain-source margin (DC operating point, nominal die, schematic). The loop has about 42 dB of gain, crosses unity at 1.4 to 3.1 MHz and keeps 88 degrees of phase margin at the four corners (bias_loop deck). Its amplifier runs from a resistor, so it has no state without current, and the tails reach their operating point within 1 us of a 10 us supply ramp (startup deck). After VDDA and REFP reach their levels, allow 1 us for the bias loop to settle before you use the codes (startup deck, bias_startup row).
 
 ## Trim
 
