@@ -11,6 +11,7 @@
 .include ../build/netlist/preamp.spice
 .include ../build/netlist/preamp_boundary.spice
 .include ../build/netlist/latch.spice
+.include ../build/netlist/latch_group.spice
 .include ../build/netlist/range_gate.spice
 
 * supplies and pins
@@ -53,22 +54,22 @@ xdetector hp hn hp hn hp hn t8 t16 t24 pbias trim_hi trim_lo trim_lo trim_hi tri
 * eight latches on the slice's group clock and on gclk2
 vlp lp 0 0.31
 vln ln 0 0.29
-xload1_1 lp ln gclk1 q1_1 r1_1 vddl 0 latch
-xload1_2 lp ln gclk1 q1_2 r1_2 vddl 0 latch
-xload1_3 lp ln gclk1 q1_3 r1_3 vddl 0 latch
-xload1_4 lp ln gclk1 q1_4 r1_4 vddl 0 latch
-xload1_5 lp ln gclk1 q1_5 r1_5 vddl 0 latch
-xload1_6 lp ln gclk1 q1_6 r1_6 vddl 0 latch
-xload1_7 lp ln gclk1 q1_7 r1_7 vddl 0 latch
-xload1_8 lp ln gclk1 q1_8 r1_8 vddl 0 latch
-xload2_1 lp ln gclk2 q2_1 r2_1 vddl 0 latch
-xload2_2 lp ln gclk2 q2_2 r2_2 vddl 0 latch
-xload2_3 lp ln gclk2 q2_3 r2_3 vddl 0 latch
-xload2_4 lp ln gclk2 q2_4 r2_4 vddl 0 latch
-xload2_5 lp ln gclk2 q2_5 r2_5 vddl 0 latch
-xload2_6 lp ln gclk2 q2_6 r2_6 vddl 0 latch
-xload2_7 lp ln gclk2 q2_7 r2_7 vddl 0 latch
-xload2_8 lp ln gclk2 q2_8 r2_8 vddl 0 latch
+xload1_1 lp ln gclk1 q1_1 r1_1 vddl 0 latch_group
+xload1_2 lp ln gclk1 q1_2 r1_2 vddl 0 latch_group
+xload1_3 lp ln gclk1 q1_3 r1_3 vddl 0 latch_group
+xload1_4 lp ln gclk1 q1_4 r1_4 vddl 0 latch_group
+xload1_5 lp ln gclk1 q1_5 r1_5 vddl 0 latch_group
+xload1_6 lp ln gclk1 q1_6 r1_6 vddl 0 latch_group
+xload1_7 lp ln gclk1 q1_7 r1_7 vddl 0 latch_group
+xload1_8 lp ln gclk1 q1_8 r1_8 vddl 0 latch_group
+xload2_1 lp ln gclk2 q2_1 r2_1 vddl 0 latch_group
+xload2_2 lp ln gclk2 q2_2 r2_2 vddl 0 latch_group
+xload2_3 lp ln gclk2 q2_3 r2_3 vddl 0 latch_group
+xload2_4 lp ln gclk2 q2_4 r2_4 vddl 0 latch_group
+xload2_5 lp ln gclk2 q2_5 r2_5 vddl 0 latch_group
+xload2_6 lp ln gclk2 q2_6 r2_6 vddl 0 latch_group
+xload2_7 lp ln gclk2 q2_7 r2_7 vddl 0 latch_group
+xload2_8 lp ln gclk2 q2_8 r2_8 vddl 0 latch_group
 
 * the group preamps, the rest of the track-and-hold load
 xgp1 hp hn t1 t31 pbias op1 on1 vdda 0 preamp

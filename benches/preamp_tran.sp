@@ -28,7 +28,7 @@ vhp_g1 hp0_g1 hp_g1 -0.140625
 ehn_g1 hn_g1 cm ac 0 -0.5
 vhn_g1 hn_g1 hn0_g1 -0.140625
 xg1 hp0_g1 hn0_g1 t1 t31 pbias op_g1 on_g1 vdd_g1 0 preamp
-xlat_g1 op_g1 on_g1 0 q_g1 r_g1 vddb 0 latch
+xlat_g1 op_g1 on_g1 0 q_g1 r_g1 vddb 0 latch_group
 
 * preamp at threshold 16
 vdd_g16 vdd_g16 0 {vdd}
@@ -37,7 +37,7 @@ vhp_g16 hp0_g16 hp_g16 0
 ehn_g16 hn_g16 cm ac 0 -0.5
 vhn_g16 hn_g16 hn0_g16 0
 xg16 hp0_g16 hn0_g16 t16 t16 pbias op_g16 on_g16 vdd_g16 0 preamp
-xlat_g16 op_g16 on_g16 0 q_g16 r_g16 vddb 0 latch
+xlat_g16 op_g16 on_g16 0 q_g16 r_g16 vddb 0 latch_group
 
 * preamp at threshold 31
 vdd_g31 vdd_g31 0 {vdd}
@@ -46,7 +46,7 @@ vhp_g31 hp0_g31 hp_g31 0.140625
 ehn_g31 hn_g31 cm ac 0 -0.5
 vhn_g31 hn_g31 hn0_g31 0.140625
 xg31 hp0_g31 hn0_g31 t31 t1 pbias op_g31 on_g31 vdd_g31 0 preamp
-xlat_g31 op_g31 on_g31 0 q_g31 r_g31 vddb 0 latch
+xlat_g31 op_g31 on_g31 0 q_g31 r_g31 vddb 0 latch_group
 
 * preamp_boundary at threshold 24
 vdd_b24 vdd_b24 0 {vdd}

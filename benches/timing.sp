@@ -51,7 +51,7 @@ claten hln 0 8f
 xlate_gate xcore.hold strobe vddl vddl gs vddl 0 range_gate
 cgs gs 0 70f
 xlate_pre hlp hln u18 u14 pbias2 olp oln vdda 0 preamp
-xlate_latch olp oln gs late late_n_rail vddl 0 latch
+xlate_latch olp oln gs late late_n_rail vddl 0 latch_group
 
 * logic inputs, about three kit flip-flops on each rail
 cstrobe strobe 0 10f

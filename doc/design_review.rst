@@ -289,3 +289,8 @@ Later finding
      - low
      - Datasheet Bias section gives the 1 us wait.
      - startup deck (row bias_startup).
+   * - H3
+     - Group latches at slow kept the reset kick and an unfinished reset, so decisions alternated over 10 mV; model bench stopped on two dice.
+     - high
+     - 3 um pre-discharge, PMOS kick cancellation (latch_group).
+     - Rows dnl_both_ways, comparator_hysteresis.

@@ -2,15 +2,15 @@
 
 # Event times in ns from the switches opening, from the timing deck (benches/timing.sp, schematic
 # with the extracted detector slice, nominal die; signoff sim signoff/aurgate.toml timing at each
-# corner, 2026-12-24). The setup side is the slow corner's, where every event is latest; each
+# corner, 2026-12-25). The setup side is the slow corner's, where every event is latest; each
 # hold-side time is the least of the four corners.
 set period 4.0
 set capture_edge 3.237     ;# rising capture, slow
-set strobe_edge 1.637      ;# strobe, slow
-set boundary_decision 1.331 ;# boundary at 1 LSB overdrive, slow
-set group_decision 2.976   ;# group comparator at 0.1 LSB clocked at the strobe, slow
-set reset_after_capture 0.373 ;# falling hold edge after capture, fast
-set reset_after_strobe 2.271  ;# falling hold edge after the strobe, slow_cold
+set strobe_edge 1.651      ;# strobe, slow
+set boundary_decision 1.341 ;# boundary at 1 LSB overdrive, slow
+set group_decision 2.940   ;# group comparator at 0.1 LSB clocked at the strobe, slow
+set reset_after_capture 0.375 ;# falling hold edge after capture, fast
+set reset_after_strobe 2.263  ;# falling hold edge after the strobe, slow_cold
 set strobe_lead [expr {$capture_edge - $strobe_edge}]
 set latch_reset [expr {$capture_edge + $reset_after_capture}]
 

@@ -23,11 +23,11 @@ set size {
     }
     latch {
         MI1  {3     0.13 1}
-        MI2  {1.5   0.13 1}
+        MI2  {2.5   0.13 1}
         MT   {4     0.13 2}
         M1   {12    0.3  4  50}
         M5   {4     0.35 2}
-        M7   {1     0.13 1}
+        M7   {3     0.13 2}
         MB1  {0.6   0.13 1}
         MB2  {0.3   0.13 1}
         MB5  {1.2   0.13 1}
@@ -784,8 +784,8 @@ proc latch {axis top outputs feet optrunk ontrunk} {
     set transfer [dict create yn [made $mark yn] yp [made $mark yp]]
 
     # Flip-flop, first inverters and pre-discharge
-    set islands {{clkb MI2:clk VSS} {outn MB6:zn VSS} {zn MB2:yn VSS} {yp M7:clkb VSS}
-                 {VSS M5:yn yp M5:yn VSS M5:yp yn M5:yp VSS} {VSS M7:clkb yn} {VSS MB2:yp zp} {VSS MB6:zp outp}}
+    set islands {{clkb MI2:clk VSS} {outn MB6:zn VSS} {zn MB2:yn VSS} {VSS M7:clkb yp M7:clkb VSS}
+                 {VSS M5:yn yp M5:yn VSS M5:yp yn M5:yp VSS} {VSS M7:clkb yn M7:clkb VSS} {VSS MB2:yp zp} {VSS MB6:zp outp}}
     set x0 [expr {$axis - [lindex [centres $islands] 4]}]
     set mark [llength $::tracks]
     set flipflop [dict create top $y]
@@ -797,12 +797,13 @@ proc latch {axis top outputs feet optrunk ontrunk} {
     confine [lindex $gates 5] [expr {$axis - 8.0}] [expr {$axis + 3.0}]
     set drains [list [at strip outn] [at strip zn] [at strip zp] [at strip outp] [at strip clkb]]
 
-    # Output inverters, tail switch and clock inverter
+    # Output inverters, tail switch and clock inverter. The gap keeps the Metal1
+    # that raises each gate clear of the pre-discharge gates' coming down.
     set islands {{clkb MI1:clk VDDL} {outn MB5:zn VDDL} {zn MB1:yn VDDL} {VDDL MT:clkb xl MT:clkb VDDL}
                  {VDDL MB1:yp zp} {VDDL MB5:zp outp}}
-    set x0 [expr {$axis - [lindex [centres $islands 0.9] 3]}]
+    set x0 [expr {$axis - [lindex [centres $islands 1.1] 3]}]
     set ::span [list [expr {$axis - 8.0}] [expr {$axis + 7.0}]]
-    lassign [row p top $x0 $y $islands {} {} {zp/zn outp/outn xl clkb VDDL*} [list reuse $gates gap 0.9]] y
+    lassign [row p top $x0 $y $islands {} {} {zp/zn outp/outn xl clkb VDDL*} [list reuse $gates gap 1.1]] y
     set ::span {}
     set bottom $y
 

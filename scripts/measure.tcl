@@ -261,6 +261,21 @@ proc measure::transition {ramp decisions} {
     return [expr {([lindex $ramp $last_zero] + [lindex $ramp $last_zero+1]) / 2.0}]
 }
 
+# Transition on a falling ramp: midway between the last high decision and the next value, so
+# the level below which the comparator stays low, as transition gives the level above which it
+# stays high on a rising ramp
+proc measure::falling_transition {ramp decisions} {
+    set negated [lmap value [numbers $ramp "ramp"] {expr {-$value}}]
+    set inverted [lmap decision $decisions {
+        switch -exact -- $decision {
+            0 {string cat 1}
+            1 {string cat 0}
+            default {fail "decision \"$decision\" is not 0 or 1"}
+        }
+    }]
+    return [expr {-[transition $negated $inverted]}]
+}
+
 # The converter switches at the lower of a boundary comparator and the group
 # comparator that repeats it, so both are read at thresholds 8, 16 and 24.
 proc measure::code_edges {trans} {

@@ -124,7 +124,7 @@ proc strobe::group_comparator {s} {
     # Estimate the seven other latch clocks of the group
     append text "cgs_$s gs_$s 0 70f\n"
     append text "xpre_$s hgp_$s hgn_$s t${group}_$s t[expr {32 - $group}]_$s pbias_$s opg_$s ong_$s vdda 0 preamp\n"
-    append text "xlat_$s opg_$s ong_$s gs_$s g_$s gn_$s vddl 0 latch\n"
+    append text "xlat_$s opg_$s ong_$s gs_$s g_$s gn_$s vddl 0 latch_group\n"
     append text "cg_$s g_$s 0 3f\n"
     return $text
 }

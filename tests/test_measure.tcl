@@ -165,6 +165,20 @@ check_error "transition ending on zero" {measure::transition {1 2 3 4} {0 1 1 0}
 check_error "transition with unequal lengths" {measure::transition {1 2 3} {0 1}}
 check_error "transition with a decision of 2" {measure::transition {1 2 3} {0 2 1}}
 
+set falling_mv [lreverse $ramp_mv]
+set falling_decisions [lreverse $decisions]
+check_near "falling transition of a clean step" {measure::falling_transition $falling_mv $falling_decisions} 3.25 1e-12
+check_near "falling transition of a step at -4.2 mV" \
+    {measure::falling_transition $falling_mv [lmap v $falling_mv {expr {$v > -4.2}}]} -4.25 1e-12
+check_near "falling transition after a bubble" \
+    {measure::falling_transition {6 5 4 3 2 1} {1 1 0 1 0 0}} 2.5 1e-12
+check_error "falling transition on a rising ramp" {measure::falling_transition $ramp_mv $decisions}
+check_error "falling transition with all ones" {measure::falling_transition {3 2 1} {1 1 1}}
+check_error "falling transition with all zeros" {measure::falling_transition {3 2 1} {0 0 0}}
+check_error "falling transition ending on one" {measure::falling_transition {4 3 2 1} {1 0 0 1}}
+check_error "falling transition with a decision of 2" {measure::falling_transition {3 2 1} {1 2 0}}
+check_error "falling transition with a garbled ramp" {measure::falling_transition {3 x 1} {1 0 0}}
+
 # Code edges and DNL
 
 proc ideal_transitions {} {

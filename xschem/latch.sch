@@ -19,12 +19,12 @@ C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 220 -270 0 1 {name=l2 lab=clkb}
 C {lab_pin.sym} 220 -300 0 1 {name=l3 lab=VDDL}
 T {clock inverter, drives the tail switch in about 40 ps} 260 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MI2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MI2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 1 {name=l4 lab=clkb}
 C {lab_pin.sym} 540 -300 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 580 -270 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 580 -300 0 1 {name=l7 lab=VSS}
-T {clock inverter} 620 -260 0 0 0.2 0.2 {}
+T {clock inverter, 2.5 um so that clkb falls as soon with the wider pre-discharge gates on it} 620 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=MT l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -330 0 1 {name=l8 lab=VDDL}
 C {lab_pin.sym} 900 -300 0 0 {name=l9 lab=clkb}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 540 -140 0 0 {name=l25 lab=yn}
 C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 580 -140 0 1 {name=l27 lab=VSS}
 T {flip-flop} 620 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=M7 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -170 0 1 {name=l28 lab=yn}
 C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=clkb}
 C {lab_pin.sym} 940 -110 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 940 -140 0 1 {name=l31 lab=VSS}
-T {pre-discharge, outputs low in reset; 1 um so the drawn yn reaches VSS within the 0.72 ns reset at slow (at 0.5 um the last winner stayed 28 mV up and gave 4 mV of hysteresis)} 980 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pre-discharge, outputs low in reset; 3 um so that the last winner is within 10 mV of VSS at the end of the 0.41 ns low phase of hold at slow (31 to 65 mV at 1 um, and at 0.5 um 28 mV gave 4 mV of hysteresis); two fingers on one drain, so its load on yn is that of one 1.5 um finger} 980 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=M8 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -170 0 1 {name=l32 lab=yp}
 C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=clkb}
 C {lab_pin.sym} 1300 -110 0 1 {name=l34 lab=VSS}

@@ -7,7 +7,7 @@ Aurgate is a 5-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband
                 |    |                    |               |                            |
 INP --+--[track_hold]--+--> 3 x preamp_boundary --> 3 x latch --+--> range_gate x4 --gclk[3:0]
 INN --+                |      ^ T8/T16/T24[2:0]                 | bp, bn [2:0]                |
-                       +--> 32 x preamp ---------> 32 x latch <-+---------------------------- gclk
+                       +--> 32 x preamp ---> 32 x latch_group <-+---------------------------- gclk
                  [ref_ladder] taps 1..31              | g[31:0]                               |
 CLK --[clock_buffer]-- track, hold, capture ----------+-----------> [aurgate_logic] --> D[4:0], OVR, B[2:0]
                  strobe: replica latch on REFP/tap 26 + three range gates, clocked by hold
@@ -56,7 +56,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, 
 | `make boundary-crossings` | The boundary offset after a trim picked at typical, on eight dice at the twelve crossings of tt, ss and ff transistors, 1.08 and 1.32 V, and 0 and 85 C (about 150 CPU minutes, not in CI) |
 | `signoff sim signoff/aurgate.toml BENCH --corner typical` | One bench at one corner while you work |
 
-The sign-off benches are `convert` (whole converter, ramp and 61 MHz sine with falling cases), `transitions` (all 35 comparators, DNL and boundary offsets), `strobe` (30 strobe paths of their own mismatch a corner: fired, early and late spare, replica offset), `preamp` (group preamp offset), `detector` (hold edge to group clock), `startup` (bias start-up), `bias_loop` (phase margin of the bias loop), `boundary_drift` (boundary offset at fast transistors, 1.32 V and 85 C after a trim picked at typical), `power` (gated and then with every group clocked, the logic with its routed wire loads), `model` (the real-number model in `model/`, with its parameters measured on transistors), `logic` (the logic testbench and reset test) and `flow` (the logic's violations and slack after the stock flow). The design decks (timing, track_hold_error, trim_range, preamp_tran, latch_delay, clock_buffer_edges and others) are listed in signoff/aurgate.toml. They are described in doc/benches.md.
+The sign-off benches are `convert` (whole converter, ramp and 61 MHz sine with falling cases), `transitions` (all 35 comparators, DNL and boundary offsets), `hysteresis` (all 35 comparators on a ramp up and down at slow, DNL and hysteresis), `strobe` (30 strobe paths of their own mismatch a corner: fired, early and late spare, replica offset), `preamp` (group preamp offset), `detector` (hold edge to group clock), `startup` (bias start-up), `bias_loop` (phase margin of the bias loop), `boundary_drift` (boundary offset at fast transistors, 1.32 V and 85 C after a trim picked at typical), `power` (gated and then with every group clocked, the logic with its routed wire loads), `model` (the real-number model in `model/`, with its parameters measured on transistors), `logic` (the logic testbench and reset test) and `flow` (the logic's violations and slack after the stock flow). The design decks (timing, track_hold_error, trim_range, preamp_tran, latch_delay, clock_buffer_edges and others) are listed in signoff/aurgate.toml. They are described in doc/benches.md.
 
 ## Departures from the plan
 

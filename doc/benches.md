@@ -26,6 +26,12 @@ The ladder, the bias, the clock buffer (with the track-and-hold as its load), th
 
 Code edges follow the encoder's rule, the lower of the boundary comparator's and the repeated group comparator's transition at thresholds 8, 16 and 24. DNL uses the endpoint LSB of edges 1 and 31. The bench prints dnl_lsb twice (largest and smallest), missing_codes, boundary_offset_mv for each boundary after trim, untrimmed_offset_rms_mv (typical only) and comparator_sigma_mv (the 32 group comparators), and it lists the group comparator offsets on stderr.
 
+## hysteresis
+
+The transitions bench's netlist and trim, with one ramp that ends in both directions: every comparator is ramped across its own threshold from -40 mV to +40 mV and back, 1 mV (0.05 LSB) a cycle, 165 cycles in all, with every group clocked (GATE_EN low), where a group clock's low phase, the latches' reset, is shortest. The rising transition is midway between the last step read low and the next, the falling one midway between the last step read high and the next (`measure::falling_transition`), so each is the level past which the comparator stays. A latch that keeps part of its last decision shows as a rising transition above the falling one. The netlist draws its devices in the order of the transitions and model benches, so their samples are the same dice.
+
+The bench prints dnl_lsb and missing_codes from the rising ramp, as the transitions bench does, falling_dnl_lsb from the falling ramp, and hysteresis_mv, the widest difference of the 35 comparators; it lists each group's rising and falling offsets and hysteresis on stderr. The rows dnl_both_ways and comparator_hysteresis run it at slow on three dice, the model bench's three.
+
 ## boundary_drift
 
 The boundary offset after a trim picked at typical, held at another corner. The netlist is that of the transitions bench without the four groups, with the strobe path on hold as in the core, so each run is short. The bias comes last in the netlist, so that the dice of the detector do not move when the bias changes. Each boundary comparator has its own input through 100 ohm into 8 fF. GATE_EN is low.
@@ -90,18 +96,18 @@ Timing is repaired at the slow and fast corners of the kit's Liberty (1.08 V and
 | Event | Time | Corner |
 |---|---|---|
 | Capture rises | 3.237 ns | slow |
-| Strobe rises | 1.637 ns | slow |
-| Boundary decision at 1 LSB | 1.331 ns | slow |
-| Group comparator at 0.1 LSB clocked at the strobe decides | 2.976 ns | slow |
-| Hold falls after capture | 0.373 ns | fast |
-| Hold falls after the strobe | 2.271 ns | slow_cold |
+| Strobe rises | 1.651 ns | slow |
+| Boundary decision at 1 LSB | 1.341 ns | slow |
+| Group comparator at 0.1 LSB clocked at the strobe decides | 2.940 ns | slow |
+| Hold falls after capture | 0.375 ns | fast |
+| Hold falls after the strobe | 2.263 ns | slow_cold |
 
 | Port | Clock | Latest arrival (-max) | Earliest change (-min) |
 |---|---|---|---|
 | capture | capture, 4 ns, rising at 0 ns | | |
 | strobe | strobe, 4 ns, rising 1.6 ns before capture | | |
-| g[31:0], bp[2:0], bn[2:0] | capture | 3.739 ns | 0.373 ns |
-| bp[2:0], bn[2:0] | strobe | 3.694 ns | 2.271 ns |
+| g[31:0], bp[2:0], bn[2:0] | capture | 3.703 ns | 0.375 ns |
+| bp[2:0], bn[2:0] | strobe | 3.690 ns | 2.263 ns |
 | D[4:0], OVR, B[2:0] | capture | 1.0 ns (output delay) | 0 ns (output delay) |
 | RST_N | none | 1.0 ns to every register, recovery included | not checked |
 

@@ -167,6 +167,18 @@ After the capture and group preamp changes the model bench at slow read the boun
 
 The transitions and model benches read each comparator's rail at a fixed 4.1 ns into the next cycle, which was the capture edge of the first clock buffer. Once capture came later and the group preamp tails were cut, a group comparator near its threshold at slow decided after that instant, though still before capture: the model bench found no high decision on one comparator's ramp on two of its three dice, and model_agreement read 0.196 LSB on the third (CI run at 8504a8c). The benches now read each rail when capture rises, as the logic does.
 
+## Group latches kept part of their last decision at slow
+
+At slow the model bench found no high decision over its ramp on group comparators 18, 19 and 21 of dice 2 and 3, so sndr and model_agreement had no value there. The hysteresis bench, which ramps every comparator from -40 to +40 mV and back at 1 mV a cycle with every group clocked, read the widest difference between the rising and falling transitions as 8 to 10 mV on its four dice at slow, against 0 to 1 mV on the boundaries (`signoff sim signoff/aurgate.toml hysteresis --corner slow --samples 4`, before any change). Its DNL from the rising ramp was -0.58 to +0.44 LSB, within the row.
+
+Two causes were found on die 2, on the bench's own netlist at slow, and three fixes were tried.
+
+1. Reset not finished. An ungated group clock is low for only 0.31 to 0.37 ns at slow (groups 0 to 2), and with the 1 um pre-discharge devices the last winner of a group latch was still 0.14 to 0.30 V above VSS when the clock rose again; a boundary latch, reset while hold is low for 0.41 ns, 31 to 65 mV. The pre-discharge devices are now 3 um in two fingers on one drain and the clock inverter's NMOS 2.5 um: 5 to 9 mV and 3.4 mV, with the latch's delay at 2 mV at slow unchanged (842 ps before, 845 ps after, latch_delay deck on die 2). Kept, but the bench then read 10 to 12 mV on the same four dice, so this was not what it saw.
+2. Reset kick left on the preamp. A 130-cycle trace of group comparator 17 showed the group preamp's output difference at the clock's rise 20 to 25 mV away from its settled value, against the last decision, because a group preamp has not recovered from the reset kick when the next decision starts. The decisions then alternated over about 10 mV around the threshold, which the bench's transitions, each the level past which a comparator stays, read as hysteresis. The fixed 8 fF MIM that cancels the transfer pair's kick is right near typical only: on a ramp of ±8 mV up and down, on die 2, the widest hysteresis of the 32 group comparators was 12, 8, 2 and 3 mV at slow, slow_cold, typical and fast with 8 fF (at slow eight of them still alternated at the ends of the ramp), 1, 0, 5 and 6 mV with 6 fF, and 6, 4, 2 and 5 mV with 7 fF. No fixed MIM was kept. These ramps ran with the pre-discharge of the first fix, on the bench's netlist with every other block unchanged.
+3. A PMOS gate in place of each MIM, from yn to ON and from yp to OP, 5 um by 0.3 um in two fingers. Its channel forms when its node rises a threshold above the other input, as the transfer device enters triode when the node rises a threshold above its own input, so the cancellation follows the kick over process and temperature: 2, 2, 1 and 0 mV at the four corners on the same ramp (5 and 1 mV at slow and fast with 4.5 um, alternating decisions with 5.5 um). Kept for the group latches.
+
+In the drawn slice the PMOS cancellation made detector_delay 1.4998 ns at slow against 1.5 ns. Magic's extraction gives a device whose source and drain are one net that net's whole diffusion area once more, on top of the other devices' shares, so yn carried 10.7 um2 of drain area against 3.6 um2 before; with the extra area taken out of the extracted netlist by hand the same deck read 1.414 ns. The drawn latch, which serves the boundaries and the strobe replica and showed no hysteresis at slow with the MIM, therefore keeps its MIM, and the group latch is a cell of its own, latch_group. With both changes detector_delay reads 1.454 ns at slow and 1.425 ns at slow_cold, the strobe's early spare 22.6% and 23.1% and its late spare 0.092 and 0.095 ns at slow and slow_cold (`signoff sim`, before the CI run).
+
 ## Trimmed boundary offset at fast transistors, 1.32 V and 85 C
 
 The boundary_drift bench picks the trim words on typical transistors at 1.2 V and 27 C and holds them on the same die at its corner. At fast transistors, 1.32 V and 85 C with the old bias, boundary 24 of die 16 read +5.25 mV against the ±4 mV row, and boundary 8 read -3.25 to -0.25 mV on all sixteen dice (`signoff sim signoff/aurgate.toml boundary_drift --corner fast --samples 16`). The locked boundary_offset row did not show it, because its fast corner is at 0 C and it picks the trim on the corner's own transistors.
