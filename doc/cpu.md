@@ -50,6 +50,13 @@ The benches added since then, from the clean-clone CI run of 2026-12-25 at 9d7c7
 | boundary_drift, 36-cycle ramp at 1.32 V and 85 C | fast at 85 C, 16 runs | 4,825 to 5,061 | 52 to 87 | 16.7 |
 | bias_loop, one AC analysis | 4 runs, and 120 (30 dice a corner) after these CI runs | | under 1 | 2.6 for the 120 runs |
 
+The hysteresis bench, from the clean-clone CI run of 2026-12-25 at 83005d8 on eight cores:
+
+| Run | Corners and runs | Time points each | ngspice seconds each | CPU minutes in all |
+|---|---|---|---|---|
+| hysteresis, trim by word stepping at 1.2 V and 27 C | slow, 3 runs | 1,380 to 1,388 | 50 to 59 | 2.7 |
+| hysteresis, 165-cycle ramp up and down | slow, 3 runs | 16,955 to 17,375 | 567 to 612 | 29.5 |
+
 A boundary_drift run takes about 95 CPU seconds with parsing and both guards, so its sixteen dice cost about 25 CPU minutes. `make boundary-crossings` (96 runs) took 149.6 CPU minutes and 50.9 minutes of wall time on three cores.
 
 The strobe bench spends more outside its hold-phase transient than in it: a whole run at slow took 294 CPU seconds on the loaded machine (`signoff sim`, timed with `/usr/bin/time`), of which the hold phase took 98 s, the operating point of the 30 paths and the parsing of the deck about 130 s, and the replica bisections 60 s. Setting the boundary offsets and the replica inputs by `alter` on sources instead of `alterparam`, which parses the deck again, and one operating point instead of a three-point DC sweep took it from 333 to 294 s.
@@ -74,6 +81,7 @@ Clean-clone runs of .ci/run with an empty HOME, timed with `/usr/bin/time -v` ar
 | Thirteenth, 2026-12-24 | 8504a8c | 8, with two short `signoff sim` runs beside it at the end | 216.1 (12,910 s user, 57 s system), SIGNOFF FAIL on the model rows | 45.5 min |
 | Fourteenth, 2026-12-25 | 9d7c783 (the bias loop and the boundary_drift row) | 5 (`taskset -c 0-4`), beside two `signoff sim` runs on the other three cores | 304.6 (18,200 s user, 77 s system), SIGNOFF OPEN | 83.6 min |
 | Fifteenth, 2026-12-25 | 90dbc2f (the same benches, one shared procedure) | 8, nothing else running | 322.3 (19,263 s user, 77 s system), SIGNOFF OPEN | 58.2 min |
+| Sixteenth, 2026-12-25 | 83005d8 (the hysteresis bench, latch_group and the wider pre-discharge) | 8, nothing else running | 347.5 (20,758 s user, 94 s system), SIGNOFF PASS for both configurations | 71.2 min |
 
 The third run showed that on two cores the CI took 115.6 minutes, close to the 120 minutes after which a run never lands: the converter's sign-off took 88 minutes, the planted range-gate fault 14 minutes (the sign-off runs a fault on one thread, so its four detector runs follow one another), and the slice's DRC 3.6 minutes. Between the third and the fourth run the benches changed, and no circuit did:
 
@@ -94,6 +102,8 @@ Between the ninth and the thirteenth run the circuits and the benches changed:
 The thirteenth run is the last whole run. It ran on all eight cores, because a two-core run takes about 100 minutes and there was no time left for one after the twelfth run stopped. Its 216.1 CPU minutes are over the 200-minute limit, and the eighth run took 12% more on two cores than the ninth on eight at the same circuits, so a two-core run would be further over. The growth since the ninth run (151.1 minutes) is about 65 minutes: the unshared convert trims (about 9 more minutes of transients), the strobe bench (about 20 minutes for four corners), and the unshared transitions trims (about 2); the other 34 minutes were not broken down. The CPU has not been found yet, and the budget stays missed. The commit after it changed the transitions and model benches to read each rail at the capture edge and was not run whole.
 
 The fourteenth and fifteenth runs add the boundary_drift row, whose sixteen runs cost about 25 CPU minutes (Cost of each run), and the bias_loop row, under a minute. The rest of their growth over the thirteenth run is not the circuit's: the time points of every bench are the same as before (transitions ramp 3,799 to 5,204, convert record 9,234 to 19,477), but each point took about 1.4 times as long as in the earlier runs. Two transitions runs at typical, alone on the machine, took 127 and 131 s for their ramps of 4,511 and 4,527 points with the bias loop, and 149 and 149 s for 4,510 and 4,531 points at 3ba703e with the old bias (`signoff sim signoff/aurgate.toml transitions --corner typical --samples 2 -j 2`), while the same ramps took 170 to 201 s in the fifteenth run with eight simulations at once. The cause of the slower points under a full load was not traced, and the budget stays missed.
+
+The sixteenth run adds the hysteresis bench, about 32 CPU minutes of transients on its three dice, and the model bench now runs its ramp and sine on all three dice where it stopped on two before. Its 347.5 CPU minutes are over the 200-minute limit, and on two cores it would not land within 120 minutes; it was not run on two cores.
 
 ## Solver settings and the codes
 

@@ -179,6 +179,8 @@ Two causes were found on die 2, on the bench's own netlist at slow, and three fi
 
 In the drawn slice the PMOS cancellation made detector_delay 1.4998 ns at slow against 1.5 ns. Magic's extraction gives a device whose source and drain are one net that net's whole diffusion area once more, on top of the other devices' shares, so yn carried 10.7 um2 of drain area against 3.6 um2 before; with the extra area taken out of the extracted netlist by hand the same deck read 1.414 ns. The drawn latch, which serves the boundaries and the strobe replica and showed no hysteresis at slow with the MIM, therefore keeps its MIM, and the group latch is a cell of its own, latch_group. With both changes detector_delay reads 1.454 ns at slow and 1.425 ns at slow_cold, the strobe's early spare 22.6% and 23.1% and its late spare 0.092 and 0.095 ns at slow and slow_cold (`signoff sim`, before the CI run).
 
+In the clean-clone CI run of 2026-12-25 at 83005d8 the hysteresis bench reads 2 mV on each of its three dice at slow and DNL -0.53 to +0.54 LSB, and the model bench gives values on all three dice: SNDR 30.85 to 31.16 dB, model agreement 0.057 to 0.068 LSB, and 24.65 to 24.86 dB with the planted ladder fault.
+
 ## Trimmed boundary offset at fast transistors, 1.32 V and 85 C
 
 The boundary_drift bench picks the trim words on typical transistors at 1.2 V and 27 C and holds them on the same die at its corner. At fast transistors, 1.32 V and 85 C with the old bias, boundary 24 of die 16 read +5.25 mV against the ±4 mV row, and boundary 8 read -3.25 to -0.25 mV on all sixteen dice (`signoff sim signoff/aurgate.toml boundary_drift --corner fast --samples 16`). The locked boundary_offset row did not show it, because its fast corner is at 0 C and it picks the trim on the corner's own transistors.
@@ -192,3 +194,5 @@ Three fixes were tried.
 3. 2 pF from ladder taps 8, 16 and 24 to ground (nominal die, bench). The kick of the latches onto the taps gives boundaries 8 and 24 systematic offsets of about -3.7 and +3.7 mV at 1.2 V and 27 C on this bench, whose comparator inputs recover from the kick faster than the taps do, and the capacitors removed them (codes 5, 4 and 2 became 3, 4 and 4). Boundary 8 still moved from about +1.2 to -1.75 mV at fast, 1.32 V and 85 C, so the drift does not come from the taps, and the capacitors were not kept.
 
 The bench first placed the bias before the detector in its netlist, so a new bias drew new dice for the detector and the two designs could not be compared die by die. The bias now comes last in the bench's netlist.
+
+The latch change of the section above (Group latches kept part of their last decision at slow) changed the drawn slice's devices, and with them the order in which the bench's dice draw their mismatch. On the new draws the row reads -3.75 to +2.75 mV (CI run of 2026-12-25 at 83005d8), met, but none of the sixteen dice needs word 0 or 7 at typical, so the row no longer holds a die of the kind that missed, and the drift of a die whose trim lands on an end word is not shown.
