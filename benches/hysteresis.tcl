@@ -44,12 +44,8 @@ set codes [comparators::stepped_trim $session $schedule $trim_cycles]
 
 # Both ramps at the corner between two guards
 bench::say "ramping all 35 comparators up and down at $vdd V, $temp C"
-bench::send $session [trim::apply_commands $codes]
-set guard [trim::guard $session xdetector own]
-set usage [comparators::transient $session [list vsup=$vdd ktrim=0 kramp=1] $temp $ramp_cycles]
-set decisions [comparators::decisions $session $comparators [concat $rising_cycles $falling_cycles] $vdd]
-comparators::report_usage ramp $usage $ramp_cycles
-trim::compare_guard $guard [trim::guard $session xdetector own]
+set decisions [comparators::trimmed_decisions $session $codes $comparators [concat $rising_cycles $falling_cycles] \
+    $ramp_cycles $vdd $temp]
 bench::close_session $session
 
 # Transitions of each comparator, as differential inputs

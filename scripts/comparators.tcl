@@ -103,9 +103,16 @@ proc comparators::decision_commands {names cycles supply} {
 }
 
 proc comparators::read_decisions {output names cycles supply} {
+    set keys {}
+    foreach name $names {
+        foreach n $cycles {
+            lappend keys ${name}_$n
+        }
+    }
+    set values [measure::values_of $output $keys]
     set result [dict create]
     foreach name $names {
-        dict set result $name [lmap n $cycles {expr {[measure::value_of $output ${name}_$n] > $supply / 2 ? 1 : 0}}]
+        dict set result $name [lmap n $cycles {expr {[dict get $values ${name}_$n] > $supply / 2 ? 1 : 0}}]
     }
     return $result
 }
@@ -210,13 +217,17 @@ proc comparators::decisions {session names cycles supply} {
     return [read_decisions [bench::send $session [decision_commands $names $cycles $supply]] $names $cycles $supply]
 }
 
-# Transition of each comparator on the ramp, as a differential input
-proc comparators::ramp_transitions {session names ramp lead supply} {
+# Transition of each comparator from its decisions on a rising ramp, as a differential input
+proc comparators::transitions_of {decisions ramp} {
     set edges [dict create]
-    dict for {name list} [decisions $session $names [ramp_cycles $ramp $lead] $supply] {
+    dict for {name list} $decisions {
         dict set edges $name [expr {[threshold $name] + [measure::transition $ramp $list]}]
     }
     return $edges
+}
+
+proc comparators::ramp_transitions {session names ramp lead supply} {
+    return [transitions_of [decisions $session $names [ramp_cycles $ramp $lead] $supply] $ramp]
 }
 
 proc comparators::report_usage {name usage cycles} {
@@ -249,14 +260,19 @@ proc comparators::stepped_trim {session schedule cycles} {
     return $codes
 }
 
-# Hold the picked words, then ramp the named comparators at the corner between two guards, and
-# return their transitions
-proc comparators::trimmed_ramp {session codes names ramp lead cycles supply temperature} {
+# Hold the picked words, run the deck's ramp at the corner between two guards, and return the
+# named comparators' decisions at the given cycles
+proc comparators::trimmed_decisions {session codes names read cycles supply temperature} {
     bench::send $session [trim::apply_commands $codes]
     set guard [trim::guard $session xdetector own]
     set usage [transient $session [list vsup=$supply ktrim=0 kramp=1] $temperature $cycles]
-    set edges [ramp_transitions $session $names $ramp $lead $supply]
+    set result [decisions $session $names $read $supply]
     report_usage ramp $usage $cycles
     trim::compare_guard $guard [trim::guard $session xdetector own]
-    return $edges
+    return $result
+}
+
+# The same on a rising ramp, returning the named comparators' transitions
+proc comparators::trimmed_ramp {session codes names ramp lead cycles supply temperature} {
+    return [transitions_of [trimmed_decisions $session $codes $names [ramp_cycles $ramp $lead] $cycles $supply $temperature] $ramp]
 }

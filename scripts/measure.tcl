@@ -101,35 +101,56 @@ proc measure::read_columns {path ncols {min_rows 1}} {
 # ngspice prints a failed measure as an error and keeps the vector's old value,
 # so any failure line for the name rejects the log even when a value is present.
 proc measure::value_of {log name} {
-    set quoted [regsub -all {[][{}()*+?.\\^$|]} $name {\\&}]
+    return [dict get [values_of $log [list $name]] $name]
+}
 
-    # Reject failed measures
-    foreach line [split $log \n] {
-        if {[regexp -nocase "^\\s*error:\\s*measure\\s+$quoted\\s" $line]
-                || [regexp -nocase "\\mmeas(ure)?\\s+\\S+\\s+$quoted\\s.*failed" $line]} {
-            fail "measure $name failed: [string trim $line]"
-        }
+# The same for many names in one pass over the log, which a log of thousands of
+# measures needs: every name must be printed, with one value, finite, and with
+# no failure line. Names match without regard to case, as ngspice prints them.
+proc measure::values_of {log names} {
+    set wanted [dict create]
+    foreach name $names {
+        dict set wanted [string tolower $name] {}
     }
-
-    # Collect every value printed for the name
-    set values {}
+    set found [dict create]
     foreach line [split $log \n] {
-        if {[regexp -nocase "^\\s*$quoted\\s*=\\s*(\\S*)" $line -> field]} {
-            if {![is_finite $field]} {
-                fail "$name is not a finite number: \"[string trim $line]\""
+        set failed {}
+        if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)\s} $line -> other]} {
+            lappend failed $other
+        }
+        foreach {- other} [regexp -all -inline -nocase {\mmeas(?:ure)?\s+\S+\s+(\S+)\s(?=.*failed)} $line] {
+            lappend failed $other
+        }
+        foreach other $failed {
+            if {[dict exists $wanted [string tolower $other]]} {
+                fail "measure [string tolower $other] failed: [string trim $line]"
             }
-            lappend values [expr {double($field)}]
+        }
+        if {[regexp {^\s*([^\s=]+)\s*=\s*(\S*)} $line -> other field]} {
+            set key [string tolower $other]
+            if {[dict exists $wanted $key]} {
+                if {![is_finite $field]} {
+                    fail "$other is not a finite number: \"[string trim $line]\""
+                }
+                dict lappend found $key [expr {double($field)}]
+            }
         }
     }
-    if {[llength $values] == 0} {
-        fail "$name not found in the log"
-    }
-    foreach value $values {
-        if {$value != [lindex $values 0]} {
-            fail "$name printed with different values: [join $values {, }]"
+    set result [dict create]
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $found $key]} {
+            fail "$name not found in the log"
         }
+        set values [dict get $found $key]
+        foreach value $values {
+            if {$value != [lindex $values 0]} {
+                fail "$name printed with different values: [join $values {, }]"
+            }
+        }
+        dict set result $name [lindex $values 0]
     }
-    return [lindex $values 0]
+    return $result
 }
 
 # Code error

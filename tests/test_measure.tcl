@@ -328,6 +328,20 @@ check_error "log failed measure" {measure::value_of [log_text measure_failed.log
 check_near "log value beside a failed measure" {measure::value_of [log_text measure_failed.log] delay_ns} 1.183 1e-12
 check_error "log two different values" {measure::value_of [log_text measure_twice.log] offset_mv}
 check_error "log nan value" {measure::value_of [log_text measure_nan.log] gain}
+check_true "log values of two names, in either order" {
+    [dict get [measure::values_of [log_text measure_good.log] {x vmin_lsb}] vmin_lsb] == -2.5
+    && [dict get [measure::values_of [log_text measure_good.log] {vmin_lsb x}] x] == 1.5
+} "expected 1.5 and -2.5"
+check_near "log values of a name in capitals" {dict get [measure::values_of [log_text measure_good.log] {X}] X} 1.5 1e-12
+check_error "log values with one name absent" {measure::values_of [log_text measure_good.log] {x vmid}}
+check_error "log values with one failed measure" {measure::values_of [log_text measure_failed.log] {delay_ns tcross}}
+check_near "log values beside a failed measure" {dict get [measure::values_of [log_text measure_failed.log] {delay_ns}] delay_ns} 1.183 1e-12
+check_error "log values with two different values" {measure::values_of [log_text measure_twice.log] {offset_mv}}
+check_error "log values with a nan" {measure::values_of [log_text measure_nan.log] {gain}}
+check_error "log values with the second meas of a line failed" \
+    {measure::values_of "meas tran a when v(x)=1 meas tran b when v(y)=1 failed\nb = 1" {b}}
+check_near "log values beside the same line" \
+    {dict get [measure::values_of "a = 2\nmeas tran b when v(y)=1 failed" {a}] a} 2 1e-12
 
 
 # Line fit, regeneration law, aperture and lag of the model bench
