@@ -44,7 +44,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, 
 
 | Command | What it does |
 |---|---|
-| `make demo` | Converts the 128-sample ramp at typical on transistors (extracted detector slice, schematic rest, logic in d_cosim) and writes `build/demo/ramp.png`, code against input; 11.8 minutes in a clean clone with an empty HOME on 2026-12-24, builds included (`tclsh scripts/demo.tcl FILE` plots an existing record) |
+| `make demo` | Converts the 128-sample ramp at typical on transistors (extracted detector slice, schematic rest, logic in d_cosim) and writes `build/demo/ramp.png`, code against input; 19.5 minutes in a clean clone with an empty HOME on 2026-12-25 at a1430f7, builds included, beside two other `signoff sim` runs (`tclsh scripts/demo.tcl FILE` plots an existing record) |
 | `make check` | Builds everything, runs the tests (`make test`) and both sign-offs whole |
 | `make test` | The tests of the measurement code, bench helpers, model, spectrum, production trim parser, flow report parser, SPEF reader, strobe measures, logic, install step and tables, ending with one line `N passed, N failed` |
 | `make flow` | Takes the logic in `rtl/` through the stock OpenROAD flow into build/flow, and `make logic-cells` writes its routed netlist as SPICE for the power bench |
