@@ -49,7 +49,7 @@ xbias vdda 0 refp pbias brep brep bias
 
 * the whole detector, trim words at code 4
 xdetector hp hn hp hn hp hn t8 t16 t24 pbias trim_hi trim_lo trim_lo trim_hi trim_lo trim_lo trim_hi trim_lo trim_lo
-+ tra trb hold gate_en bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 vdda vddl 0 detector
++ refp refn hold gate_en bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 vdda vddl 0 detector
 
 * eight latches on the slice's group clock and on gclk2
 vlp lp 0 0.31

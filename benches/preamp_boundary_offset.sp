@@ -25,76 +25,76 @@ xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 xbias vdda 0 refp pbias brep brep bias
 
 * eight boundary preamps at each of thresholds 8, 16 and 24
-xb0 hp hn t8 t24 pbias code2 code1 code0 tra trb op0 on0 vdda 0 preamp_boundary
+xb0 hp hn t8 t24 pbias code2 code1 code0 refp refn op0 on0 vdda 0 preamp_boundary
 xlp0 0 op0 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln0 0 on0 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb1 hp hn t16 t16 pbias code2 code1 code0 tra trb op1 on1 vdda 0 preamp_boundary
+xb1 hp hn t16 t16 pbias code2 code1 code0 refp refn op1 on1 vdda 0 preamp_boundary
 xlp1 0 op1 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln1 0 on1 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb2 hp hn t24 t8 pbias code2 code1 code0 tra trb op2 on2 vdda 0 preamp_boundary
+xb2 hp hn t24 t8 pbias code2 code1 code0 refp refn op2 on2 vdda 0 preamp_boundary
 xlp2 0 op2 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln2 0 on2 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb3 hp hn t8 t24 pbias code2 code1 code0 tra trb op3 on3 vdda 0 preamp_boundary
+xb3 hp hn t8 t24 pbias code2 code1 code0 refp refn op3 on3 vdda 0 preamp_boundary
 xlp3 0 op3 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln3 0 on3 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb4 hp hn t16 t16 pbias code2 code1 code0 tra trb op4 on4 vdda 0 preamp_boundary
+xb4 hp hn t16 t16 pbias code2 code1 code0 refp refn op4 on4 vdda 0 preamp_boundary
 xlp4 0 op4 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln4 0 on4 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb5 hp hn t24 t8 pbias code2 code1 code0 tra trb op5 on5 vdda 0 preamp_boundary
+xb5 hp hn t24 t8 pbias code2 code1 code0 refp refn op5 on5 vdda 0 preamp_boundary
 xlp5 0 op5 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln5 0 on5 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb6 hp hn t8 t24 pbias code2 code1 code0 tra trb op6 on6 vdda 0 preamp_boundary
+xb6 hp hn t8 t24 pbias code2 code1 code0 refp refn op6 on6 vdda 0 preamp_boundary
 xlp6 0 op6 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln6 0 on6 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb7 hp hn t16 t16 pbias code2 code1 code0 tra trb op7 on7 vdda 0 preamp_boundary
+xb7 hp hn t16 t16 pbias code2 code1 code0 refp refn op7 on7 vdda 0 preamp_boundary
 xlp7 0 op7 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln7 0 on7 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb8 hp hn t24 t8 pbias code2 code1 code0 tra trb op8 on8 vdda 0 preamp_boundary
+xb8 hp hn t24 t8 pbias code2 code1 code0 refp refn op8 on8 vdda 0 preamp_boundary
 xlp8 0 op8 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln8 0 on8 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb9 hp hn t8 t24 pbias code2 code1 code0 tra trb op9 on9 vdda 0 preamp_boundary
+xb9 hp hn t8 t24 pbias code2 code1 code0 refp refn op9 on9 vdda 0 preamp_boundary
 xlp9 0 op9 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln9 0 on9 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb10 hp hn t16 t16 pbias code2 code1 code0 tra trb op10 on10 vdda 0 preamp_boundary
+xb10 hp hn t16 t16 pbias code2 code1 code0 refp refn op10 on10 vdda 0 preamp_boundary
 xlp10 0 op10 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln10 0 on10 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb11 hp hn t24 t8 pbias code2 code1 code0 tra trb op11 on11 vdda 0 preamp_boundary
+xb11 hp hn t24 t8 pbias code2 code1 code0 refp refn op11 on11 vdda 0 preamp_boundary
 xlp11 0 op11 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln11 0 on11 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb12 hp hn t8 t24 pbias code2 code1 code0 tra trb op12 on12 vdda 0 preamp_boundary
+xb12 hp hn t8 t24 pbias code2 code1 code0 refp refn op12 on12 vdda 0 preamp_boundary
 xlp12 0 op12 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln12 0 on12 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb13 hp hn t16 t16 pbias code2 code1 code0 tra trb op13 on13 vdda 0 preamp_boundary
+xb13 hp hn t16 t16 pbias code2 code1 code0 refp refn op13 on13 vdda 0 preamp_boundary
 xlp13 0 op13 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln13 0 on13 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb14 hp hn t24 t8 pbias code2 code1 code0 tra trb op14 on14 vdda 0 preamp_boundary
+xb14 hp hn t24 t8 pbias code2 code1 code0 refp refn op14 on14 vdda 0 preamp_boundary
 xlp14 0 op14 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln14 0 on14 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb15 hp hn t8 t24 pbias code2 code1 code0 tra trb op15 on15 vdda 0 preamp_boundary
+xb15 hp hn t8 t24 pbias code2 code1 code0 refp refn op15 on15 vdda 0 preamp_boundary
 xlp15 0 op15 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln15 0 on15 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb16 hp hn t16 t16 pbias code2 code1 code0 tra trb op16 on16 vdda 0 preamp_boundary
+xb16 hp hn t16 t16 pbias code2 code1 code0 refp refn op16 on16 vdda 0 preamp_boundary
 xlp16 0 op16 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln16 0 on16 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb17 hp hn t24 t8 pbias code2 code1 code0 tra trb op17 on17 vdda 0 preamp_boundary
+xb17 hp hn t24 t8 pbias code2 code1 code0 refp refn op17 on17 vdda 0 preamp_boundary
 xlp17 0 op17 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln17 0 on17 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb18 hp hn t8 t24 pbias code2 code1 code0 tra trb op18 on18 vdda 0 preamp_boundary
+xb18 hp hn t8 t24 pbias code2 code1 code0 refp refn op18 on18 vdda 0 preamp_boundary
 xlp18 0 op18 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln18 0 on18 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb19 hp hn t16 t16 pbias code2 code1 code0 tra trb op19 on19 vdda 0 preamp_boundary
+xb19 hp hn t16 t16 pbias code2 code1 code0 refp refn op19 on19 vdda 0 preamp_boundary
 xlp19 0 op19 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln19 0 on19 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb20 hp hn t24 t8 pbias code2 code1 code0 tra trb op20 on20 vdda 0 preamp_boundary
+xb20 hp hn t24 t8 pbias code2 code1 code0 refp refn op20 on20 vdda 0 preamp_boundary
 xlp20 0 op20 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln20 0 on20 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb21 hp hn t8 t24 pbias code2 code1 code0 tra trb op21 on21 vdda 0 preamp_boundary
+xb21 hp hn t8 t24 pbias code2 code1 code0 refp refn op21 on21 vdda 0 preamp_boundary
 xlp21 0 op21 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln21 0 on21 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb22 hp hn t16 t16 pbias code2 code1 code0 tra trb op22 on22 vdda 0 preamp_boundary
+xb22 hp hn t16 t16 pbias code2 code1 code0 refp refn op22 on22 vdda 0 preamp_boundary
 xlp22 0 op22 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln22 0 on22 vlat vlat sg13_lv_pmos w=2u l=0.4u
-xb23 hp hn t24 t8 pbias code2 code1 code0 tra trb op23 on23 vdda 0 preamp_boundary
+xb23 hp hn t24 t8 pbias code2 code1 code0 refp refn op23 on23 vdda 0 preamp_boundary
 xlp23 0 op23 vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln23 0 on23 vlat vlat sg13_lv_pmos w=2u l=0.4u
 

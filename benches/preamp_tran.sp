@@ -54,7 +54,7 @@ ehp_b24 hp_b24 cm ac 0 0.5
 vhp_b24 hp0_b24 hp_b24 0.075
 ehn_b24 hn_b24 cm ac 0 -0.5
 vhn_b24 hn_b24 hn0_b24 0.075
-xb24 hp0_b24 hn0_b24 t24 t8 pbias code2 code1 code0 tra trb op_b24 on_b24 vdd_b24 0 preamp_boundary
+xb24 hp0_b24 hn0_b24 t24 t8 pbias code2 code1 code0 refp refn op_b24 on_b24 vdd_b24 0 preamp_boundary
 xlat_b24 op_b24 on_b24 0 q_b24 r_b24 vddb 0 latch
 
 .control
@@ -67,9 +67,8 @@ let ladder_current_ua = -1e6 * i(vrefp)
 let group_cm_mv = 500 * (v(op_g16) + v(on_g16))
 let group_cm_end_mv = 500 * (v(op_g1) + v(on_g1))
 let boundary_cm_mv = 500 * (v(op_b24) + v(on_b24))
-let trim_reference_mv = 1e3 * (v(tra) - v(trb))
 print group_current_ua boundary_current_ua bias_current_ua ladder_current_ua
-print group_cm_mv group_cm_end_mv boundary_cm_mv trim_reference_mv
+print group_cm_mv group_cm_end_mv boundary_cm_mv
 echo small-signal sweep
 ac dec 40 1meg 100g
 let mag_g1 = mag(v(op_g1) - v(on_g1))

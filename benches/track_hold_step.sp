@@ -18,9 +18,9 @@ xclock clk track trackb hold capture vddc 0 clock_buffer
 xth inp inn track trackb hp hn vdda 0 track_hold
 xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb ts 0 ref_ladder
 xbias vdda 0 refp pbias brep brep bias
-xb8 hp hn t8 t24 pbias tl tl tl tra trb ob1 ob2 vdda 0 preamp_boundary
-xb16 hp hn t16 t16 pbias tl tl tl tra trb ob3 ob4 vdda 0 preamp_boundary
-xb24 hp hn t24 t8 pbias tl tl tl tra trb ob5 ob6 vdda 0 preamp_boundary
+xb8 hp hn t8 t24 pbias tl tl tl refp refn ob1 ob2 vdda 0 preamp_boundary
+xb16 hp hn t16 t16 pbias tl tl tl refp refn ob3 ob4 vdda 0 preamp_boundary
+xb24 hp hn t24 t8 pbias tl tl tl refp refn ob5 ob6 vdda 0 preamp_boundary
 xgp1 hp hn t1 t31 pbias op1 on1 vdda 0 preamp
 xgp2 hp hn t2 t30 pbias op2 on2 vdda 0 preamp
 xgp3 hp hn t3 t29 pbias op3 on3 vdda 0 preamp

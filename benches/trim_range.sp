@@ -23,7 +23,7 @@ vcode0 code0 0 {bit0 * vdd}
 
 xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tra trb ts 0 ref_ladder
 xbias vdda 0 refp pbias brep brep bias
-xdut hp hn t16 t16 pbias code2 code1 code0 tra trb op on vdda 0 preamp_boundary
+xdut hp hn t16 t16 pbias code2 code1 code0 refp refn op on vdda 0 preamp_boundary
 xlp 0 op vlat vlat sg13_lv_pmos w=2u l=0.4u
 xln 0 on vlat vlat sg13_lv_pmos w=2u l=0.4u
 

@@ -280,9 +280,9 @@ Later finding
      - Fix
      - Test or run
    * - H1
-     - Trim picked at typical, read at fast, 1.32 V, 85 C: boundary 8 of die 1 at -4.25 mV.
+     - Trim picked at typical, read at ff, 1.32 V, 85 C: die 16, boundary 24, +5.25 mV.
      - high
-     - Bias loop holds the preamp output common mode.
+     - Bias loop; trim pairs steered from REFP and REFN; RC filters on the strobe replica's inputs.
      - Row boundary_offset_fast_hot; ``make boundary-crossings``.
    * - H2
      - Codes taken soon after power-up are wrong while the bias loop settles; the datasheet gave no wait.

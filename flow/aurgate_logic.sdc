@@ -6,11 +6,11 @@
 # hold-side time is the least of the four corners.
 set period 4.0
 set capture_edge 3.237     ;# rising capture, slow
-set strobe_edge 1.651      ;# strobe, slow
-set boundary_decision 1.341 ;# boundary at 1 LSB overdrive, slow
-set group_decision 2.940   ;# group comparator at 0.1 LSB clocked at the strobe, slow
+set strobe_edge 1.649      ;# strobe, slow
+set boundary_decision 1.292 ;# boundary at 1 LSB overdrive, slow
+set group_decision 2.938   ;# group comparator at 0.1 LSB clocked at the strobe, slow
 set reset_after_capture 0.375 ;# falling hold edge after capture, fast
-set reset_after_strobe 2.263  ;# falling hold edge after the strobe, slow_cold
+set reset_after_strobe 2.267  ;# falling hold edge after the strobe, slow_cold
 set strobe_lead [expr {$capture_edge - $strobe_edge}]
 set latch_reset [expr {$capture_edge + $reset_after_capture}]
 

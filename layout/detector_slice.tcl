@@ -13,9 +13,9 @@ set size {
         MX0  {2.67  0.2  2  35}
         MX1  {5.34  0.2  4  35}
         MX2  {10.68 0.2  4  20}
-        MX0T {3.12  0.5  2}
-        MX1T {6.24  0.5  4}
-        MX2T {12.48 0.5  8}
+        MX0T {1.2   1.25 2}
+        MX1T {2.4   1.25 4}
+        MX2T {4.8   1.25 8}
         MS   {0.3   0.13 1}
         MIP  {0.6   0.13 1}
         MIN  {0.3   0.13 1}
@@ -142,7 +142,8 @@ proc confine {index x1 x2} {
 
 # Expand a common-centroid order into strips and gates. Each unit is two fingers
 # around its drain, so every source strip is shared and the row ends on sources.
-proc centroid {source order units {ends {left right}}} {
+# With whole 0 the order holds only part of each device, for a device split over rows.
+proc centroid {source order units {ends {left right}} {whole 1}} {
     set first [lindex [dict get $units [lindex $order 0]] 0]
     set pattern [list $source]
     if {"left" in $ends} { lappend pattern $first:$source $source }
@@ -154,6 +155,7 @@ proc centroid {source order units {ends {left right}}} {
     }
     if {"right" in $ends} { lappend pattern $first:$source $source }
     dict for {letter fingers} $count {
+        if {!$whole} { break }
         set key [lindex [dict get $units $letter] 0]
         if {$fingers != [lindex [dict get $::size $::cell $key] 2]} {
             error "$key has [lindex [dict get $::size $::cell $key] 2] fingers in the table and $fingers in the order $order"
@@ -696,8 +698,12 @@ proc preamp {x0 top} {
     set y [expr {$y - 0.8}]
 
     # Trim tails, and main tails reaching over the channel
-    lassign [row p top $x0 $y [list [centroid VDDA {2 1 2 0 2 1 2} {2 {MX2T PBIAS x2} 1 {MX1T PBIAS x1} 0 {MX0T PBIAS x0}}]] \
+    # Trim tails in two rows, whose 1.25 um gates would not fit one row beside the other half
+    set tails {2 {MX2T PBIAS x2} 1 {MX1T PBIAS x1} 0 {MX0T PBIAS x0}}
+    lassign [row p top $x0 $y [list [centroid VDDA {2 1 0 1 2} $tails {left right} 0]] \
                  {PBIAS} {} {x2 x1 x0 VDDA*}] y
+    lassign [row p top $x0 $y [list [centroid VDDA {2 2} $tails {left right} 0]] \
+                 {PBIAS} {} {x2 VDDA*}] y
     set ::span {}
     lassign [row p top [expr {$x0 - 6.1}] $y [list [centroid VDDA {A B B A A B B A A B B A} {A {MTA PBIAS sa} B {MTA PBIAS sb}}]] \
                  {PBIAS} {} {sa sb VDDA*}] y

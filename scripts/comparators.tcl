@@ -193,7 +193,7 @@ vgate gate_en 0 0
 
 xladder refp refn $taps tra trb ts 0 ref_ladder
 xbias vdda 0 refp pbias brep brep bias
-xdetector hp_b8 hn_b8 hp_b16 hn_b16 hp_b24 hn_b24 t8 t16 t24 pbias [trim::pins] tra trb
+xdetector hp_b8 hn_b8 hp_b16 hn_b16 hp_b24 hn_b24 t8 t16 t24 pbias [trim::pins] refp refn
 + hold gate_en bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 vdda vddl 0 detector
 [groups]
 $extra.end

@@ -83,7 +83,7 @@ proc strobe::slice {s} {
     }
     lassign $boundaries low high
     append text "xslice_$s hb${low}p_$s hb${low}n_$s hb${high}p_$s hb${high}n_$s t${low}_$s t[expr {32 - $low}]_$s"
-    append text " t${high}_$s t[expr {32 - $high}]_$s pbias_$s hi 0 0 hi 0 0 tra_$s trb_$s hold_$s vddl"
+    append text " t${high}_$s t[expr {32 - $high}]_$s pbias_$s hi 0 0 hi 0 0 refp_$s refn_$s hold_$s vddl"
     append text " bp${low}_$s bn${low}_$s bp${high}_$s bn${high}_$s gclk_$s vdda vddl 0 detector_slice\n"
     append text "cgclk_$s gclk_$s 0 80f\n"
     return $text

@@ -16,9 +16,9 @@ xbias VDDA VSS REFP PBIAS brep brep bias
 * strobe for the logic, on the clock supply
 xstrobe hold REFP t26 strobe VDDC VSS strobe
 
-* range detector
-xdetector HP HN HP HN HP HN t8 t16 t24 PBIAS T8_2 T8_1 T8_0 T16_2 T16_1 T16_0 T24_2 T24_1 T24_0 TRA
-+ TRB hold GATE_EN bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 VDDA VDDL VSS detector
+* range detector, its trim pairs steered between REFP and REFN
+xdetector HP HN HP HN HP HN t8 t16 t24 PBIAS T8_2 T8_1 T8_0 T16_2 T16_1 T16_0 T24_2 T24_1 T24_0 REFP
++ REFN hold GATE_EN bp8 bn8 bp16 bn16 bp24 bn24 gclk0 gclk1 gclk2 gclk3 VDDA VDDL VSS detector
 
 * comparator groups, threshold k compares tap k with tap 32-k
 xgroup0 HP HP HP HP HP HP HP HP HN HN HN HN HN HN HN HN t1 t2 t3 t4 t5 t6 t7 t8 t31 t30 t29 t28 t27

@@ -19,7 +19,7 @@ C {opin.sym} -400 -100 0 0 {name=p10 lab=OP}
 C {opin.sym} -400 -70 0 0 {name=p11 lab=ON}
 C {iopin.sym} -400 -40 0 0 {name=p12 lab=VDDA}
 C {iopin.sym} -400 -10 0 0 {name=p13 lab=VSS}
-T {Each trim bit swaps the gates of its own auxiliary pair between TRA and TRB. The threshold moves by (code - 3.5) steps of about 2.5 mV, and a higher code raises it. There is no zero code, so code 4 is half a step high} -400 40 0 0 0.3 0.3 {}
+T {Each trim bit swaps the gates of its own auxiliary pair between TRA and TRB, which the core ties to REFP and REFN. The 0.3 V between them sends the whole trim tail current to one output, so the correction is a fixed share of the tail current and scales with it over process, supply and temperature, as the input pairs' own current mismatch does. The threshold moves by (code - 3.5) steps of about 2.6 mV, and a higher code raises it. There is no zero code, so code 4 is half a step high} -400 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MA1 l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l0 lab=sa}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=HP}
@@ -61,19 +61,19 @@ C {lab_pin.sym} 580 -170 0 1 {name=l24 lab=x0}
 C {lab_pin.sym} 540 -140 0 0 {name=l25 lab=gp0}
 C {lab_pin.sym} 580 -110 0 1 {name=l26 lab=ON}
 C {lab_pin.sym} 580 -140 0 1 {name=l27 lab=VDDA}
-T {trim pair, weight 1, at the main pairs current density and length} 620 -100 0 0 0.2 0.2 {}
+T {trim pair, weight 1, switched fully by 0.3 V} 620 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -140 0 0 {name=MX0N l=0.2u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -170 0 1 {name=l28 lab=x0}
 C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=gn0}
 C {lab_pin.sym} 940 -110 0 1 {name=l30 lab=OP}
 C {lab_pin.sym} 940 -140 0 1 {name=l31 lab=VDDA}
 T {trim pair, weight 1} 980 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MX0T l=0.5u w=3.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -140 0 0 {name=MX0T l=1.25u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -170 0 1 {name=l32 lab=VDDA}
 C {lab_pin.sym} 1260 -140 0 0 {name=l33 lab=PBIAS}
 C {lab_pin.sym} 1300 -110 0 1 {name=l34 lab=x0}
 C {lab_pin.sym} 1300 -140 0 1 {name=l35 lab=VDDA}
-T {trim tail, weight 1, sets the step} 1340 -100 0 0 0.2 0.2 {}
+T {trim tail, weight 1, sets the step: on PBIAS like the main tails, so the correction follows their current. Two 0.6 um fingers 1.25 um long, for a 2.46 mV step at typical; 0.3 by 0.55 um fingers drifted against the main tails and grew the step by 25% at fast and 85 C, where the gain falls by 11%} 1340 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -140 0 0 {name=MS0A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -170 0 1 {name=l36 lab=gp0}
 C {lab_pin.sym} 1620 -140 0 0 {name=l37 lab=T0}
@@ -115,19 +115,19 @@ C {lab_pin.sym} 220 150 0 1 {name=l60 lab=x1}
 C {lab_pin.sym} 180 180 0 0 {name=l61 lab=gp1}
 C {lab_pin.sym} 220 210 0 1 {name=l62 lab=ON}
 C {lab_pin.sym} 220 180 0 1 {name=l63 lab=VDDA}
-T {trim pair, weight 2, at the main pairs' current density} 260 220 0 0 0.2 0.2 {}
+T {trim pair, weight 2, switched fully} 260 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 180 0 0 {name=MX1N l=0.2u w=5.34u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 1 {name=l64 lab=x1}
 C {lab_pin.sym} 540 180 0 0 {name=l65 lab=gn1}
 C {lab_pin.sym} 580 210 0 1 {name=l66 lab=OP}
 C {lab_pin.sym} 580 180 0 1 {name=l67 lab=VDDA}
 T {trim pair, weight 2} 620 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 180 0 0 {name=MX1T l=0.5u w=6.24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 180 0 0 {name=MX1T l=1.25u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 150 0 1 {name=l68 lab=VDDA}
 C {lab_pin.sym} 900 180 0 0 {name=l69 lab=PBIAS}
 C {lab_pin.sym} 940 210 0 1 {name=l70 lab=x1}
 C {lab_pin.sym} 940 180 0 1 {name=l71 lab=VDDA}
-T {trim tail, weight 2, sets the step} 980 220 0 0 0.2 0.2 {}
+T {trim tail, weight 2, four fingers as MX0T} 980 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 180 0 0 {name=MS1A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 150 0 1 {name=l72 lab=gp1}
 C {lab_pin.sym} 1260 180 0 0 {name=l73 lab=T1}
@@ -169,19 +169,19 @@ C {lab_pin.sym} 1660 310 0 1 {name=l96 lab=x2}
 C {lab_pin.sym} 1620 340 0 0 {name=l97 lab=gp2}
 C {lab_pin.sym} 1660 370 0 1 {name=l98 lab=ON}
 C {lab_pin.sym} 1660 340 0 1 {name=l99 lab=VDDA}
-T {trim pair, weight 4, at the main pairs' current density} 1700 380 0 0 0.2 0.2 {}
+T {trim pair, weight 4, switched fully} 1700 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MX2N l=0.2u w=10.68u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l100 lab=x2}
 C {lab_pin.sym} 180 500 0 0 {name=l101 lab=gn2}
 C {lab_pin.sym} 220 530 0 1 {name=l102 lab=OP}
 C {lab_pin.sym} 220 500 0 1 {name=l103 lab=VDDA}
 T {trim pair, weight 4} 260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 500 0 0 {name=MX2T l=0.5u w=12.48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 500 0 0 {name=MX2T l=1.25u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 470 0 1 {name=l104 lab=VDDA}
 C {lab_pin.sym} 540 500 0 0 {name=l105 lab=PBIAS}
 C {lab_pin.sym} 580 530 0 1 {name=l106 lab=x2}
 C {lab_pin.sym} 580 500 0 1 {name=l107 lab=VDDA}
-T {trim tail, weight 4, sets the step} 620 540 0 0 0.2 0.2 {}
+T {trim tail, weight 4, eight fingers as MX0T} 620 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 500 0 0 {name=MS2A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 470 0 1 {name=l108 lab=gp2}
 C {lab_pin.sym} 900 500 0 0 {name=l109 lab=T2}
@@ -221,7 +221,7 @@ T {trim bit inverter} 980 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 660 0 0 {name=RLP w=2u l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 630 0 0 {name=l132 lab=OP}
 C {lab_pin.sym} 1280 690 0 0 {name=l133 lab=VSS}
-T {1.2 kohm, 0.33 V common mode at 280 uA, gain 1.7 at slow} 1340 700 0 0 0.2 0.2 {}
+T {1.2 kohm, 0.32 V common mode at 266 uA, gain 1.7 at slow} 1340 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1640 660 0 0 {name=RLN w=2u l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 630 0 0 {name=l134 lab=ON}
 C {lab_pin.sym} 1640 690 0 0 {name=l135 lab=VSS}

@@ -42,7 +42,7 @@ C {opin.sym} -400 590 0 0 {name=p33 lab=TRA}
 C {opin.sym} -400 620 0 0 {name=p34 lab=TRB}
 C {opin.sym} -400 650 0 0 {name=p35 lab=TS}
 C {iopin.sym} -400 680 0 0 {name=p36 lab=VSS}
-T {32 equal rppd segments from REFN (tap 0) to REFP (tap 32). Segments 15 and 18 are split in halves to bring out TRB (tap 14.5) and TRA (tap 17.5), 3/32 of REFP - REFN apart, for the trim pairs. Segment 31 is split to bring out TS (tap 30.5), which the first strobe replica used. The core leaves TS open} -400 730 0 0 0.3 0.3 {}
+T {32 equal rppd segments from REFN (tap 0) to REFP (tap 32). Segments 15, 18 and 31 are split in halves at taps 14.5 (TRB), 17.5 (TRA) and 30.5 (TS). The core leaves all three open: the trim pairs steer between REFP and REFN, and the strobe replica compares REFP with tap 26} -400 730 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R1 w=10u l=1.07u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l0 lab=t1}
 C {lab_pin.sym} 200 -270 0 0 {name=l1 lab=REFN}

@@ -10,7 +10,7 @@ INN --+                |      ^ T8/T16/T24[2:0]                 | bp, bn [2:0]  
                        +--> 32 x preamp ---> 32 x latch_group <-+---------------------------- gclk
                  [ref_ladder] taps 1..31              | g[31:0]                               |
 CLK --[clock_buffer]-- track, hold, capture ----------+-----------> [aurgate_logic] --> D[4:0], OVR, B[2:0]
-                 strobe: replica latch on REFP/tap 26 + three range gates, clocked by hold
+                 strobe: replica latch on REFP/tap 26 through RC filters + three range gates, clocked by hold
 ```
 
 The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors. Leaf cells are xschem schematics in `xschem/`, the levels above are SPICE subcircuits in `spice/`, and the logic is SystemVerilog in `rtl/`.
@@ -62,8 +62,8 @@ The sign-off benches are `convert` (whole converter, ramp and 61 MHz sine with f
 ## Departures from the plan
 
 - The bias is not a self-referenced mirror. A replica of half a group tail drives a replica load, and an error amplifier sets PBIAS so that the replica output equals REFP, which holds the preamp output common mode over process, supply and temperature. The loop is a feedback amplifier, so the project adds its own row on its phase margin (bias_loop_margin, 60 degrees or more).
-- The clock buffer no longer gives the strobe. It comes from a replica of the boundary path (spice/strobe.spice): a latch comparing REFP with ladder tap 26, 56 mV apart, and three range gates after it, clocked by hold and fed from VDDC, so that it slows down with the boundary latches. The input is ten or more times the latch's offset sigma, so the strobe fires on every die.
-- The ladder still has the port TS at tap 30.5, which the first strobe replica used. The core leaves it open.
+- The clock buffer no longer gives the strobe. It comes from a replica of the boundary path (spice/strobe.spice): a latch comparing REFP with ladder tap 26, 56 mV apart, through equal RC filters (strobe_filter) that keep its kick off the ladder taps of the boundaries, and three range gates after it, clocked by hold and fed from VDDC, so that it slows down with the boundary latches. The input is ten or more times the latch's offset sigma, so the strobe fires on every die.
+- The trim pairs' gates switch between REFP and REFN rather than between two ladder taps. That steers the whole trim tail current, so the correction is a share of the tail current and follows the preamp's own current mismatch over process, supply and temperature (doc/failures.md). The ladder still has the ports TRA and TRB (taps 17.5 and 14.5), which the trim pairs used, and TS (tap 30.5), which the first strobe replica used. The core leaves all three open.
 - The capture edge goes through two long-channel inverters after CLK, so that a group comparator clocked at the strobe decides before capture at slow.
 - The latch has no PMOS half in its flip-flop, so that it regenerates at 1.08 V and 0 C.
 - The group comparators have a latch of their own, latch_group, which cancels the reset kick on its preamp with a PMOS gate from each latch node to the other input, so that the cancellation follows the transfer pair over process and temperature. The drawn latch of the boundaries and the strobe replica keeps its MIM capacitors (doc/failures.md).

@@ -39,7 +39,7 @@ The boundary offset after a trim picked at typical, held at another corner. The 
 1. A first ngspice process runs the deck on the typical transistors and passives (tt, typ) at 1.2 V and 27 C and picks the three words by stepping, as the other benches do. It takes the corner's header with only its library sections changed (`bench::typical_header_text`), so it keeps the seed and the netlist, and with them the die.
 2. A second process runs the same deck on the corner's own header with the picked words, takes the guard, ramps every boundary by 33 steps of 0.5 mV (±8 mV) around its threshold at the corner's supply and temperature, and takes the guard again.
 
-A transition lies midway between the last step read low and the next, so it is known to 0.25 mV. The bench prints boundary_offset_mv for each boundary and the three trim codes. The row boundary_offset_fast_hot runs it at fast transistors, 1.32 V and 85 C with the low-resistance passives (the fast corner at 85 C) on sixteen dice. None of them needs word 0 or 7 at typical. Die 16 needs word 1 at boundary 24, the largest offset of the sixteen, and on the first four dice no boundary misses, so fewer dice would not show the drift. `make boundary-crossings` runs it on eight dice at the twelve crossings of tt, ss and ff transistors, 1.08 and 1.32 V, and 0 and 85 C (doc/crossings.md).
+A transition lies midway between the last step read low and the next, so it is known to 0.25 mV. The bench prints boundary_offset_mv for each boundary and the three trim codes. The row boundary_offset_fast_hot runs it at fast transistors, 1.32 V and 85 C with the low-resistance passives (the fast corner at 85 C) on 37 dice. A boundary whose trim lands on an end word carries the largest own offset, so the row takes dice up to the first such boundary: boundary 24 of die 37 needs word 7 at typical (every code reads high). On the first 64 dice no other boundary needs word 0 or 7; the words spread from 1 to 6 (doc/failures.md, Trimmed boundary offset at fast transistors, 1.32 V and 85 C). `make boundary-crossings` runs the bench on eight dice at the twelve crossings of tt, ss and ff transistors, 1.08 and 1.32 V, and 0 and 85 C (doc/crossings.md).
 
 ## strobe
 
@@ -96,18 +96,18 @@ Timing is repaired at the slow and fast corners of the kit's Liberty (1.08 V and
 | Event | Time | Corner |
 |---|---|---|
 | Capture rises | 3.237 ns | slow |
-| Strobe rises | 1.651 ns | slow |
-| Boundary decision at 1 LSB | 1.341 ns | slow |
-| Group comparator at 0.1 LSB clocked at the strobe decides | 2.940 ns | slow |
+| Strobe rises | 1.649 ns | slow |
+| Boundary decision at 1 LSB | 1.292 ns | slow |
+| Group comparator at 0.1 LSB clocked at the strobe decides | 2.938 ns | slow |
 | Hold falls after capture | 0.375 ns | fast |
-| Hold falls after the strobe | 2.263 ns | slow_cold |
+| Hold falls after the strobe | 2.267 ns | slow_cold |
 
 | Port | Clock | Latest arrival (-max) | Earliest change (-min) |
 |---|---|---|---|
 | capture | capture, 4 ns, rising at 0 ns | | |
 | strobe | strobe, 4 ns, rising 1.6 ns before capture | | |
-| g[31:0], bp[2:0], bn[2:0] | capture | 3.703 ns | 0.375 ns |
-| bp[2:0], bn[2:0] | strobe | 3.690 ns | 2.263 ns |
+| g[31:0], bp[2:0], bn[2:0] | capture | 3.701 ns | 0.375 ns |
+| bp[2:0], bn[2:0] | strobe | 3.643 ns | 2.267 ns |
 | D[4:0], OVR, B[2:0] | capture | 1.0 ns (output delay) | 0 ns (output delay) |
 | RST_N | none | 1.0 ns to every register, recovery included | not checked |
 

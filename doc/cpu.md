@@ -59,7 +59,7 @@ The hysteresis bench, from the clean-clone CI run of 2026-12-25 at 83005d8 on ei
 
 In that run each hysteresis run took 16 to 17 minutes of wall time against its 20-minute limit, because the bench read each of its 5,670 decisions by a pass of its own over the whole ngspice output. The decisions are now read in one pass (`measure::values_of`), and two runs at slow took 12.7 minutes each, their ramps 632 and 652 ngspice seconds, with the same figures on the same dice (`signoff sim signoff/aurgate.toml hysteresis --corner slow --samples 2`, with a boundary_drift check beside it).
 
-A boundary_drift run takes about 95 CPU seconds with parsing and both guards, so its sixteen dice cost about 25 CPU minutes. `make boundary-crossings` (96 runs) took 149.6 CPU minutes and 50.9 minutes of wall time on three cores.
+A boundary_drift run takes about 95 CPU seconds with parsing and both guards, so the row's 37 dice cost about 59 CPU minutes. `make boundary-crossings` (96 runs) spent 144 minutes of ngspice CPU time and took 34.7 minutes of wall time with five jobs, beside other runs, on 2026-12-25.
 
 The strobe bench spends more outside its hold-phase transient than in it: a whole run at slow took 294 CPU seconds on the loaded machine (`signoff sim`, timed with `/usr/bin/time`), of which the hold phase took 98 s, the operating point of the 30 paths and the parsing of the deck about 130 s, and the replica bisections 60 s. Setting the boundary offsets and the replica inputs by `alter` on sources instead of `alterparam`, which parses the deck again, and one operating point instead of a three-point DC sweep took it from 333 to 294 s.
 

@@ -23,21 +23,23 @@ Every other deck ran at every crossing, and bias start-up, the trim range and mo
 
 ## Boundary offset after a trim picked at typical
 
-`make boundary-crossings` runs the boundary_drift bench on eight fixed-seed dice at the twelve crossings of tt, ss and ff transistors (typical, high and low passives as at the typical, slow and fast corners), 1.08 and 1.32 V, and 0 and 85 C. On each die the trim words are picked on typical transistors at 1.2 V and 27 C and held, and each boundary is ramped by 0.5 mV steps at the crossing (doc/benches.md, boundary_drift). The figures are the smallest and largest of the 24 boundary offsets after trim, in mV, from `signoff sim` runs of 2026-12-25 on the extracted slice and the schematic rest. The same eight dice ran with the old bias (the resistor-referenced peaking mirror) and with the bias loop, because the bench draws the bias last.
+`make boundary-crossings` runs the boundary_drift bench on eight fixed-seed dice at the twelve crossings of tt, ss and ff transistors (typical, high and low passives as at the typical, slow and fast corners), 1.08 and 1.32 V, and 0 and 85 C. On each die the trim words are picked on typical transistors at 1.2 V and 27 C and held, and each boundary is ramped by 0.5 mV steps at the crossing (doc/benches.md, boundary_drift). The figures are the smallest and largest of the 24 boundary offsets after trim, in mV, from its run of 2026-12-25 on the extracted slice and the schematic rest, with the trim pairs steered from REFP and REFN and the strobe replica behind its filters. None of the eight dice needs word 0 or 7.
 
-| Transistors | Supply | Temperature | Old bias | Bias loop |
+Die 37 is the first die whose trim lands on an end word: boundary 24 needs word 7 at typical, high at every code. `signoff sim` reaches a die only through the count of samples, so it ran at the twelve crossings as twelve runs of the same bench by hand, each with the kit header that `signoff sim` writes for sample 37 at that crossing (seed 37). At ff, 1.32 V and 85 C these gave the same three offsets as the sign-off's own run of sample 37. The last column gives its boundaries 8, 16 and 24, in mV.
+
+| Transistors | Supply | Temperature | Eight dice | Die 37, boundaries 8, 16, 24 |
 |---|---|---|---|---|
-| tt | 1.08 V | 0 C | -1.75 to +2.25 | -2.25 to +2.25 |
-| tt | 1.08 V | 85 C | -3.25 to +1.75 | -3.25 to +1.75 |
-| tt | 1.32 V | 0 C | -1.75 to +1.25 | -1.75 to +1.25 |
-| tt | 1.32 V | 85 C | -2.25 to +1.25 | -2.25 to +1.25 |
-| ss | 1.08 V | 0 C | -2.25 to +3.25 | -2.25 to +2.75 |
-| ss | 1.08 V | 85 C | -3.25 to +3.75 | -3.25 to +3.75 |
-| ss | 1.32 V | 0 C | -1.75 to +1.25 | -1.75 to +1.25 |
-| ss | 1.32 V | 85 C | -1.75 to +1.25 | -1.75 to +0.75 |
-| ff | 1.08 V | 0 C | -1.75 to +1.75 | -1.75 to +1.75 |
-| ff | 1.08 V | 85 C | -3.25 to +1.75 | -3.25 to +1.75 |
-| ff | 1.32 V | 0 C | -1.75 to +1.75 | -1.75 to +1.75 |
-| ff | 1.32 V | 85 C | -3.25 to +2.75 | -2.75 to +2.25 |
+| tt | 1.08 V | 0 C | -1.25 to +1.25 | +1.25, +0.75, +1.75 |
+| tt | 1.08 V | 85 C | -1.75 to +1.25 | +1.25, +1.25, +1.75 |
+| tt | 1.32 V | 0 C | -1.25 to +1.25 | +1.25, +0.75, +0.75 |
+| tt | 1.32 V | 85 C | -1.75 to +1.75 | +0.75, +1.25, +0.25 |
+| ss | 1.08 V | 0 C | -1.25 to +1.25 | +1.25, +0.75, +1.75 |
+| ss | 1.08 V | 85 C | -1.25 to +1.75 | +1.75, +1.75, +1.25 |
+| ss | 1.32 V | 0 C | -1.25 to +1.25 | +0.75, +0.75, +0.75 |
+| ss | 1.32 V | 85 C | -1.75 to +1.25 | +0.75, +0.75, +0.25 |
+| ff | 1.08 V | 0 C | -1.25 to +1.75 | +1.75, +0.75, +1.75 |
+| ff | 1.08 V | 85 C | -1.75 to +1.75 | +1.25, +1.25, +1.25 |
+| ff | 1.32 V | 0 C | -1.75 to +1.25 | +1.25, +0.75, +0.75 |
+| ff | 1.32 V | 85 C | -2.25 to +1.75 | +0.75, +1.25, +0.25 |
 
-Every boundary of these eight dice holds ±4 mV at every crossing with either bias, and none of the eight needs word 0 or 7. The miss shows on die 16 at ff, 1.32 V and 85 C, which the row boundary_offset_fast_hot runs on sixteen dice: +5.25 mV with the old bias and +4.25 mV with the bias loop (doc/failures.md).
+Every boundary holds ±4 mV at every crossing, the eight dice within -2.25 to +1.75 mV and die 37 within +0.25 to +1.75 mV. The row boundary_offset_fast_hot runs the hottest and fastest crossing in CI on 37 dice, die 37 among them.

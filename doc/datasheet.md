@@ -26,18 +26,18 @@ One LSB is 18.75 mV differential. The ideal code is floor(vdiff / LSB) + 16, cla
 
 ## Timing
 
-The sample is taken when the track-and-hold switches open after the falling edge of CLK. The hold signal then clocks the boundary latches, and the range gates clock one group. A strobe from a replica of the boundary path (a latch comparing REFP with ladder tap 26, 56 mV apart, and three range gates) registers the boundary decisions in the logic, and the capture edge, two long-channel inverters after the rising edge of CLK, captures the group's decisions. A boundary still undecided at the strobe gives its own code (8, 16 or 24), which is within 1 LSB of the input because every boundary with 1 LSB of overdrive decides before the strobe.
+The sample is taken when the track-and-hold switches open after the falling edge of CLK. The hold signal then clocks the boundary latches, and the range gates clock one group. A strobe from a replica of the boundary path (a latch comparing REFP with ladder tap 26, 56 mV apart, through RC filters that keep its kick off the ladder, and three range gates) registers the boundary decisions in the logic, and the capture edge, two long-channel inverters after the rising edge of CLK, captures the group's decisions. A boundary still undecided at the strobe gives its own code (8, 16 or 24), which is within 1 LSB of the input because every boundary with 1 LSB of overdrive decides before the strobe.
 
-The times below are from the switches opening on the nominal die, from the timing deck (`signoff sim signoff/aurgate.toml timing --corner CORNER`, extracted slice and schematic rest, runs of 2026-12-25 with the wider pre-discharge and latch_group). The boundary decision is that of boundary 16 at 1 LSB overdrive. The group decision is that of group comparator 18 at 0.1 LSB in the selected group, and the late group decision that of a group comparator at 0.1 LSB clocked through a range gate at the strobe, as a group is when its boundary decides just before the strobe.
+The times below are from the switches opening on the nominal die, from the timing deck (`signoff sim signoff/aurgate.toml timing --corner CORNER`, extracted slice and schematic rest, runs of 2026-12-25 with the steered trim pairs and strobe_filter). The boundary decision is that of boundary 16 at 1 LSB overdrive. The group decision is that of group comparator 18 at 0.1 LSB in the selected group, and the late group decision that of a group comparator at 0.1 LSB clocked through a range gate at the strobe, as a group is when its boundary decides just before the strobe.
 
 | Event | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
 | hold rises | 0.30 ns | 0.42 ns | 0.37 ns | 0.23 ns |
-| boundary decision at 1 LSB | 0.84 ns | 1.34 ns | 1.29 ns | 0.57 ns |
-| group clock | 0.99 ns | 1.57 ns | 1.52 ns | 0.67 ns |
-| strobe | 1.07 ns | 1.65 ns | 1.61 ns | 0.75 ns |
-| group decision at 0.1 LSB | 1.61 ns | 2.62 ns | 2.56 ns | 1.06 ns |
-| late group decision at 0.1 LSB | 1.84 ns | 2.94 ns | 2.90 ns | 1.26 ns |
+| boundary decision at 1 LSB | 0.82 ns | 1.29 ns | 1.23 ns | 0.56 ns |
+| group clock | 0.97 ns | 1.52 ns | 1.46 ns | 0.66 ns |
+| strobe | 1.06 ns | 1.65 ns | 1.61 ns | 0.74 ns |
+| group decision at 0.1 LSB | 1.59 ns | 2.57 ns | 2.51 ns | 1.05 ns |
+| late group decision at 0.1 LSB | 1.82 ns | 2.94 ns | 2.90 ns | 1.24 ns |
 | capture | 3.15 ns | 3.24 ns | 3.18 ns | 3.11 ns |
 | reset (hold falls) | 3.66 ns | 3.99 ns | 3.88 ns | 3.49 ns |
 | group clock at 2 mV past a boundary, held and slewing (detector deck) | 1.07 to 1.16 ns | 1.71 to 1.88 ns | 1.63 to 1.79 ns | 0.73 to 0.82 ns |
@@ -60,11 +60,11 @@ The logic's constraints (flow/aurgate_logic.sdc) take their event times from the
 
 ## Bias
 
-Every preamp tail is mirrored from PBIAS. A replica of half a group tail drives a replica of the preamp load, and an error amplifier sets PBIAS so that the replica output equals REFP. The preamp outputs therefore sit at their typical common mode (0.355 V on a boundary preamp, 0.375 V on a group preamp) within 12 mV over process, 1.08 to 1.32 V and 0 to 85 C, and the input pairs keep their drain-source margin (DC operating point, nominal die, schematic). The loop has about 42 dB of gain, crosses unity at 1.4 to 3.1 MHz and keeps 88 degrees of phase margin at the four corners (bias_loop deck). Its amplifier runs from a resistor, so it has no state without current, and the tails reach their operating point within 1 us of a 10 us supply ramp (startup deck). After VDDA and REFP reach their levels, allow 1 us for the bias loop to settle before you use the codes (startup deck, bias_startup row).
+Every preamp tail is mirrored from PBIAS. A replica of half a group tail drives a replica of the preamp load, and an error amplifier sets PBIAS so that the replica output equals REFP. The preamp outputs therefore sit at their typical common mode (0.321 V on a boundary preamp, 0.375 V on a group preamp) within 12 mV over process, 1.08 to 1.32 V and 0 to 85 C, and the input pairs keep their drain-source margin (DC operating point, nominal die, schematic). The loop has about 42 dB of gain, crosses unity at 1.4 to 3.1 MHz and keeps 88 degrees of phase margin at the four corners (bias_loop deck). Its amplifier runs from a resistor, so it has no state without current, and the tails reach their operating point within 1 us of a 10 us supply ramp (startup deck). After VDDA and REFP reach their levels, allow 1 us for the bias loop to settle before you use the codes (startup deck, bias_startup row).
 
 ## Trim
 
-Each boundary comparator has a 3-bit trim word that steers an auxiliary pair in its preamp. A code moves the threshold by (code - 3.5) steps of about 2.46 mV, higher codes raising it. There is no exact zero: code 4 raises the threshold by half a step and code 3 lowers it by half a step. The range is ±8.55 to ±8.68 mV and the step 2.44 to 2.48 mV at the four corners (trim_range deck).
+Each boundary comparator has a 3-bit trim word. Each bit sends the whole tail current of an auxiliary pair in the preamp to one output or the other, the pair's gates being switched between REFP and REFN, so the correction is a share of the tail current and follows it over process, supply and temperature, as the preamp's own current mismatch does. A code moves the threshold by (code - 3.5) steps of 2.47 mV at typical, higher codes raising it. There is no exact zero: code 4 raises the threshold by half a step and code 3 lowers it by half a step. The step is 2.47 mV at typical, 2.48 mV at slow, 2.24 mV at slow_cold and 2.61 mV at fast (range ±7.82 to ±9.13 mV), and 2.82 mV at fast transistors, 1.32 V and 85 C, where the boundary preamp's gain is lowest (trim_range deck, schematic, runs of 2026-12-25).
 
 Trim at 1.2 V and 27 C from the pins alone. For each boundary and each word, ramp the input slowly across the boundary's threshold (-150 mV, 0 mV or +150 mV), read the boundary's B pin two cycles after each sample, and take the transition midway between the last level read low and the next. Then apply the word whose transition is nearest the ideal threshold. `make trim` runs this sequence in ngspice on the whole converter with the logic in d_cosim: 1 mV steps over ±10 mV around where each word should put the transition, and writes build/trim/trim_table.txt. Its run of 2026-12-23, on the nominal die (no mismatch) at typical, gave this table:
 
@@ -170,7 +170,7 @@ The plots are drawn by `tclsh scripts/datasheet_plots.tcl build/signoff/aurgate`
 
 | Part | Area | Source |
 |---|---|---|
-| Detector slice | 4715.6 um² (51.0 by 92.5 um), 561 fF of extracted wiring capacitance | layout/detector_slice.tcl in Magic |
+| Detector slice | 5127.6 um² (53.8 by 95.4 um), 580 fF of extracted wiring capacitance | layout/detector_slice.tcl in Magic |
 | Logic | 5046 um² of cells in a 145.75 by 145.75 um block at 43% utilisation, 0.778 pF of routed wiring | the stock OpenROAD flow (`make flow`, 2026-12-24) |
 
 The other analog blocks are not drawn, so the macro's area is not known yet.

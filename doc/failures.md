@@ -196,3 +196,31 @@ Three fixes were tried.
 The bench first placed the bias before the detector in its netlist, so a new bias drew new dice for the detector and the two designs could not be compared die by die. The bias now comes last in the bench's netlist.
 
 The latch change of the section above (Group latches kept part of their last decision at slow) changed the drawn slice's devices, and with them the order in which the bench's dice draw their mismatch. On the new draws the row reads -3.75 to +2.75 mV (CI run of 2026-12-25 at 83005d8), met, but none of the sixteen dice needs word 0 or 7 at typical, so the row no longer holds a die of the kind that missed, and the drift of a die whose trim lands on an end word is not shown.
+
+### The strobe replica's kick, and a trim that follows the tail current
+
+With 64 dice on the design as it then stood (0c5f80d), at fast transistors, 1.32 V and 85 C, the bench read -4.25 to +4.25 mV: boundary 8 of die 34 (word 4) at -4.25 mV, and boundary 24 of dice 43 (word 2) and 53 (word 1) at +4.25 mV (`signoff sim signoff/aurgate.toml boundary_drift --corner fast --at temp=85 --samples 64`). The first boundaries to need an end word at typical were boundary 24 of dice 31 and 32 (word 0) and boundary 8 of die 33 (word 7, high at every code, so beyond the range), and they read +1.75, +1.75 and -2.75 mV. On those first 33 dice the bench read -3.75 to +3.25 mV there, -2.75 to +2.25 mV at tt, 1.32 V and 85 C, and -2.25 to +1.75 mV at ff, 1.08 V and 85 C. On these draws, then, the end-word dice did not drift furthest. Over the 64 dice boundary 8 read -1.65 mV on average and boundary 24 +1.36 mV, and the offsets hardly followed the trim word (-0.08, +0.05 and -0.47 mV a code at boundaries 8, 16 and 24): most of the drift was common to every die.
+
+On the nominal die the words are 5, 4 and 2, and the bench read boundary 8 at +0.25 mV at typical and -1.25 mV at the hot corner, and boundary 24 at -0.75 and +0.75 mV. A DC sweep of the same deck with those words balanced the two preamps at +4.34 and -4.23 mV at typical and at +4.43 and -4.24 mV at the hot corner, so the preamps moved by 0.1 mV; the rest, about -4 and +3.5 mV at typical and 1.5 mV more at the hot corner, arose at the decision. A transient there showed the cause. As hold rose, tap 24 jumped by 26 mV and tap 8 by 13.5 mV, 12.7 mV apart and still 3.3 mV apart 0.2 ns later; with the strobe replica's inputs on ideal sources the two taps moved together within 0.4 mV. The replica's latch sits on ladder tap 26 without a preamp, so its clock and its decision kick the ladder, more near tap 24 than near tap 8, and boundaries 8 and 24 take opposite offsets. The trim removes them at typical, but the kick grows with fast transistors and 1.32 V.
+
+Tried on the nominal die of that design, with its trim pairs, as words at typical and the move of boundaries 8 and 24 from typical to the hot corner (bench steps of 0.5 mV):
+
+| Change | Words | Boundary 8 | Boundary 24 |
+|---|---|---|---|
+| none | 5, 4, 2 | -1.5 mV | +1.5 mV |
+| 100 pF on taps 8, 16 and 24 (a check, not a fix) | 3, 4, 4 | -0.5 mV | 0 mV |
+| 2 pF MIM on taps 8 and 24 | 4, 4, 4 | -1.0 mV | +0.5 mV |
+| 1 pF MIM on taps 8 and 24 | 4, 4, 3 | -1.0 mV | +0.5 mV |
+| 0.5 pF MIM on tap 26 | 4, 4, 3 | -1.0 mV | +0.5 mV |
+| 2 pF MIM on tap 26 | 3, 4, 4 | -0.5 mV | 0 mV |
+| 5 kohm and 1 pF between the ladder and each replica input | 3, 4, 4 | 0 mV | 0 mV |
+
+A capacitor on a tap only slows the charge that the kick moves through the ladder. The filters keep it at the replica, and the latch sees the same kick on both inputs; they are kept as the cell strobe_filter.
+
+The trim pairs were then steered fully, their gates on REFP and REFN (the second fix above). With tails of 0.3 by 0.55 um fingers the step was 2.48 mV at typical but 3.10 mV at the hot corner and 2.11 mV at slow_cold, while the boundary preamp's gain fell only from 1.82 to 1.61 (trim_range and preamp_tran decks): the narrow fingers' current moved against the main tails'. On 64 dice with the filters the bench read -2.25 to +3.25 mV at the hot corner, and the offsets of boundaries 8 and 16 rose by 0.45 mV a code, so the correction grew more than the dice's own offsets. With wider and longer fingers the step follows the gain: 0.6 by 1.1 um gave +15% at the hot corner and 1.0 by 1.83 um +11%. The tails are now 0.6 by 1.25 um fingers (2.47 mV at typical, +14% at the hot corner, -9% at slow_cold), drawn in two rows, because their 1.25 um gates do not fit one row beside the other half of the slice; the slice grew from 4,716 to 5,128 um2.
+
+With both changes, on 64 dice at the hot corner, the bench reads -2.25 to +2.25 mV, boundaries 8, 16 and 24 average -0.24, -0.07 and +0.06 mV, and their offsets follow the word by +0.30, -0.02 and -0.39 mV a code (`signoff sim`, extracted slice, schematic rest). The words spread from 1 to 6, except boundary 24 of die 37, which needs word 7 at typical (high at every code) and reads +0.25 mV there; the row boundary_offset_fast_hot now runs 37 dice so as to hold it. The boundary preamps' output common mode fell from 354 to 321 mV at typical, because the trim tails carry 12 uA a preamp in place of 68 uA, and their gain rose from 1.76 to 1.82. Hold edge to group clock at slow fell from 1.454 to 1.412 ns (detector deck), and on the 30 paths of the strobe bench the early spare is 25.5% at slow and 26.4% at slow_cold, the late spare 0.089 ns at both (0.092 and 0.095 ns before).
+
+On the eight dice of `make boundary-crossings` the twelve crossings of tt, ss and ff transistors, 1.08 and 1.32 V, and 0 and 85 C now give -2.25 to +1.75 mV, against -3.25 to +3.75 mV with the bias loop alone, and die 37 gives +0.25 to +1.75 mV at every crossing (doc/crossings.md). End words are rare on this design: besides die 37, no boundary of 262 more dice drawn with other seeds (`--seed` 1 to 90 and 201 to 241, two dice each, with a scratch copy of the bench that stopped after its trim) needs word 0 or 7 at typical.
+
+The latch's own share of a die's offset, which grew on the die of the first report, is not changed by either fix: the boundary preamp's gain still falls by 11% from typical to the hot corner, and the latch is the same. On the 64 dice its part is inside the spread above.
