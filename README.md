@@ -17,24 +17,24 @@ The analog blocks are sg13_lv transistors, rppd resistors and MIM capacitors. Le
 
 ## Status
 
-The clean-clone CI run of 2026-12-25 at 83005d8 (doc/datasheet.md, Results) ended SIGNOFF PASS for both the converter and the detector slice. Every locked row is met there, on the netlist extracted from the drawn detector slice and the schematic of every other block, with the logic through the stock OpenROAD flow, and so are the project's own rows. The stretch row on total power (5.5 mW) is missed. The whole CI took 347.5 CPU minutes and 71.2 minutes on eight cores, over the 200 CPU-minute budget (signoff/pending, doc/cpu.md). The boundary_offset_fast_hot row is met on its sixteen dice, none of which needs an end trim word at typical (doc/datasheet.md, Not met). Each figure below comes from that run, except the convert-dice line (`make convert-dice` at 273cde9, before the bias loop and the latch change). The group preamp is not drawn yet, so its own configuration does not run (signoff/pending).
+The clean-clone CI run of 2026-12-25 at 95360fe (doc/datasheet.md, Results) ended SIGNOFF PASS for both the converter and the detector slice. Every locked row is met there, on the netlist extracted from the drawn detector slice and the schematic of every other block, with the logic through the stock OpenROAD flow, and so are the project's own rows. The stretch row on total power (5.5 mW) is missed. The whole CI took 374.2 CPU minutes and 69.8 minutes on eight cores, over the 200 CPU-minute budget (signoff/pending, doc/cpu.md). The boundary offset after a typical trim holds ±4 mV at the twelve supply, temperature and process crossings outside CI as well (doc/crossings.md). Each figure below comes from that run, except the convert-dice line (`make convert-dice` at 273cde9, before the bias loop and the latch change). The group preamp is not drawn yet, so its own configuration does not run (signoff/pending).
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
 | Worst code error, ramp and 61 MHz sine, every corner | 1 LSB | 1 LSB | extracted slice, schematic rest, logic in d_cosim |
 | The same on two more mismatch seeds at typical and slow_cold (`make convert-dice`) | 1 LSB | 1 LSB in 12 of 12 runs | as above |
-| DNL after trim, every corner, 4 dice | ±0.7 LSB | -0.58 to +0.54 LSB | as above, logic not simulated |
+| DNL after trim, every corner, 4 dice | ±0.7 LSB | -0.53 to +0.60 LSB | as above, logic not simulated |
 | Widest comparator hysteresis on a ramp up and down, slow, 3 dice (the project's own row) | 4 mV | 2 mV | as above |
-| Hold edge to group clock at 2 mV | 1.5 ns | 1.45 ns worst, at slow | extracted slice |
+| Hold edge to group clock at 2 mV | 1.5 ns | 1.41 ns worst, at slow | extracted slice |
 | Strobe paths that never fire, 30 paths, every corner | 0 | 0 | extracted slice, schematic rest |
-| Strobe after the boundary decisions at 1 LSB, worst of 30 paths | 20% | 22.6% at slow | as above |
+| Strobe after the boundary decisions at 1 LSB, worst of 30 paths | 20% | 25.5% at slow | as above |
 | Capture after a group decision at 0.1 LSB clocked at the strobe, worst of 30 paths | 0 ns | 0.09 ns at slow | as above |
-| Comparator bank power with gating, share of ungated | 40% | 37.8% | extracted slice, schematic rest, routed logic with its wire loads |
-| Total power at 250 MS/s, 1.2 V, typical | 11 mW | 10.35 mW | as above |
-| Boundary offset at fast transistors, 1.32 V and 85 C, trim picked at typical, 16 dice | ±4 mV | -3.75 to +2.75 mV | boundaries 8 and 16 extracted, 24 schematic |
-| Model SNDR, 999/4096 sine, slow, 3 dice | 28.5 dB | 30.85 to 31.16 dB | model, parameters from transistors |
-| Model against transistor transitions, rms | 0.2 LSB | 0.057 to 0.068 LSB | as above |
-| Logic flow violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 0.092 ns, 0.088 ns | routed logic |
+| Comparator bank power with gating, share of ungated | 40% | 38.6% | extracted slice, schematic rest, routed logic with its wire loads |
+| Total power at 250 MS/s, 1.2 V, typical | 11 mW | 10.20 mW | as above |
+| Boundary offset at fast transistors, 1.32 V and 85 C, trim picked at typical, 37 dice | ±4 mV | -2.25 to +1.75 mV | boundaries 8 and 16 extracted, 24 schematic |
+| Model SNDR, 999/4096 sine, slow, 3 dice | 28.5 dB | 30.74 to 31.00 dB | model, parameters from transistors |
+| Model against transistor transitions, rms | 0.2 LSB | 0.074 to 0.083 LSB | as above |
+| Logic flow violations, setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 0.089 ns, 0.094 ns | routed logic |
 
 The datasheet, doc/datasheet.md, gives the pins, timing, trim procedure and table, every row at every corner with its source and run, power by supply, area, plots and what is not met.
 

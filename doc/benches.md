@@ -123,14 +123,14 @@ After the flow, `flow/final_checks.tcl` reads the final database with the parasi
 | setup_slack_ns | Worst setup, recovery or reset-release slack at the slow and fast corners |
 | hold_slack_ns | Worst hold slack at the slow and fast corners |
 
-The flow with the constraints above gave violations = 0, setup_slack_ns = 0.0916 and hold_slack_ns = 0.0881 (`make flow` in the clean-clone CI run of 2026-12-25 at 83005d8, read by the flow bench). The worst slack of each path group was:
+The flow with the constraints above gave violations = 0, setup_slack_ns = 0.0886 and hold_slack_ns = 0.0937 (`make flow` in the clean-clone CI run of 2026-12-25 at 95360fe, read by the flow bench). The worst slack of each path group was:
 
 | Corner | Check | capture | strobe | RST_N release |
 |---|---|---|---|---|
-| slow | setup | 0.317 ns | 0.234 ns | 0.092 ns |
-| slow | hold | 0.088 ns | 2.119 ns | |
-| fast | setup | 0.324 ns | 0.299 ns | 0.630 ns |
-| fast | hold | 0.136 ns | 2.191 ns | |
+| slow | setup | 0.326 ns | 0.292 ns | 0.089 ns |
+| slow | hold | 0.094 ns | 2.121 ns | |
+| fast | setup | 0.328 ns | 0.350 ns | 0.628 ns |
+| fast | hold | 0.136 ns | 2.194 ns | |
 
 ### Netlist on transistors
 

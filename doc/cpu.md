@@ -57,6 +57,13 @@ The hysteresis bench, from the clean-clone CI run of 2026-12-25 at 83005d8 on ei
 | hysteresis, trim by word stepping at 1.2 V and 27 C | slow, 3 runs | 1,380 to 1,388 | 50 to 59 | 2.7 |
 | hysteresis, 165-cycle ramp up and down | slow, 3 runs | 16,955 to 17,375 | 567 to 612 | 29.5 |
 
+The boundary_drift row on 37 dice, from the clean-clone CI run of 2026-12-25 at 95360fe on eight cores:
+
+| Run | Corners and runs | Time points each | ngspice seconds each | CPU minutes in all |
+|---|---|---|---|---|
+| boundary_drift, trim on typical transistors, detector without the groups | fast at 85 C, 37 runs | 1,484 to 1,582 | 15 to 22 | 10.9 |
+| boundary_drift, 36-cycle ramp at 1.32 V and 85 C | fast at 85 C, 37 runs | 4,864 to 5,198 | 51 to 64 | 35.2 |
+
 In that run each hysteresis run took 16 to 17 minutes of wall time against its 20-minute limit, because the bench read each of its 5,670 decisions by a pass of its own over the whole ngspice output. The decisions are now read in one pass (`measure::values_of`), and two runs at slow took 12.7 minutes each, their ramps 632 and 652 ngspice seconds, with the same figures on the same dice (`signoff sim signoff/aurgate.toml hysteresis --corner slow --samples 2`, with a boundary_drift check beside it).
 
 A boundary_drift run takes about 95 CPU seconds with parsing and both guards, so the row's 37 dice cost about 59 CPU minutes. `make boundary-crossings` (96 runs) spent 144 minutes of ngspice CPU time and took 34.7 minutes of wall time with five jobs, beside other runs, on 2026-12-25.
@@ -84,6 +91,7 @@ Clean-clone runs of .ci/run with an empty HOME, timed with `/usr/bin/time -v` ar
 | Fourteenth, 2026-12-25 | 9d7c783 (the bias loop and the boundary_drift row) | 5 (`taskset -c 0-4`), beside two `signoff sim` runs on the other three cores | 304.6 (18,200 s user, 77 s system), SIGNOFF OPEN | 83.6 min |
 | Fifteenth, 2026-12-25 | 90dbc2f (the same benches, one shared procedure) | 8, nothing else running | 322.3 (19,263 s user, 77 s system), SIGNOFF OPEN | 58.2 min |
 | Sixteenth, 2026-12-25 | 83005d8 (the hysteresis bench, latch_group and the wider pre-discharge) | 8, nothing else running | 347.5 (20,758 s user, 94 s system), SIGNOFF PASS for both configurations | 71.2 min |
+| Seventeenth, 2026-12-25 | 95360fe (boundary_offset_fast_hot on 37 dice, the steered trim pairs and strobe_filter) | 8, nothing else running | 374.2 (22,341 s user, 108 s system), SIGNOFF PASS for both configurations | 69.8 min |
 
 The third run showed that on two cores the CI took 115.6 minutes, close to the 120 minutes after which a run never lands: the converter's sign-off took 88 minutes, the planted range-gate fault 14 minutes (the sign-off runs a fault on one thread, so its four detector runs follow one another), and the slice's DRC 3.6 minutes. Between the third and the fourth run the benches changed, and no circuit did:
 
@@ -106,6 +114,8 @@ The thirteenth run is the last whole run. It ran on all eight cores, because a t
 The fourteenth and fifteenth runs add the boundary_drift row, whose sixteen runs cost about 25 CPU minutes (Cost of each run), and the bias_loop row, under a minute. The rest of their growth over the thirteenth run is not the circuit's: the time points of every bench are the same as before (transitions ramp 3,799 to 5,204, convert record 9,234 to 19,477), but each point took about 1.4 times as long as in the earlier runs. Two transitions runs at typical, alone on the machine, took 127 and 131 s for their ramps of 4,511 and 4,527 points with the bias loop, and 149 and 149 s for 4,510 and 4,531 points at 3ba703e with the old bias (`signoff sim signoff/aurgate.toml transitions --corner typical --samples 2 -j 2`), while the same ramps took 170 to 201 s in the fifteenth run with eight simulations at once. The cause of the slower points under a full load was not traced, and the budget stays missed.
 
 The sixteenth run adds the hysteresis bench, about 32 CPU minutes of transients on its three dice, and the model bench now runs its ramp and sine on all three dice where it stopped on two before. Its 347.5 CPU minutes are over the 200-minute limit, and on two cores it would not land within 120 minutes; it was not run on two cores.
+
+The seventeenth run runs the boundary_drift row on 37 dice instead of 16, about 27 CPU minutes more, and took 374.2 CPU minutes, over the limit as before; it was not run on two cores.
 
 ## Solver settings and the codes
 

@@ -40,7 +40,7 @@ The times below are from the switches opening on the nominal die, from the timin
 | late group decision at 0.1 LSB | 1.82 ns | 2.94 ns | 2.90 ns | 1.24 ns |
 | capture | 3.15 ns | 3.24 ns | 3.18 ns | 3.11 ns |
 | reset (hold falls) | 3.66 ns | 3.99 ns | 3.88 ns | 3.49 ns |
-| group clock at 2 mV past a boundary, held and slewing (detector deck) | 1.07 to 1.16 ns | 1.71 to 1.88 ns | 1.63 to 1.79 ns | 0.73 to 0.82 ns |
+| group clock at 2 mV past a boundary, held and slewing (detector deck) | 1.04 to 1.14 ns | 1.65 to 1.84 ns | 1.56 to 1.75 ns | 0.72 to 0.80 ns |
 
 The detector_delay row counts from the hold clock at the detector slice, which holds no clock buffer. The last line gives the same path, hold edge to group clock at 2 mV past each boundary's transition, from the switches opening instead: the detector_delay figures of the CI run named under Results plus the timing deck's hold edge after the opening.
 
@@ -49,14 +49,14 @@ The strobe must fire on every die, come after every boundary decision at 1 LSB w
 | Strobe row, 30 paths | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
 | Paths whose strobe never rose (strobe_fired) | 0 | 0 | 0 | 0 | 0 |
-| Early spare, worst path (strobe_early_spare) | 20% or more | 27.3% | 22.6% | 23.1% | 32.6% |
-| Late spare, worst path (strobe_late_spare) | 0 ns or more | 1.22 ns | 0.09 ns | 0.10 ns | 1.79 ns |
-| Replica offset, mean and sigma | | 11.2 and 2.63 mV | 5.8 and 2.25 mV | 5.5 and 2.00 mV | 19.5 and 3.21 mV |
-| Replica input over its offset sigma, mean taken off (strobe_replica_margin) | 6 or more | 17.1 | 22.4 | 25.2 | 11.4 |
+| Early spare, worst path (strobe_early_spare) | 20% or more | 28.0% | 25.5% | 26.4% | 31.5% |
+| Late spare, worst path (strobe_late_spare) | 0 ns or more | 1.22 ns | 0.09 ns | 0.09 ns | 1.81 ns |
+| Replica offset, mean and sigma | | -0.01 and 2.28 mV | -0.02 and 2.16 mV | 0.04 and 1.96 mV | 0.09 and 2.78 mV |
+| Replica input over its offset sigma, mean taken off (strobe_replica_margin) | 6 or more | 24.5 | 25.9 | 28.6 | 20.1 |
 
-The replica's input is REFP minus tap 26, 56 mV. Its offset has a systematic part that grows from slow to fast, and the margin is taken after it. The late spare is tightest at slow, where a group comparator at 0.1 LSB clocked at the strobe takes 1.38 ns to decide.
+The replica's input is REFP minus tap 26, 56 mV. Behind its equal input filters its kick is common to both inputs, so its mean offset is within 0.1 mV of zero at every corner; the margin is taken after the mean. The late spare is tightest at slow, where a group comparator at 0.1 LSB clocked at the strobe takes 1.38 ns to decide.
 
-The logic's constraints (flow/aurgate_logic.sdc) take their event times from the timing table, the setup side from slow and each hold-side time from the least of the four corners (doc/benches.md, Constraints). The routed logic meets them at the slow and fast Liberty corners with a 5% derate, with 0.092 ns of setup slack (reset release) and 0.088 ns of hold slack.
+The logic's constraints (flow/aurgate_logic.sdc) take their event times from the timing table, the setup side from slow and each hold-side time from the least of the four corners (doc/benches.md, Constraints). The routed logic meets them at the slow and fast Liberty corners with a 5% derate, with 0.089 ns of setup slack (reset release) and 0.094 ns of hold slack.
 
 ## Bias
 
@@ -78,56 +78,56 @@ The benches that need trimmed comparators use a quicker trim on their own die: t
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of 2026-12-25 at commit 83005d8 (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the trim table and the timing above. Every converter bench simulates the netlist extracted from the drawn detector slice and the schematic of every other block, so the source column says which part a figure reads. Offsets are after trim unless the row says before trim, and the trim is picked at 1.2 V and 27 C on each die. Mismatch rows run on fixed seeds.
+Every figure below comes from one clean-clone CI run of 2026-12-25 at commit 95360fe (`signoff run signoff/aurgate.toml` and `signoff run signoff/detector_slice.toml` after `make test`), except the trim table and the timing above. Every converter bench simulates the netlist extracted from the drawn detector slice and the schematic of every other block, so the source column says which part a figure reads. Offsets are after trim unless the row says before trim, and the trim is picked at 1.2 V and 27 C on each die. Mismatch rows run on fixed seeds.
 
 | Row | Limit | typical | slow | slow_cold | fast | Source | Result |
 |---|---|---|---|---|---|---|---|
 | Worst code error, 128-sample ramp and 61 MHz sine with 12 falling cases (conversion, conversion_typical) | 1 LSB | 1 | 1 | 1 | 1 | extracted slice, schematic rest, logic in d_cosim | met |
-| Fitted aperture delay of the convert bench, ramp and sine | none | 0.12 to 0.14 ns | 0.14 to 0.24 ns | 0.14 to 0.28 ns | -0.01 to 0 ns | as above | reported |
-| DNL after trim, 4 dice (dnl) | ±0.7 LSB | -0.58 to +0.54 | -0.53 to +0.54 | -0.53 to +0.54 | -0.58 to +0.54 | extracted slice, schematic rest | met |
-| DNL after trim from the rising half of a ramp from -40 to +40 mV and back, 3 dice (dnl_both_ways, the project's own row) | ±0.7 LSB | | -0.53 to +0.54 | | | as above, hysteresis bench | met |
+| Fitted aperture delay of the convert bench, ramp and sine | none | 0.01 to 0.12 ns | 0.14 to 0.24 ns | 0.14 to 0.28 ns | -0.01 to 0 ns | as above | reported |
+| DNL after trim, 4 dice (dnl) | ±0.7 LSB | -0.53 to +0.49 | -0.48 to +0.49 | -0.42 to +0.49 | -0.53 to +0.60 | extracted slice, schematic rest | met |
+| DNL after trim from the rising half of a ramp from -40 to +40 mV and back, 3 dice (dnl_both_ways, the project's own row) | ±0.7 LSB | | -0.48 to +0.49 | | | as above, hysteresis bench | met |
 | Widest hysteresis of the 35 comparators on that ramp, 3 dice (comparator_hysteresis, the project's own row) | 4 mV | | 2 mV | | | as above | met |
 | Missing codes after trim, 4 dice (missing_codes) | 0 | 0 | 0 | 0 | 0 | as above | met |
-| Boundary offset after trim, 4 dice (boundary_offset) | ±4 mV | -0.5 to +0.5 mV | -1.5 to +0.5 mV | -1.5 to +1.5 mV | -1.5 to +1.5 mV | boundaries 8 and 16 extracted, 24 schematic | met |
-| Boundary offset at 1.32 V and 85 C after a trim picked at typical, 16 dice (boundary_offset_fast_hot) | ±4 mV | | | | -3.75 to +2.75 mV | as above, detector without the groups | met on these dice (Not met) |
-| Boundary offset before trim, rms of three, mean of 4 dice (boundary_offset_untrimmed, stretch) | none | 3.19 mV | | | | as above | reported |
-| Comparator sigma, 32 group comparators, after trim | 2.5 mV design target | 2.20 to 2.55 mV | 2.18 to 2.44 mV | 2.06 to 2.36 mV | 2.49 to 2.58 mV | schematic | target missed on 4 of 16 dice |
+| Boundary offset after trim, 4 dice (boundary_offset) | ±4 mV | -1.5 to +0.5 mV | -1.5 to +0.5 mV | -0.5 to +0.5 mV | -1.5 to +1.5 mV | boundaries 8 and 16 extracted, 24 schematic | met |
+| Boundary offset at 1.32 V and 85 C after a trim picked at typical, 37 dice, die 37 on trim word 7 (boundary_offset_fast_hot) | ±4 mV | | | | -2.25 to +1.75 mV | as above, detector without the groups | met |
+| Boundary offset before trim, rms of three, mean of 4 dice (boundary_offset_untrimmed, stretch) | none | 2.18 mV | | | | as above | reported |
+| Comparator sigma, 32 group comparators, after trim | 2.5 mV design target | 2.17 to 2.66 mV | 2.01 to 2.47 mV | 1.90 to 2.30 mV | 2.21 to 2.96 mV | schematic | target missed on 3 of 16 dice |
 | Group preamp offset, rms over 32, mean of 8 dice (preamp_offset) | 2.5 mV | 2.17 mV | | | | schematic | met |
-| Hold edge to group clock at 2 mV overdrive, held and slewing (detector_delay) | 1.5 ns | 0.77 to 0.86 ns | 1.29 to 1.45 ns | 1.26 to 1.43 ns | 0.50 to 0.59 ns | extracted slice, in both configurations | met |
+| Hold edge to group clock at 2 mV overdrive, held and slewing (detector_delay) | 1.5 ns | 0.74 to 0.84 ns | 1.23 to 1.41 ns | 1.20 to 1.38 ns | 0.49 to 0.58 ns | extracted slice, in both configurations | met |
 | Strobe paths that never fired, 30 paths (strobe_fired) | 0 | 0 | 0 | 0 | 0 | extracted slice, schematic rest | met |
-| Strobe after the boundary decisions at 1 LSB, worst path (strobe_early_spare) | 20% | 27.3% | 22.6% | 23.1% | 32.6% | as above | met |
-| Capture after a group decision at 0.1 LSB clocked at the strobe, worst path (strobe_late_spare) | 0 ns | 1.22 ns | 0.09 ns | 0.10 ns | 1.79 ns | as above | met |
-| Replica input over its offset sigma (strobe_replica_margin) | 6 | 17.1 | 22.4 | 25.2 | 11.4 | schematic | met |
+| Strobe after the boundary decisions at 1 LSB, worst path (strobe_early_spare) | 20% | 28.0% | 25.5% | 26.4% | 31.5% | as above | met |
+| Capture after a group decision at 0.1 LSB clocked at the strobe, worst path (strobe_late_spare) | 0 ns | 1.22 ns | 0.09 ns | 0.09 ns | 1.81 ns | as above | met |
+| Replica input over its offset sigma (strobe_replica_margin) | 6 | 24.5 | 25.9 | 28.6 | 20.1 | schematic | met |
 | Bias start-up, tail current error 1 us after a 10 us supply ramp (bias_startup) | ±1% | 0% | 0% | 0% | 0% | schematic | met |
-| Phase margin of the bias loop, 30 dice (bias_loop_margin, the project's own row) | 60 deg | 88.3 to 88.4 deg | 88.7 to 88.8 deg | 88.4 to 88.6 deg | 88.2 deg | schematic | met |
-| Comparator bank power with gating, share of ungated (bank_power_ratio) | 40% | 37.8% | | | | extracted slice, schematic rest, routed logic on transistors with its wire loads | met |
-| Total power at 250 MS/s and 1.2 V (total_power) | 11 mW | 10.35 mW | | | | as above | met |
-| Total power, stretch (total_power_stretch) | 5.5 mW | 10.35 mW | | | | as above | missed |
-| Model SNDR, 999-cycle full-scale sine in 4096 samples, 3 dice (sndr) | 28.5 dB | | 30.85 to 31.16 dB | | | model, parameters from extracted slice and schematic rest | met |
-| Model SNDR, stretch (sndr_stretch) | 30 dB | | 30.85 to 31.16 dB | | | as above | met |
-| Model against transistor transitions on the same ramp, rms over 35, 3 dice (model_agreement) | 0.2 LSB | | 0.057 to 0.068 LSB | | | model and extracted slice, schematic rest | met |
+| Phase margin of the bias loop, 30 dice (bias_loop_margin, the project's own row) | 60 deg | 88.3 to 88.4 deg | 88.7 to 88.8 deg | 88.4 to 88.5 deg | 88.2 deg | schematic | met |
+| Comparator bank power with gating, share of ungated (bank_power_ratio) | 40% | 38.6% | | | | extracted slice, schematic rest, routed logic on transistors with its wire loads | met |
+| Total power at 250 MS/s and 1.2 V (total_power) | 11 mW | 10.20 mW | | | | as above | met |
+| Total power, stretch (total_power_stretch) | 5.5 mW | 10.20 mW | | | | as above | missed |
+| Model SNDR, 999-cycle full-scale sine in 4096 samples, 3 dice (sndr) | 28.5 dB | | 30.74 to 31.00 dB | | | model, parameters from extracted slice and schematic rest | met |
+| Model SNDR, stretch (sndr_stretch) | 30 dB | | 30.74 to 31.00 dB | | | as above | met |
+| Model against transistor transitions on the same ramp, rms over 35, 3 dice (model_agreement) | 0.2 LSB | | 0.074 to 0.083 LSB | | | model and extracted slice, schematic rest | met |
 | Logic bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 and 0 | 0 and 0 | | | | RTL and model in Icarus | met |
 | Routing and antenna violations (flow_violations) | 0 | 0 | | | | routed logic | met |
-| Setup slack at the slow and fast Liberty corners, 5% derate (setup_slack) | 0 ns | 0.092 ns | | | | routed logic | met |
-| Hold slack at the slow and fast Liberty corners, 5% derate (hold_slack) | 0 ns | 0.088 ns | | | | routed logic | met |
+| Setup slack at the slow and fast Liberty corners, 5% derate (setup_slack) | 0 ns | 0.089 ns | | | | routed logic | met |
+| Hold slack at the slow and fast Liberty corners, 5% derate (hold_slack) | 0 ns | 0.094 ns | | | | routed logic | met |
 
-The flow's rows sit under typical because the flow sets its own slow and fast corners. Its worst setup slack (0.092 ns) is on the reset release at slow, and its worst hold slack (0.088 ns) on the comparator rails against capture at slow. The drawn slice is also signed off alone by signoff/detector_slice.toml, which checks DRC and LVS and runs the detector deck on its extracted netlist at every corner.
+The flow's rows sit under typical because the flow sets its own slow and fast corners. Its worst setup slack (0.089 ns) is on the reset release at slow, and its worst hold slack (0.094 ns) on the comparator rails against capture at slow. The drawn slice is also signed off alone by signoff/detector_slice.toml, which checks DRC and LVS and runs the detector deck on its extracted netlist at every corner.
 
 The model bench's block figures at slow, over its three dice in the CI run named above, are these.
 
 | Block figure | slow |
 |---|---|
-| Aperture, clock's falling edge to the sampling instant | 287 to 294 ps |
-| Held error gain at the boundary latch time | -1.4 to -0.6% |
+| Aperture, clock's falling edge to the sampling instant | 287 to 295 ps |
+| Held error gain at the boundary latch time | -1.4 to -0.5% |
 | Held error gain at the group latch time | -2.7 to -1.7% |
-| Boundary preamp lag when its latch fires | none: the preamp leads the held input by 39 to 53 ps, which the model takes as no lag |
-| Group preamp lag at the group clock | 83 to 97 ps |
-| Hold edge to strobe | 1066 to 1105 ps |
-| Hold edge to boundary decision at 1 mV, fitted | 1083 to 1143 ps |
-| Group preamp gain at its threshold (g12) | 2.16 to 2.22 |
+| Boundary preamp lag when its latch fires | none: the preamp leads the held input by 43 to 63 ps, which the model takes as no lag |
+| Group preamp lag at the group clock | 102 to 103 ps |
+| Hold edge to strobe | 1054 to 1096 ps |
+| Hold edge to boundary decision at 1 mV, fitted | 1015 to 1059 ps |
+| Group preamp gain at its threshold (g12) | 2.16 to 2.21 |
 | Comparator input-referred noise, estimate from .noise | 0.50 mV rms |
 
-The model rows run the real-number model with parameters that the model bench measures on transistors at slow on each die (doc/benches.md, Model). Its SNDR includes a comparator noise estimate from `.noise` of about 0.5 mV rms, which leaves out the latch's own noise. The same bench with the centre ladder segment drawn at a quarter of its width (the planted ladder fault) reads 24.65 to 24.86 dB on the same three dice.
+The model rows run the real-number model with parameters that the model bench measures on transistors at slow on each die (doc/benches.md, Model). Its SNDR includes a comparator noise estimate from `.noise` of about 0.5 mV rms, which leaves out the latch's own noise. The same bench with the centre ladder segment drawn at a quarter of its width (the planted ladder fault) reads 24.53 to 25.09 dB on the same three dice.
 
 ## Power
 
@@ -135,16 +135,16 @@ Power is the sum of V·I over the supplies and both references, averaged over a 
 
 | Supply | Gated (GATE_EN = 1) | Every group clocked (GATE_EN = 0) |
 |---|---|---|
-| VDDA, preamps and bias | 6.58 mW | 6.57 mW |
+| VDDA, preamps and bias | 6.37 mW | 6.37 mW |
 | VDDC, clock buffer | 0.66 mW | 0.66 mW |
 | VDDC, strobe path | 0.32 mW | 0.32 mW |
-| VDDL, comparator bank | 1.76 mW | 4.66 mW |
-| VDDD, logic | 0.96 mW | 1.09 mW |
+| VDDL, comparator bank | 1.81 mW | 4.70 mW |
+| VDDD, logic | 0.96 mW | 1.10 mW |
 | REFP | 0.09 mW | 0.09 mW |
 | REFN | -0.01 mW | -0.01 mW |
-| Total | 10.35 mW | 13.39 mW |
+| Total | 10.20 mW | 13.23 mW |
 
-The total keeps 5.9% of the 11 mW bound spare. With gating the comparator bank (VDDL) draws 37.8% of the dynamic power it draws with every group clocked, and the whole macro 22.7% less. The column with every group clocked comes from the defeated run's log, which the bench prints only as its total.
+The total keeps 7.3% of the 11 mW bound spare. With gating the comparator bank (VDDL) draws 38.6% of the dynamic power it draws with every group clocked, and the whole macro 22.9% less. The column with every group clocked comes from the defeated run's log, which the bench prints only as its total.
 
 ## Plots
 
@@ -182,13 +182,13 @@ The other analog blocks are not drawn, so the macro's area is not known yet.
 These are the figures that miss a row, a design target or a stretch row, or that were not run. The CI run named under Results ended SIGNOFF PASS for both configurations, but its CPU time exceeded the budget, which stands in signoff/pending with the group preamp's layout.
 
 - The whole CI is over the 200 CPU-minute limit (doc/cpu.md).
-- boundary_offset_fast_hot is met on its sixteen dice, -3.75 to +2.75 mV. These are new draws since the latch's devices changed, and none of them needs trim word 0 or 7 at typical. On the earlier draws, before the bias loop and the latch change, boundary 24 of die 16 read +4.25 mV with word 1, and a die whose trim lands on an end word carries the largest own offset, which drifts with the corner, so the row does not show that such a die stays within ±4 mV (doc/failures.md, Trimmed boundary offset).
+- Only the hottest and fastest crossing of the boundary offset after a typical trim runs in CI (boundary_offset_fast_hot). The twelve crossings of tt, ss and ff transistors, 1.08 and 1.32 V, and 0 and 85 C ran outside it, eight dice through `make boundary-crossings` and die 37, whose trim lands on word 7, by hand (doc/crossings.md): -2.25 to +1.75 mV. The boundary latch's own share of the offset, which grows at fast transistors and 85 C, was not changed; it lies inside those figures.
 - The group latches' memory is about 2 mV at slow (comparator_hysteresis, three dice) and was 0 to 2 mV at the four corners on one die (doc/failures.md); only slow runs in CI.
 
-- Total power is 10.35 mW at typical against the 5.5 mW stretch row. The 35 preamps on VDDA take most of it, and halving it would need a new preamp and bias design, which was not tried.
+- Total power is 10.20 mW at typical against the 5.5 mW stretch row. The 35 preamps on VDDA take most of it, and halving it would need a new preamp and bias design, which was not tried.
 - The held value's signal-dependent error is 2.01 mV at slow and 1.96 mV at fast against a 1 mV design target (track_hold_error deck, with 24 um PMOS halves in the transmission gates). The conversion rows are met at every corner.
-- Comparator sigma is 2.06 to 2.58 mV over the 16 dice of the transitions bench against a 2.5 mV design target, missed on 4 of them, and the group preamp gain at its threshold reads 2.16 to 2.22 at slow in the model bench against a 2.5 target. The group preamp tails were cut from 69 to 58 uA to keep 5% of the power bound spare. DNL is within ±0.6 LSB on every die.
-- Hold edge to group clock at 2 mV is 1.45 ns at slow on the extracted slice, within the 1.5 ns row but above the 1.2 ns design target. The drawn latch keeps its fixed MIM kick cancellation, because Magic's extraction doubles the drain area of the group latch's PMOS cancellation, which made this 1.50 ns in the drawn slice (doc/failures.md).
+- Comparator sigma is 1.90 to 2.96 mV over the 16 dice of the transitions bench against a 2.5 mV design target, missed on 3 of them, and the group preamp gain at its threshold reads 2.16 to 2.21 at slow in the model bench against a 2.5 target. The group preamp tails were cut from 69 to 58 uA to keep 5% of the power bound spare. DNL is within ±0.6 LSB on every die.
+- Hold edge to group clock at 2 mV is 1.41 ns at slow on the extracted slice, within the 1.5 ns row but above the 1.2 ns design target. The drawn latch keeps its fixed MIM kick cancellation, because Magic's extraction doubles the drain area of the group latch's PMOS cancellation, which made this 1.50 ns in the drawn slice (doc/failures.md).
 - At the crossing of fast transistors, 1.32 V and 0 C with the high passives, one slewing case of the detector deck (2 mV below boundary 16, input falling at 115 mV/ns) clocks the wrong group, because hold comes after less than two time constants of the boundary preamp. The locked corners pass. It is not mended (doc/crossings.md), and the crossings were not run again after the strobe, capture and group preamp changes.
 - The solver settings that the convert bench uses to fit the CPU budget (`option klu`, `option xtrtol=7`) change 2 of 128 ramp codes at typical against ngspice's defaults, a shift of about 0.3 mV (doc/cpu.md).
 - The comparator noise in the model's SNDR is an estimate from `.noise` of the preamps in their operating point. The latches' own noise is not in it, because ngspice has no periodic noise analysis.
