@@ -42,4 +42,4 @@ Die 37 is the first die whose trim lands on an end word: boundary 24 needs word 
 | ff | 1.32 V | 0 C | -1.75 to +1.25 | +1.25, +0.75, +0.75 |
 | ff | 1.32 V | 85 C | -2.25 to +1.75 | +0.75, +1.25, +0.25 |
 
-Every boundary holds ±4 mV at every crossing, the eight dice within -2.25 to +1.75 mV and die 37 within +0.25 to +1.75 mV. The row boundary_offset_fast_hot runs the hottest and fastest crossing in CI on 37 dice, die 37 among them.
+Every boundary holds ±4 mV at every crossing, the eight dice within -2.25 to +1.75 mV and die 37 within +0.25 to +1.75 mV. The 37 dice of the row read -1.75 to +1.75 mV at tt, 1.32 V and 85 C and at ff, 1.08 V and 85 C (`signoff sim ... --samples 37`, 2026-12-25). The row boundary_offset_fast_hot runs the hottest and fastest crossing in CI on 37 dice, die 37 among them.

@@ -223,6 +223,6 @@ With both changes, on 64 dice at the hot corner, the bench reads -2.25 to +2.25 
 
 On the eight dice of `make boundary-crossings` the twelve crossings of tt, ss and ff transistors, 1.08 and 1.32 V, and 0 and 85 C now give -2.25 to +1.75 mV, against -3.25 to +3.75 mV with the bias loop alone, and die 37 gives +0.25 to +1.75 mV at every crossing (doc/crossings.md). End words are rare on this design: besides die 37, no boundary of 262 more dice drawn with other seeds (`--seed` 1 to 90 and 201 to 241, two dice each, with a scratch copy of the bench that stopped after its trim) needs word 0 or 7 at typical.
 
-In the clean-clone CI run of 2026-12-25 at 95360fe the row reads -2.25 to +1.75 mV on its 37 dice, and every other row holds where it held before: hold edge to group clock 1.41 ns at slow, strobe early spare 25.5% and 26.4% at slow and slow_cold, total power 10.20 mW at typical.
+The row's 37 dice read -1.75 to +1.75 mV at tt, 1.32 V and 85 C and at ff, 1.08 V and 85 C (`signoff sim` at 2986aff; die 37 gave the same as its hand runs there). In the clean-clone CI run of 2026-12-25 at 95360fe the row reads -2.25 to +1.75 mV on its 37 dice, and every other row holds where it held before: hold edge to group clock 1.41 ns at slow, strobe early spare 25.5% and 26.4% at slow and slow_cold, total power 10.20 mW at typical.
 
 The latch's own share of a die's offset, which grew on the die of the first report, is not changed by either fix: the boundary preamp's gain still falls by 11% from typical to the hot corner, and the latch is the same. On the 64 dice its part is inside the spread above.
