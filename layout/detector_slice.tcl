@@ -140,27 +140,33 @@ proc confine {index x1 x2} {
     lset ::tracks $index 3 $x2
 }
 
-# Expand a common-centroid order into strips and gates. Each unit is two fingers
-# around its drain, so every source strip is shared and the row ends on sources.
-# With whole 0 the order holds only part of each device, for a device split over rows.
-proc centroid {source order units {ends {left right}} {whole 1}} {
-    set first [lindex [dict get $units [lindex $order 0]] 0]
-    set pattern [list $source]
-    if {"left" in $ends} { lappend pattern $first:$source $source }
+# Check that the units of an order, two fingers each, hold every finger of the
+# table's devices. A device split over rows is checked on the rows' orders joined.
+proc whole_fingers {order units} {
     set count {}
-    foreach letter $order {
-        lassign [dict get $units $letter] key gate drain
-        lappend pattern $key:$gate $drain $key:$gate $source
-        dict incr count $letter 2
-    }
-    if {"right" in $ends} { lappend pattern $first:$source $source }
+    foreach letter $order { dict incr count $letter 2 }
     dict for {letter fingers} $count {
-        if {!$whole} { break }
         set key [lindex [dict get $units $letter] 0]
         if {$fingers != [lindex [dict get $::size $::cell $key] 2]} {
             error "$key has [lindex [dict get $::size $::cell $key] 2] fingers in the table and $fingers in the order $order"
         }
     }
+}
+
+# Expand a common-centroid order into strips and gates. Each unit is two fingers
+# around its drain, so every source strip is shared and the row ends on sources.
+# With whole 0 the order holds only part of each device, and the caller checks
+# the rows' orders together.
+proc centroid {source order units {ends {left right}} {whole 1}} {
+    set first [lindex [dict get $units [lindex $order 0]] 0]
+    set pattern [list $source]
+    if {"left" in $ends} { lappend pattern $first:$source $source }
+    foreach letter $order {
+        lassign [dict get $units $letter] key gate drain
+        lappend pattern $key:$gate $drain $key:$gate $source
+    }
+    if {"right" in $ends} { lappend pattern $first:$source $source }
+    if {$whole} { whole_fingers $order $units }
     return $pattern
 }
 
@@ -700,6 +706,7 @@ proc preamp {x0 top} {
     # Trim tails, and main tails reaching over the channel
     # Trim tails in two rows, whose 1.25 um gates would not fit one row beside the other half
     set tails {2 {MX2T PBIAS x2} 1 {MX1T PBIAS x1} 0 {MX0T PBIAS x0}}
+    whole_fingers {2 1 0 1 2 2 2} $tails
     lassign [row p top $x0 $y [list [centroid VDDA {2 1 0 1 2} $tails {left right} 0]] \
                  {PBIAS} {} {x2 x1 x0 VDDA*}] y
     lassign [row p top $x0 $y [list [centroid VDDA {2 2} $tails {left right} 0]] \

@@ -19,7 +19,7 @@ C {opin.sym} -400 -100 0 0 {name=p10 lab=OP}
 C {opin.sym} -400 -70 0 0 {name=p11 lab=ON}
 C {iopin.sym} -400 -40 0 0 {name=p12 lab=VDDA}
 C {iopin.sym} -400 -10 0 0 {name=p13 lab=VSS}
-T {Each trim bit swaps the gates of its own auxiliary pair between TRA and TRB, which the core ties to REFP and REFN. The 0.3 V between them sends the whole trim tail current to one output, so the correction is a fixed share of the tail current and scales with it over process, supply and temperature, as the input pairs' own current mismatch does. The threshold moves by (code - 3.5) steps of about 2.6 mV, and a higher code raises it. There is no zero code, so code 4 is half a step high} -400 40 0 0 0.3 0.3 {}
+T {Each trim bit swaps the gates of its own auxiliary pair between TRA and TRB, which the core ties to REFP and REFN. The 0.3 V between them sends the whole trim tail current to one output, so the correction is a fixed share of the tail current and scales with it over process, supply and temperature, as the input pairs' own current mismatch does. The threshold moves by (code - 3.5) steps of about 2.47 mV at typical, and a higher code raises it. There is no zero code, so code 4 is half a step high} -400 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MA1 l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l0 lab=sa}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=HP}
